@@ -1,5 +1,6 @@
 # jolt-warden: 3.3 V thick-oxide cell library for IHP SG13G2.
-#   make        build every cell (GDS, LEF), run the kit DRC/LVS sign-off, write reports
+#   make        build every cell (GDS, LEF), run the kit DRC/LVS sign-off, write reports,
+#               characterize the extracted cells (Liberty, Verilog) and build the datasheets
 #   make test   generator tests plus the sign-off checks (what CI runs)
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
@@ -22,9 +23,13 @@ RULES := tech/sg13g2_hv.rules
 LEF := views/lef/jolt_warden.lef
 SIGNOFF := build/signoff
 
-.PHONY: all library rules drc lvs abut extract reports bench test test-gen test-rules clean FORCE
+.PHONY: all library rules drc lvs abut extract reports views bench test test-gen test-rules clean FORCE
 
-all: library drc lvs abut reports
+all: library drc lvs abut reports views
+
+# Liberty and Verilog from the extracted cells (cached per cell), then the datasheets.
+views: char
+	$(MAKE) --no-print-directory datasheets
 
 # ---- generator and library views -------------------------------------------
 $(JWGEN): gen/Cargo.toml $(wildcard gen/src/*.rs)
@@ -78,7 +83,7 @@ test-rules:
 	@$(PYTHON) tech/gen_rules.py build/rules.check
 	diff -u $(RULES) build/rules.check && echo "rules file matches the kit"
 
-test: test-gen test-rules drc lvs abut reports storage-bench place-test threshold-spread montecarlo vb-sweep tamper-iddq
+test: test-gen test-rules drc lvs abut reports storage-bench place-test threshold-spread montecarlo vb-sweep tamper-iddq views-test datasheets block
 
 clean:
 	rm -rf build
@@ -92,6 +97,7 @@ $(EXTRACT)/%.spice: build/library.stamp cells/%.cdl signoff/extract_cell.sh sign
 	@signoff/extract_cell.sh build/gds/$*.gds $* $(EXTRACT) > /dev/null
 	@echo "extracted $*"
 
+include char/char.mk
 include char/storage/storage.mk
 include char/tamper/tamper.mk
 include flow/flow.mk

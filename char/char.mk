@@ -1,8 +1,9 @@
 # char/char.mk -- characterization and view tests (included by the top Makefile)
 #
 #   make char                 all three corners in parallel (one ngspice session
-#                             per corner), then views/lib/*.lib and the Verilog
-#   make char NETLIST_DIR=build/extract     extracted netlists (<cell>.spice)
+#                             per corner) on the extracted netlists, then
+#                             views/lib/*.lib and the Verilog
+#   make char NETLIST_DIR=cells             pre-layout, hand CDL
 #   make char-typ|char-slow|char-fast       one corner (+ its Liberty)
 #   make char-lib             Liberty files from build/char/*.json, no simulation
 #   make char-verilog         views/verilog/jolt_warden.v
@@ -12,9 +13,11 @@
 #
 # Requires python3 with numpy, ngspice (libngspice.so), sta, yosys, iverilog.
 
-NETLIST_DIR  ?= cells
-NETLIST_EXT  ?= $(if $(filter cells cells/,$(NETLIST_DIR)),.cdl,.spice)
 CHAR_BUILD   ?= build/char
+# Post-layout by default: the Magic R+C extraction of every cell with devices, and the hand
+# CDL of the device-less ones (nothing to extract).  NETLIST_DIR=cells for a pre-layout run.
+NETLIST_DIR  ?= $(CHAR_BUILD)/netlists
+NETLIST_EXT  ?= $(if $(filter cells cells/,$(NETLIST_DIR)),.cdl,.spice)
 CHAR_CORNERS := typ slow fast
 CHAR_ARGS    ?=
 CHAR_PYTHON  ?= python3
@@ -22,9 +25,15 @@ CHAR_PYTHON  ?= python3
 CHAR_RUN = $(CHAR_PYTHON) char/characterize.py --netlist-dir $(NETLIST_DIR) \
 	--ext $(NETLIST_EXT) --build $(CHAR_BUILD) $(CHAR_ARGS)
 
-.PHONY: char char-lib char-verilog views-test $(addprefix char-,$(CHAR_CORNERS))
+.PHONY: char char-lib char-verilog views-test datasheets $(addprefix char-,$(CHAR_CORNERS))
 
-char:
+$(CHAR_BUILD)/netlists.stamp: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) $(DEVICELESS:%=cells/%.cdl)
+	@rm -rf $(CHAR_BUILD)/netlists; mkdir -p $(CHAR_BUILD)/netlists
+	@for c in $(DEVICE_CELLS); do ln -s $(CURDIR)/$(EXTRACT)/$$c.spice $(CHAR_BUILD)/netlists/$$c.spice; done
+	@for c in $(DEVICELESS); do cp cells/$$c.cdl $(CHAR_BUILD)/netlists/$$c.spice; done
+	@touch $@
+
+char: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlists.stamp)
 	@mkdir -p $(CHAR_BUILD)
 	@start=$$(date +%s); pids=""; \
 	for c in $(CHAR_CORNERS); do \
@@ -36,7 +45,7 @@ char:
 	$(CHAR_PYTHON) char/liberty.py --build $(CHAR_BUILD) $(CHAR_CORNERS)
 	$(CHAR_PYTHON) char/verilog.py
 
-$(addprefix char-,$(CHAR_CORNERS)): char-%:
+$(addprefix char-,$(CHAR_CORNERS)): char-%: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlists.stamp)
 	@mkdir -p $(CHAR_BUILD)
 	$(CHAR_RUN) --corner $*
 	$(CHAR_PYTHON) char/liberty.py --build $(CHAR_BUILD) $*
@@ -47,7 +56,7 @@ char-lib:
 char-verilog:
 	$(CHAR_PYTHON) char/verilog.py
 
-views-test:
+views-test: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice)
 	@rc=0; \
 	sh tests/views/test_sta_read.sh || rc=1; \
 	sh tests/views/test_yosys_map.sh || rc=1; \
@@ -55,3 +64,12 @@ views-test:
 	$(CHAR_PYTHON) tests/views/spot_check.py || rc=1; \
 	if [ $$rc -eq 0 ]; then echo "views-test: OK"; else echo "views-test: FAIL"; fi; \
 	exit $$rc
+
+# One page per cell under build/datasheets/ (layout pictures rendered from the GDS by KLayout,
+# brown-out plots from `make brownout` when present); reports/datasheets.md and
+# reports/compare_kit.md are the committed indexes.
+datasheets: build/library.stamp
+	@mkdir -p build/datasheets/layout
+	klayout -zz -r char/render_layout.py -rd gds_dir=build/gds -rd out=build/datasheets/layout \
+	    -rd lyp=$(PDK_TECH)/klayout/tech/sg13g2.lyp -rd cells="$(CELLS)"
+	$(CHAR_PYTHON) char/datasheet.py --out build/datasheets --layouts build/datasheets/layout

@@ -69,6 +69,8 @@ def fallback_size(cell):
 
 
 def fmt(x):
+    if x == 0:
+        return "0"
     return f"{x:.6g}" if abs(x) >= 1e-4 or x == 0 else f"{x:.4e}"
 
 
@@ -154,10 +156,14 @@ def header(w, data, name):
     w(f"default_max_transition : {fmt(max(slews))};")
     w("in_place_swap_mode : match_footprint;")
     n = len(slews)
-    for tname, kind in ((f"delay_template_{n}x{n}", "lu_table_template"),
-                        (f"energy_template_{n}x{n}", "power_lut_template")):
+    # power templates take input_transition_time (input_net_transition is a timing variable;
+    # OpenSTA crashes on it in a power table)
+    for tname, kind, var1 in ((f"delay_template_{n}x{n}", "lu_table_template",
+                               "input_net_transition"),
+                              (f"energy_template_{n}x{n}", "power_lut_template",
+                               "input_transition_time")):
         w.open(f"{kind} ({tname})")
-        w("variable_1 : input_net_transition;")
+        w(f"variable_1 : {var1};")
         w("variable_2 : total_output_net_capacitance;")
         w(f"index_1 ({vec(slews)});")
         w(f"index_2 ({vec(loads)});")

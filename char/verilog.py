@@ -5,9 +5,11 @@ for every cell that has a netlist in cells/*.cdl (port order from the
 
     char/verilog.py [--cells-dir cells] [--out views/verilog/jolt_warden.v]
 
-Path delays and timing-check limits are 0 placeholders, to be annotated
-from SDF; polymorphic cells are modelled with their normal (above
-brownout) function.  `define USE_POWER_PINS adds VDD/VSS ports.
+Path delays and timing-check limits are the typical-corner Liberty values
+(views/lib/jolt_warden_typ_3p30V_25C.lib) at input slew 0.2 ns and load
+10 fF (0 for a cell the Liberty lacks); annotate SDF for real timing.
+Polymorphic cells are modelled with their normal (above brownout) function.
+`define USE_POWER_PINS adds VDD/VSS ports.
 """
 
 import argparse
@@ -18,8 +20,42 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import cells as C  # noqa: E402
+import libparse  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
+TYP_LIB = os.path.join(ROOT, "views", "lib", "jolt_warden_typ_3p30V_25C.lib")
+TYP_SLEW, TYP_LOAD = 0.2, 0.010       # ns, pF (as the datasheets)
+
+
+class Timing:
+    """Typical-point delays and check limits of one cell, from the Liberty."""
+
+    def __init__(self, lib, cell):
+        self.arcs, self.mpw = {}, {}
+        g = lib.one("cell", cell) if lib else None
+        if g is None:
+            return
+        for rel, pin, tt, v in libparse.typical_arcs(lib, g, TYP_SLEW, TYP_LOAD):
+            self.arcs[(rel, pin, tt)] = v
+        for p in g.sub("pin"):
+            for side in ("high", "low"):
+                if f"min_pulse_width_{side}" in p.attrs:
+                    self.mpw[(p.args[0], side)] = float(p.attrs[f"min_pulse_width_{side}"])
+
+    def delay(self, rel, pin, types=("combinational",)):
+        for t in types:
+            v = self.arcs.get((rel, pin, t))
+            if v:
+                return f"({v.get('cell_rise', 0.0):.3f}, {v.get('cell_fall', 0.0):.3f})"
+        return "(0.0, 0.0)"
+
+    def check(self, pin, rel, ttype):
+        v = self.arcs.get((rel, pin, ttype), {})
+        vals = [v[k] for k in ("rise_constraint", "fall_constraint") if k in v]
+        return f"{max(0.0, max(vals)):.3f}" if vals else "0.0"
+
+    def width(self, pin, side):
+        return f"{self.mpw.get((pin, side), 0.0):.3f}"
 
 
 def vexpr(f):
@@ -44,7 +80,7 @@ def header_ports(ports):
     return lines, sig, pw
 
 
-def module(cell, ports):
+def module(cell, ports, tm):
     info = C.CELLS[cell]
     kind = info["kind"]
     outs = [o for o in C.outputs(cell)]
@@ -64,7 +100,7 @@ def module(cell, ports):
         for o, f in info["functions"].items():
             L.append(f"  assign {o} = {vexpr(f)};")
             for p in C.function_pins(f):
-                spec.append(f"    ({p} *> {o}) = (0.0, 0.0);")
+                spec.append(f"    ({p} *> {o}) = {tm.delay(p, o)};")
     elif kind == "flop":
         d, clk, clr, q, qn = info["d"], info["clk"], info.get("clear_b"), info["q"], info["qn"]
         L.append("  reg IQ;")
@@ -80,21 +116,25 @@ def module(cell, ports):
         L.append(f"  assign {q} = IQ;")
         if qn:
             L.append(f"  assign {qn} = ~IQ;")
-        spec.append(f"    (posedge {clk} => ({q} +: {d})) = (0.0, 0.0);")
+        edge = ("rising_edge",)
+        spec.append(f"    (posedge {clk} => ({q} +: {d})) = {tm.delay(clk, q, edge)};")
         if qn:
-            spec.append(f"    (posedge {clk} => ({qn} -: {d})) = (0.0, 0.0);")
+            spec.append(f"    (posedge {clk} => ({qn} -: {d})) = {tm.delay(clk, qn, edge)};")
         if clr:
-            spec.append(f"    (negedge {clr} => ({q} +: {clr})) = (0.0, 0.0);")
+            spec.append(f"    (negedge {clr} => ({q} +: {clr})) = {tm.delay(clr, q, ('clear',))};")
             if qn:
-                spec.append(f"    (negedge {clr} => ({qn} -: {clr})) = (0.0, 0.0);")
-        spec.append(f"    $setup({d}, posedge {clk}, 0.0, notifier);")
-        spec.append(f"    $hold(posedge {clk}, {d}, 0.0, notifier);")
-        spec.append(f"    $width(posedge {clk}, 0.0, 0, notifier);")
-        spec.append(f"    $width(negedge {clk}, 0.0, 0, notifier);")
+                spec.append(f"    (negedge {clr} => ({qn} -: {clr})) = "
+                            f"{tm.delay(clr, qn, ('preset',))};")
+        spec.append(f"    $setup({d}, posedge {clk}, {tm.check(d, clk, 'setup_rising')}, notifier);")
+        spec.append(f"    $hold(posedge {clk}, {d}, {tm.check(d, clk, 'hold_rising')}, notifier);")
+        spec.append(f"    $width(posedge {clk}, {tm.width(clk, 'high')}, 0, notifier);")
+        spec.append(f"    $width(negedge {clk}, {tm.width(clk, 'low')}, 0, notifier);")
         if clr:
-            spec.append(f"    $recovery(posedge {clr}, posedge {clk}, 0.0, notifier);")
-            spec.append(f"    $removal(posedge {clr}, posedge {clk}, 0.0, notifier);")
-            spec.append(f"    $width(negedge {clr}, 0.0, 0, notifier);")
+            spec.append(f"    $recovery(posedge {clr}, posedge {clk}, "
+                        f"{tm.check(clr, clk, 'recovery_rising')}, notifier);")
+            spec.append(f"    $removal(posedge {clr}, posedge {clk}, "
+                        f"{tm.check(clr, clk, 'removal_rising')}, notifier);")
+            spec.append(f"    $width(negedge {clr}, {tm.width(clr, 'low')}, 0, notifier);")
     elif kind == "latch":
         d, en, q, qn = info["d"], info["enable"], info["q"], info["qn"]
         L.append("  reg IQ;")
@@ -105,14 +145,15 @@ def module(cell, ports):
         L.append(f"  assign {q} = IQ;")
         if qn:
             L.append(f"  assign {qn} = ~IQ;")
-        spec.append(f"    ({d} => {q}) = (0.0, 0.0);")
-        spec.append(f"    (posedge {en} => ({q} +: {d})) = (0.0, 0.0);")
+        comb, edge = ("combinational",), ("rising_edge",)
+        spec.append(f"    ({d} => {q}) = {tm.delay(d, q, comb)};")
+        spec.append(f"    (posedge {en} => ({q} +: {d})) = {tm.delay(en, q, edge)};")
         if qn:
-            spec.append(f"    ({d} => {qn}) = (0.0, 0.0);")
-            spec.append(f"    (posedge {en} => ({qn} -: {d})) = (0.0, 0.0);")
-        spec.append(f"    $setup({d}, negedge {en}, 0.0, notifier);")
-        spec.append(f"    $hold(negedge {en}, {d}, 0.0, notifier);")
-        spec.append(f"    $width(posedge {en}, 0.0, 0, notifier);")
+            spec.append(f"    ({d} => {qn}) = {tm.delay(d, qn, comb)};")
+            spec.append(f"    (posedge {en} => ({qn} -: {d})) = {tm.delay(en, qn, edge)};")
+        spec.append(f"    $setup({d}, negedge {en}, {tm.check(d, en, 'setup_falling')}, notifier);")
+        spec.append(f"    $hold(negedge {en}, {d}, {tm.check(d, en, 'hold_falling')}, notifier);")
+        spec.append(f"    $width(posedge {en}, {tm.width(en, 'high')}, 0, notifier);")
     if spec:
         L.append("  specify")
         L += spec
@@ -127,17 +168,20 @@ def main(argv=None):
     ap.add_argument("--cells-dir", default=os.path.join(ROOT, "cells"))
     ap.add_argument("--ext", default=".cdl")
     ap.add_argument("--out", default=os.path.join(ROOT, "views", "verilog", "jolt_warden.v"))
+    ap.add_argument("--lib", default=TYP_LIB)
     a = ap.parse_args(argv)
+    lib = libparse.read(a.lib) if os.path.exists(a.lib) else None
     mods = []
     for cell in C.netlist_cells(a.cells_dir, a.ext):
         if cell not in C.CELLS:
             sys.exit(f"verilog: {cell} has a netlist but no entry in char/cells.py")
         ports = C.subckt_ports(os.path.join(a.cells_dir, cell + a.ext), cell)
-        mods.append(module(cell, ports))
+        mods.append(module(cell, ports, Timing(lib, cell)))
     text = ("// jolt-warden: functional models of the 3.3 V thick-oxide cells.\n"
             "// Generated by char/verilog.py from cells/*.cdl and char/cells.py; "
             "do not edit.\n"
-            "// Delays are zero placeholders (annotate with SDF). Polymorphic cells\n"
+            "// Delays: typical Liberty at slew 0.2 ns, load 10 fF (annotate SDF for\n"
+            "// real timing). Polymorphic cells\n"
             "// (jw_p*) are modelled with their normal, above-brownout function.\n"
             "`timescale 1ns/1ps\n\n" + "\n\n".join(mods) + "\n")
     os.makedirs(os.path.dirname(a.out), exist_ok=True)

@@ -50,49 +50,9 @@ place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_i
 # cells by placement blockages (filled with jw_fill_* later).  Metal5 straps (horizontal)
 # only meet Metal4, so they can lie anywhere.
 stage pdn
-# Strap pitch: the free row segment between two strap channels holds two of the widest
-# cells (the key flops), so the blockages never make a cell unplaceable.
-set maxw 0
-foreach inst [$block getInsts] { set maxw [expr {max($maxw, [[$inst getMaster] getWidth])}] }
-set maxw [expr {$maxw / double($dbu)}]
-set strap_w 1.80
-set strap_s 1.20 ;# VDD and VSS straps side by side in one cell-free channel
-set strap_pitch [expr {0.96 * ceil((2 * $maxw + 12.0) / 0.96)}]
-set strap_x {}
-# every strap pdngen will draw (it repeats the pair at the pitch up to the core edge)
-for {set x [expr {$cx + $strap_pitch / 2}]} {$x + 2 * $strap_w + $strap_s <= $cx + $cw} {set x [expr {$x + $strap_pitch}]} {
-    lappend strap_x $x
-    set bx0 [expr {round(($x - 2.40) * $dbu)}]
-    set bx1 [expr {round(($x + 2 * $strap_w + $strap_s + 2.40) * $dbu)}]
-    odb::dbBlockage_create $block $bx0 [expr {round($cy * $dbu)}] $bx1 [expr {round(($cy + $ch) * $dbu)}]
-}
-add_global_connection -net VDD -pin_pattern {^VDD$} -power
-add_global_connection -net VSS -pin_pattern {^VSS$} -ground
-global_connect
-set_voltage_domain -power VDD -ground VSS
-define_pdn_grid -name core -voltage_domains Core -pins {Metal5}
-add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width $strap_w -pitch $strap_pitch \
-    -offset [expr {[lindex $strap_x 0] - $cx}] -spacing $strap_s
-puts "strap pitch $strap_pitch um (widest cell $maxw um), straps at $strap_x"
-add_pdn_stripe -grid core -layer Metal5 -width $strap_w -pitch 60.48 -offset 15.12 \
-    -spacing [expr {60.48 / 2 - $strap_w}]
-add_pdn_connect -grid core -layers {Metal1 Metal4}
-add_pdn_connect -grid core -layers {Metal4 Metal5}
+source $jw_root/flow/orfs/pdn.tcl
 pdngen
-# each Metal4 strap (and so each via stack down to the rails) must lie in a cell-free channel
-set blk_x {}
-foreach b [$block getBlockages] { set bb [$b getBBox]; lappend blk_x [list [$bb xMin] [$bb xMax]] }
-foreach net {VDD VSS} {
-    foreach sw [[$block findNet $net] getSWires] {
-        foreach w [$sw getWires] {
-            if {[$w isVia] || [[$w getTechLayer] getName] ne "Metal4"} { continue }
-            set ok 0
-            foreach r $blk_x { if {[$w xMin] >= [lindex $r 0] && [$w xMax] <= [lindex $r 1]} { set ok 1 } }
-            if {!$ok} { jw_fail "$net Metal4 strap at x=[expr {[$w xMin] / double($dbu)}] outside the cell-free channels" }
-        }
-    }
-}
+jw_check_strap_channels $block
 
 # ---- placement -------------------------------------------------------------------------
 stage global_placement

@@ -7,7 +7,7 @@
 JWF_DIR      := build/flow
 JWF_BLOCK    := $(JWF_DIR)/block
 JWF_THREADS  ?= $(shell nproc)
-JWF_PERIOD   ?= 20.0
+JWF_PERIOD   ?= 40.0
 JWF_UTIL     ?= 0.50
 JWF_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 JWF_MAP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
@@ -92,3 +92,41 @@ $(JWF_BLOCK)/sta.txt: $(JWF_BLOCK)/jw_key_bank.def flow/sta.tcl $(JWF_LIBS_STA)
 block: $(JWF_BLOCK)/drc.ok $(JWF_BLOCK)/lvs.ok $(JWF_BLOCK)/sta.txt
 	python3 flow/block_report.py $(JWF_BLOCK) $(JWF_PERIOD) "$(JWF_LIB_TYP)" > reports/block.md
 	@cat reports/block.md
+
+# ---- orfs-block ------------------------------------------------------------------------
+# The documented ORFS path (docs/using-in-a-block.md), tested: jw_key_bank (2 x 32 key bits)
+# through OpenROAD-flow-scripts on the ihp-sg13g2 platform (flow/orfs/config.mk), synthesis
+# to final GDS, then the kit's KLayout DRC on ORFS's 6_final.gds and reports/orfs_block.md.
+# Everything ORFS writes goes under build/orfs (WORK_HOME).  The library views (LEF, GDS,
+# Liberty) are copied to build/orfs/lib first, so a regeneration during the run cannot mix
+# views.
+FLOW_HOME    ?= /opt/orfs/flow
+ORFS_WORK    := $(CURDIR)/build/orfs
+ORFS_VIEWS   := $(ORFS_WORK)/lib
+ORFS_RUN     := $(ORFS_WORK)/results/ihp-sg13g2/jw_key_bank/base
+ORFS_CORES   ?= $(shell nproc)
+ORFS_MAKE    := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -f $(FLOW_HOME)/Makefile \
+                DESIGN_CONFIG=$(CURDIR)/flow/orfs/config.mk WORK_HOME=$(ORFS_WORK) \
+                JW_VIEWS=$(ORFS_VIEWS) NUM_CORES=$(ORFS_CORES) FLOW_HOME=$(FLOW_HOME)
+
+.PHONY: orfs-block orfs-block-flow orfs-block-drc
+orfs-block-flow: build/library.stamp
+	rm -rf $(ORFS_WORK) && mkdir -p $(ORFS_VIEWS)
+	cp build/jolt_warden.gds $(LEF) views/lib/jolt_warden_*.lib $(ORFS_VIEWS)/
+	@date +%s > $(ORFS_WORK)/start.secs
+	cd $(ORFS_WORK) && $(ORFS_MAKE) finish > $(ORFS_WORK)/orfs.log 2>&1 \
+	    || { tail -40 $(ORFS_WORK)/orfs.log; exit 1; }
+	@date +%s > $(ORFS_WORK)/flow_end.secs
+
+# kit DRC on ORFS's final GDS: extra rules on, density off (block below the density
+# windows' meaningful size), as for make block.
+orfs-block-drc:
+	@s=$$(date +%s); DRC_MP=$(ORFS_CORES) signoff/drc_cell.sh $(ORFS_RUN)/6_final.gds jw_key_bank \
+	    $(ORFS_WORK)/drc || true; echo $$(( $$(date +%s) - s )) > $(ORFS_WORK)/drc.secs
+
+orfs-block:
+	$(MAKE) orfs-block-flow
+	$(MAKE) orfs-block-drc
+	python3 flow/orfs/report.py $(ORFS_WORK) > reports/orfs_block.md
+	@cat reports/orfs_block.md
+	@python3 flow/orfs/report.py --check $(ORFS_WORK)

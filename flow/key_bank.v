@@ -27,7 +27,7 @@ module jw_key_bank #(parameter WORDS = 4, parameter AW = 2, parameter GROUP = 8)
   generate
     for (w = 0; w < WORDS; w = w + 1) begin : word
       wire wsel = we && (waddr == w);
-      for (b = 0; b < 32; b = b + 1) begin : bit
+      for (b = 0; b < 32; b = b + 1) begin : kbit
         if (b % GROUP == 0) begin : grp
           jw_pclkbuf_1 ckbuf (.A(clk), .X(kclk[(32*w+b)/GROUP]));
         end

@@ -25,6 +25,10 @@ P = dict(
     lg2=1.20,                # latch asymmetry: Q_N-stage (gate 2) gating NMOS length (> lg)
     lbuf2=0.90,              # latch asymmetry: Q-stage first buffer inverter nmos length
     wbn=0.30, wbp=0.86,      # output buffer
+    lgc=0.0,                 # clock buffer: gating NMOS length of the sense stage (0 = lg)
+    wcg=0.43, lcg=3.40, ncg=4,  # clock buffer: nmos coupling capacitor, gate en, channel g
+    nkeep=4, lkeep=3.00,     # clock buffer: series pmos keeper VDD -> s, gate en (on once tripped)
+    cbmpc=1,                 # clock buffer: keep the pmos g <-> VDD capacitor MPC (1) or not (0)
 )
 
 class Cell:
@@ -149,22 +153,34 @@ Gating pair (sets VB, size together): MNG2x (gating NMOS) and MNG3 (threshold dr
     pgate(c, P, "x", "A", "B", "Y", "g")
     cells.append(c)
     c = Cell("jw_pclkbuf_1", ["A"], ["X"], comment="""
-jw_pclkbuf_1: polymorphic buffer / always-off gate: X = A above VB, X = 0 below VB.
-z = ratioed node: strong pull-up MPA (gate A) || weak always-on pull-up (MPH+MPW),
-pull-down MNA gated by MNG2x (gate = threshold-dropped node g).  Below VB the weak
-pull-up beats the gated pull-down, z = 1 and X = !z = 0 whatever A.
+jw_pclkbuf_1: polymorphic clock gate: X = A above VB, X = 0 below VB.
+Sense stage (independent of A): ratioed node s, weak always-on pull-up (MPH*+MPW)
+vs the gating NMOS MNG2 (gate = threshold-dropped node g); en = !s; X = A & en.
+Coupling capacitor MNC (nmos, gate en, channel = g) in place of the pmos g <-> VDD
+capacitor: while en = VDD it couples g to the supply (fast reaction to a dip); once
+tripped (en = 0) its channel is gone, so a rising supply no longer lifts g above its
+static value, and the trip itself kicks g down (hysteresis on the rising supply).
 """)
-    gating_gen(c, P, "g")
-    z, h = "z", "h"
-    header(c, P, h)
-    c.mos("MPW", "p", z, "VSS", h, P["wpu"], P["lpu"])
-    c.mos("MNA", "n", z, "A", "n", P["wpd"], 0.45)
-    c.mos("MPA", "p", z, "A", "VDD", 0.50, 0.40, newcol=False)
+    gating_gen(c, dict(P, lcap=P["lcap"] if P["cbmpc"] else 0), "g")
+    header(c, P, "h")
+    c.mos("MPW", "p", "s", "VSS", "h", P["wpu"], P["lpu"])
     for f in range(P["ngf"]):
-        c.mos("MNG2%s" % ("" if P["ngf"] == 1 else "_%d" % f), "n", "n", "g", "VSS", P["wg"], P["lg"])
-    inv(c, "IX0", z, "X", wn=0.50, wp=0.86)
-    c.mos("MNIX1", "n", "X", z, "VSS", 0.50, 0.45)
-    c.mos("MPIX1", "p", "X", z, "VDD", 0.86, 0.40, newcol=False)
+        c.mos("MNG2%s" % ("" if P["ngf"] == 1 else "_%d" % f), "n", "s", "g", "VSS", P["wg"], P["lgc"] or P["lg"])
+    for f in range(P["ncg"] if P["wcg"] > 0 else 0):
+        c.mos("MNC%s" % ("" if P["ncg"] == 1 else "_%d" % f), "n", "g", "en", "g", P["wcg"], P["lcg"])
+    top = "VDD"
+    for k in range(P["nkeep"]):
+        nx = "s" if k == P["nkeep"] - 1 else "k_%d" % k
+        c.mos("MPK%d" % k, "p", nx, "en", top, P["wpu"], P["lkeep"])
+        top = nx
+    inv(c, "IE", "s", "en", wn=0.30, wp=0.50)
+    c.mos("MNX0", "n", "xb", "A", "m", 0.50, 0.45)
+    c.mos("MPX0", "p", "xb", "A", "VDD", 0.50, 0.40, newcol=False)
+    c.mos("MNX1", "n", "m", "en", "VSS", 0.50, 0.45)
+    c.mos("MPX1", "p", "xb", "en", "VDD", 0.50, 0.40, newcol=False)
+    inv(c, "IX0", "xb", "X", wn=0.50, wp=0.86)
+    c.mos("MNIX1", "n", "X", "xb", "VSS", 0.50, 0.45)
+    c.mos("MPIX1", "p", "X", "xb", "VDD", 0.86, 0.40, newcol=False)
     cells.append(c)
     c = Cell("jw_pdlat_1", ["D", "GATE"], ["Q", "Q_N"], comment="""
 jw_pdlat_1: polymorphic NOR D-latch, transparent for GATE=1, holds for GATE=0 above VB;

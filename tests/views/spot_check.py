@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Spot check of the Liberty tables: a few table points are re-simulated in
-a separate ngspice run (batch ngspice binary, one cell instance, the kit's
+a separate ngspice run (batch ngspice binary, one instance of the cell's Magic R+C
+extraction build/extract/<cell>.spice, the kit's
 `.lib cornerMOShv.lib <section>`, measurements with .meas) and compared
 with the values read from views/lib/*.lib.  Pass: every point within 2 %.
 
@@ -18,12 +19,13 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "char"))
 import libparse  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NGDIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 OUT = os.path.join(ROOT, "build", "tests", "views", "spot")
+NETLISTS = os.path.join(ROOT, "build", "extract")
 TOL = 0.02
 
 LIBS = {"typ": ("jolt_warden_typ_3p30V_25C.lib", "mos_tt"),
@@ -41,17 +43,26 @@ POINTS = [
     ("fast", "jw_a21oi_1", "A1", "Y", "cell_rise", 4, 6, {"A2": 1, "B1": 0}),
     ("typ", "jw_dfrbp_1", "CLK", "Q", "cell_rise", 3, 3, {"RESET_B": 1}),
     ("slow", "jw_dfrbp_1", "CLK", "Q", "fall_transition", 2, 5, {"RESET_B": 1}),
+    ("typ", "jw_pdff_1", "CLK", "Q", "cell_rise", 1, 4, {}),
+    ("fast", "jw_pdff_1", "CLK", "Q_N", "cell_rise", 5, 2, {}),
 ]
 
 
+def netlist(cell):
+    """The cell's Magic R+C extraction (what the Liberty was characterized from)."""
+    path = os.path.join(NETLISTS, cell + ".spice")
+    if not os.path.exists(path):
+        sys.exit(f"spot_check: {path} missing (make extract)")
+    return path
+
+
 def subckt(cell):
-    """cells/<cell>.cdl with the hv M-lines written as X-instances."""
+    """The extracted subckt, without top-level .end lines."""
     out = []
-    with open(os.path.join(ROOT, "cells", cell + ".cdl")) as f:
+    with open(netlist(cell)) as f:
         for line in f:
-            t = line.split()
-            if t and t[0][0] in "Mm" and len(t) > 5 and t[5].startswith("sg13_hv_"):
-                line = "X" + line
+            if line.strip().lower() == ".end":
+                continue
             out.append(line.rstrip("\n"))
     return "\n".join(out)
 
@@ -72,7 +83,8 @@ def lib_point(lib, cell, rel, out, table, i, j):
 
 
 def ports(cell):
-    with open(os.path.join(ROOT, "cells", cell + ".cdl")) as f:
+    """Port names in the extracted .subckt order (Magic writes them in label order)."""
+    with open(netlist(cell)) as f:
         for line in f:
             t = line.split()
             if t and t[0].upper() == ".SUBCKT" and t[1] == cell:
@@ -92,15 +104,15 @@ def run_point(n, pt, lib, V, section, T):
     meas_trig = None
     if ttype == "rising_edge":
         # flop: D=0 captured at the first clock, D=1 (or 0) before the second
-        t1, t2 = 10.0, 40.0
+        t1, t2 = 20.0, 80.0
         dnew = 1 if orise == (out == "Q") else 0
         srcs.append(f"vclk clk 0 pwl(0 0 {t1 - ramp / 2}n 0 {t1 + ramp / 2}n {V} "
-                    f"{t1 + 10 - ramp / 2}n {V} {t1 + 10 + ramp / 2}n 0 "
+                    f"{t1 + 20 - ramp / 2}n {V} {t1 + 20 + ramp / 2}n 0 "
                     f"{t2 - ramp / 2}n 0 {t2 + ramp / 2}n {V})")
-        srcs.append(f"vd d 0 pwl(0 {V * (1 - dnew)} 25n {V * (1 - dnew)} 25.2n {V * dnew})")
+        srcs.append(f"vd d 0 pwl(0 {V * (1 - dnew)} 50n {V * (1 - dnew)} 50.2n {V * dnew})")
         nodes = {"CLK": "clk", "D": "d"}
         trig_edge = "RISE=2"
-        tstop = t2 + 40
+        tstop = t2 + 60
     else:
         pos = sense == "positive_unate"
         irise = orise if pos else not orise

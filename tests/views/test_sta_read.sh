@@ -15,6 +15,7 @@ for lib in "$ROOT"/views/lib/jolt_warden_typ_3p30V_25C.lib \
         echo "missing $lib"; fail=1; continue
     fi
     tcl=$OUT/sta_$name.tcl
+    python3 "$ROOT/tests/views/power_netlist.py" "$lib" > "$OUT/power_$name.v" || fail=1
     {
         echo "read_liberty $lib"
         for c in "$ROOT"/cells/*.cdl; do
@@ -22,6 +23,12 @@ for lib in "$ROOT"/views/lib/jolt_warden_typ_3p30V_25C.lib \
             echo "if {[get_lib_cells -quiet $name/$cell] == {}} { puts \"MISSING $cell\" }"
         done
         echo "puts \"cells [llength [get_lib_cells $name/*]]\""
+        # a small netlist of every cell with pins, powered: OpenSTA must read the
+        # internal-power tables (a power template with a timing variable crashes it here)
+        echo "read_verilog $OUT/power_$name.v"
+        echo "link_design jw_power_check"
+        echo "create_clock -name clk -period 40 [get_ports clk]"
+        echo "report_power"
         echo "exit"
     } > "$tcl"
     log=$OUT/sta_$name.log

@@ -20,13 +20,16 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "char"))
 import libparse  # noqa: E402
 
 VLOG = os.path.join(ROOT, "views", "verilog", "jolt_warden.v")
 LIBDIR = os.path.join(ROOT, "views", "lib")
 TYP = os.path.join(LIBDIR, "jolt_warden_typ_3p30V_25C.lib")
 BUILD = os.path.join(ROOT, "build", "tests", "views")
+# ns between input changes: above the slowest typical delay and check limit of the models
+# (the polymorphic storage cells: about 10 ns clock->Q)
+STEP = 40
 
 
 def lib_eval(expr, vals):
@@ -200,7 +203,7 @@ def main():
                     state = lib_eval(din, vals)
                 steps.append((dict(vals), outputs(vals, state) if state is not None else None))
         for vals, exp in steps:
-            body.append("    " + " ".join(f"{c}_{p} = 1'b{v};" for p, v in vals.items()) + " #1;")
+            body.append("    " + " ".join(f"{c}_{p} = 1'b{v};" for p, v in vals.items()) + f" #{STEP};")
             if exp is None:
                 continue
             for o, v in exp.items():
@@ -229,7 +232,6 @@ def main():
         errors.append("iverilog: " + "\n".join(msgs))
     else:
         r = subprocess.run(["vvp", "-n", exe], capture_output=True, text=True)
-        print(r.stdout.strip().splitlines()[-1] if r.stdout.strip() else r.stderr)
         for l in r.stdout.splitlines():
             if l.startswith("FAIL"):
                 errors.append(l)

@@ -31,7 +31,8 @@ YS
 if ! yosys -q -l "$OUT/map.log" -s "$OUT/map.ys" > /dev/null 2>&1; then
     tail -30 "$OUT/map.log"; echo "test_yosys_map: FAIL (yosys)"; exit 1
 fi
-sed -n '/Number of cells/,/Chip area/p' "$OUT/map.log" | tail -25
+sed -n '/^[0-9]*\. Printing statistics/,/Chip area/p' "$OUT/map.log" | grep -E 'jw_|Chip area'
+
 # gate-level netlist vs RTL
 sed 's/module jw_map_test/module jw_map_test_gl/' "$OUT/mapped.v" > "$OUT/mapped_gl.v"
 cat > "$OUT/tb_map.v" <<'TB'
@@ -66,7 +67,7 @@ if ! iverilog -g2005 -o "$OUT/tb_map.vvp" "$ROOT/views/verilog/jolt_warden.v" \
         "$ROOT/tests/views/map_design.v" "$OUT/mapped_gl.v" "$OUT/tb_map.v" 2> "$OUT/iverilog.log"; then
     cat "$OUT/iverilog.log"; echo "test_yosys_map: FAIL (iverilog)"; exit 1
 fi
-res=$(vvp -n "$OUT/tb_map.vvp" | tail -1)
+res=$(vvp -n "$OUT/tb_map.vvp" | grep '^mismatches')
 echo "$res"
 [ "$res" = "mismatches 0" ] || { echo "test_yosys_map: FAIL (simulation)"; exit 1; }
 echo "test_yosys_map: OK"

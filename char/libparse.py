@@ -1,5 +1,6 @@
-"""Minimal Liberty reader for the view tests (groups, simple and complex
-attributes); independent of char/liberty.py."""
+"""Minimal Liberty reader (groups, simple and complex attributes) and table look-ups,
+for the view tests, the datasheets and the Verilog writer; independent of
+char/liberty.py, which writes the files."""
 
 import re
 
@@ -93,3 +94,53 @@ def table(g):
 def read(path):
     with open(path) as f:
         return parse(f.read())
+
+
+def interp(xs, x):
+    """index and weight for linear interpolation/extrapolation of x in xs."""
+    if len(xs) == 1:
+        return 0, 0, 0.0
+    i = max(0, min(len(xs) - 2, sum(1 for v in xs if v <= x) - 1))
+    return i, i + 1, (x - xs[i]) / (xs[i + 1] - xs[i])
+
+
+def table_at(lib, g, x1, x2):
+    """Value of a 1-D or 2-D Liberty table at (x1 = slew, x2 = load), bilinear."""
+    tpl = lib.one("lu_table_template", g.args[0]) if g.args else None
+
+    def index(k):
+        if k in g.complex:
+            return floats(g.complex[k][0][0])
+        if tpl is not None and k in tpl.complex:
+            return floats(tpl.complex[k][0][0])
+        return None
+    vals = table(g)
+    i1, i2 = index("index_1"), index("index_2")
+    var1 = tpl.attrs.get("variable_1", "") if tpl is not None else ""
+    if i2 is None:                                  # 1-D
+        xs, x = i1, (x2 if "capacitance" in var1 else x1)
+        row = vals[0]
+        a, b, t = interp(xs, x)
+        return row[a] + t * (row[b] - row[a])
+    if "capacitance" in var1:                       # kit order: load first
+        x1, x2 = x2, x1
+    a, b, t = interp(i1, x1)
+    c, d, u = interp(i2, x2)
+    top = vals[a][c] + u * (vals[a][d] - vals[a][c])
+    bot = vals[b][c] + u * (vals[b][d] - vals[b][c])
+    return top + t * (bot - top)
+
+
+def typical_arcs(lib, cell, slew, load):
+    """[(related, pin, timing_type, {table: value at (slew, load)})] of a cell group."""
+    out = []
+    for pin in cell.sub("pin"):
+        for t in pin.sub("timing"):
+            vals = {}
+            for g in t.groups:
+                if g.kind in ("cell_rise", "cell_fall", "rise_transition",
+                              "fall_transition", "rise_constraint", "fall_constraint"):
+                    vals[g.kind] = table_at(lib, g, slew, load)
+            out.append((t.attrs.get("related_pin", "").strip('"'), pin.args[0],
+                        t.attrs.get("timing_type", "combinational"), vals))
+    return out

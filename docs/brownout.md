@@ -43,7 +43,32 @@ old shared header the fighting stage pulled the other stage's high `z` ~1 V belo
 buffer drew crowbar current (that was most of the old 4.6 uA).
 
 Flop: master (row 0, GATE=!CLK) + slave (row 1, GATE=CLK), 94 devices, double height.
-Clock buffer: as before (weak always-on pull-up vs gated pull-down), same reference.
+Clock buffer (revision 3, finding 2): the gating is taken out of the clock path.  Same gating
+node g (divider + MPC) as the storage cells; an A-independent **sense stage** (header MPH0..2 +
+MPW vs MNG2, node s) drives `en = !s`; `X = A & en` (static NAND2 + 2-finger inverter).
+Two additions give upward hysteresis:
+
+```
+ VDD --MPH0-MPH1-MPH2--MPW--+-- s --[inv]-- en --+--[NAND2]--[inv x2]-- X
+ VDD --MPK0-MPK1-MPK2-MPK3--+  (gate en)         |      A --+
+                            |                    |
+                         MNG2 (gate g)       MNC_0..3: nmos, gate en, channel on g
+                            |
+                           VSS
+```
+
+* MPK0..3: pmos keeper on s (4 x w=0.30 l=3.00 in series, gate en): on only once tripped
+  (en = 0), so it raises the release point and leaves the falling threshold alone.  Its gate is
+  en, not X, so the clock (A) does not toggle it.
+* MNC_0..3: nmos capacitor (4 x w=0.43 l=3.40), gate en, source/drain on g: when the stage trips,
+  en falls and the channel charge kicks g down.  At -40 C the divider carries ~10 pA at VB
+  (ss), so a kick of ~0.1..0.2 V on g is not undone on a 30 us ramp; this cancels the
+  overshoot of g that MPC causes on a rising supply (g clamped by the bottom diodes at
+  C*dV/dt ~ 1 nA, i.e. ~100x its static current), which was the cause of finding 2.  At 125 C the
+  kick decays in ~1 us and the keeper sets the release point.
+A keeper alone (gated by X, on z) was tried first on the CDL: its hysteresis grows with
+temperature while the dynamic error shrinks with it (3-pmos keeper: release 112 mV below VB at
+ss -40 C but 684 mV above at tt 125 C), so no size works for both; the kick cap fixes the cold side.
 
 ## Measured (extracted layout, ngspice-45, cornerMOShv.lib)
 
@@ -75,7 +100,7 @@ VB = 1.82 + 0.169/W (rms 10 mV) better than a straight line (rms 33 mV), unlike 
 45 nm relation of the paper.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
 sweep, which is what centres it in the window; wider gating would move VB towards 1.65 V.
 
-### Brown-out benches (`make brownout`, reports/brownout.md): FAIL (2 real findings)
+### Brown-out benches (`make brownout`, reports/brownout.md): FAIL (2 of 60 rows: flop ramp at mos_ss -40 C)
 
 Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ramp
 (3.3 -> 1.0 V in 30 us, 5 us, back in 30 us) and 200 ns dip to 1.0 V (3 ns edges).
@@ -85,8 +110,10 @@ Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ram
   10.0..14.7 ns (ss).  **Worst at mos_ss: 16.0 ns** (goal 20 ns, limit 100 ns, dip 200 ns).
   Ramp (77 mV/us): 0.22..2.97 us after VB, i.e. the storage cells trigger 17..229 mV below the
   gate's VB (worst: flop, mos_ss -40 C).  Data kept above VB in all cases (no false trigger).
-* Clock buffer, dip: X < 0.1 VDD 34..43 ns (tt) / 59..63 ns (ss) after VDD crosses VB, held until
-  VDD is back above 2.7 V: passes.  No false trigger at VDD >= 3.0 V anywhere.
+* Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.6 ns (tt) / 40.8..42.7 ns (ss) after VDD
+  crosses VB (was 34..63 ns); X stays 0 until VDD is back at 3.3 V (at -40 C the release comes
+  several us after the end of the dip: the kicked g recovers through the pA divider).  Ramp:
+  all 12 clock-buffer rows pass, see finding 2.  No false trigger at VDD >= 3.0 V anywhere.
 * **Finding 1 (circuit): recovery after the dip is Q = 1, Q_N = 0, not Q = 0.**  After the slow
   ramp all cells recover to Q = 0, Q_N = 1 as designed; after the fast dip all of them (latch and
   flop, both data, both corners, all temperatures) recover to Q = 1, Q_N = 0.  The result is still
@@ -100,14 +127,29 @@ Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ram
   latch recovers to Q = 0, Q_N = 1 after the dip and after the ramp at mos_tt/ss/ff x -40/27/125 C
   (18 of 18 cases, both data), while the original CDL gives Q = 1 in 8 of 9 dip cases.  Needs
   mkcells sizing change (`lbuf2` moved to stage 1), regeneration, DRC/LVS, re-extraction.
-* **Finding 2 (circuit): on the slow rising ramp the clock buffer releases X below VB.**  X goes to 0
-  within 25 mV of VB on the falling ramp, but comes back (X > 0.1 VDD) at VDD = 2.16..2.41 V on the
-  rising ramp, up to 220 mV below VB (mos_ss -40 C: VB 2.627, release 2.406 V); the bench requires
-  X = 0 until VDD is back above VB and fails at all 6 ramp points.  A DC sweep (up and down) of the
-  extracted clock buffer shows its static threshold within 10 mV of VB with no hysteresis, so this
-  is a dynamic, slew-dependent shift of the gating node g (weak diode divider + coupling capacitor
-  MPC).  The storage cells leave the forbidden state at a similar voltage on the rising ramp
-  (2.30..2.37 V at -40 C), so no data leaks, but the clock is not gated up to VB.
+* **Finding 2 (circuit), fixed in revision 3: the clock buffer released X below VB on the slow
+  rising ramp** (old cell: up to 220 mV below VB, mos_ss -40 C: VB 2.627, release 2.406 V; cause: on
+  a rising supply MPC lifts g until the bottom diodes sink C*dV/dt ~ 1 nA, ~100x the divider's
+  static current at -40 C, so g overshoots its static value by ~0.1 V; the old buffer also sat
+  10..20 mV below VB statically).  Revision 3 (sense stage + keeper + kick capacitor, above),
+  extracted, `make brownout`:
+
+  | corner | T | VB | X -> 0 at VDD (fall) | X released at VDD (rise) | release - VB |
+  |---|---|---|---|---|---|
+  | mos_tt | -40 | 2.472 | 2.603 | 2.784 | +312 mV |
+  | mos_tt | 27 | 2.367 | 2.447 | 2.747 | +380 mV |
+  | mos_tt | 125 | 2.182 | 2.229 | 2.723 | +541 mV |
+  | mos_ss | -40 | 2.627 | 2.767 | 2.972 | +345 mV |
+  | mos_ss | 27 | 2.452 | 2.581 | 2.827 | +375 mV |
+  | mos_ss | 125 | 2.232 | 2.288 | 2.694 | +462 mV |
+
+  Slow check (1 ms ramps, extracted, all 5 corners x 3 T): X falls 27..52 mV above VB and is
+  released at 2.641..2.985 V (worst mos_ff 125 C 2.985 V, mos_ss -40 C 2.896 V), i.e. below 3.0 V
+  but with only 15 mV margin at mos_ff 125 C; on the 30 us ramp mos_ss -40 C releases at 2.972 V.
+  (The tt 27 C point of that slow check did not finish in ngspice; the 30 us ramp covers it.)
+  The falling trip moved up (positive "reaction": X stops before VDD reaches VB).
+* Remaining failure (not the clock buffer): the flop at mos_ss -40 C on the ramp reaches Q = Q_N = 1
+  2.59..2.64 us after VB, over the 2 us latch/flop ramp limit of run.py (the flop is unchanged).
 
 ### Monte Carlo (`make montecarlo`, reports/montecarlo.md): PASS
 
@@ -120,7 +162,8 @@ range 2.238..2.498 V, no copy equal across seeds; 3-sigma margins 577 mV (1.65 V
 ### Static supply current (`make tamper-iddq`, reports/tamper_iddq.md): PASS (< 20 uA), goal 1 uA not met
 
 3.3 V, mos_tt, 27 C, extracted: jw_pdlat_1 2.365 uA holding 0 or 1; jw_pdff_1 2.455 / 2.454 uA;
-jw_pnornand_1 0.090 uA (A = B) / 2.364 uA (A != B); jw_pclkbuf_1 0.090 uA (A=0) / 2.364 uA (A=1).
+jw_pnornand_1 0.090 uA (A = B) / 2.364 uA (A != B); jw_pclkbuf_1 2.365 uA for A = 0 and A = 1
+(revision 3: the sense stage draws its header current whatever A; was 0.090 / 2.364 uA).
 These are the values for the Liberty leakage of the four cells.
 
 ### Area (views/lef/jolt_warden.lef)
@@ -128,7 +171,7 @@ These are the values for the Liberty leakage of the four cells.
 | cell | size [um] | area [um2] |
 |---|---|---|
 | jw_pnornand_1 | 43.20 x 3.78 | 163.3 |
-| jw_pclkbuf_1 | 40.32 x 3.78 | 152.4 |
+| jw_pclkbuf_1 | 61.44 x 3.78 | 232.2 (rev 3; was 40.32 x 3.78 = 152.4) |
 | jw_pdlat_1 | 76.80 x 3.78 | 290.3 |
 | jw_pdff_1 | 75.84 x 7.56 | 573.4 |
 
@@ -175,9 +218,10 @@ the project's Python requirements should list it).
 ## Open problems
 * Dip recovery is Q = 1, Q_N = 0 (finding 1): candidate fix = long-nmos first buffer on the Q
   stage instead of the Q_N stage (CDL-verified only); needs regeneration + sign-off + re-run.
-* Clock buffer releases up to 220 mV below VB on a slow rising ramp (finding 2).
-* Clock buffer dip reaction 59..63 ns at mos_ss (inside the 100 ns limit, 3x the 20 ns aim of the
-  storage cells).
+* Clock buffer (rev 3): release margin to 3.0 V is thin (2.985 V mos_ff 125 C slow, 2.972 V mos_ss -40 C
+  ramp); area +52 % (8 extra long-device columns); after a dip at -40 C the clock restarts several us
+  after VDD is back.  Dip reaction 41..43 ns at mos_ss.
+* Flop ramp reaction at mos_ss -40 C 2.6 us > 2 us limit.
 * Static current 2.4 uA/bit: the 1 uA goal needs a longer header stack (area) or a
   sub-threshold-biased pull-up with its own VB re-centring.
 * Liberty leakage of these cells must be set to the measured static current (lead).

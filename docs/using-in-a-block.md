@@ -5,9 +5,12 @@ jolt-warden cells (its rows are `jw_hv_site`, not the kit's `CoreSite`). `make b
 (`flow/flow.mk`, scripts in `flow/`) is a complete worked example; this page says how to do
 the same in an OpenROAD-flow-scripts (ORFS) design on the `ihp-sg13g2` platform.
 
-The ORFS settings below follow ORFS's variable names; ORFS is not installed on the build
-machine, so the tested path is `make place-test` / `make block`, which run the same steps
-with the same tools.
+The ORFS path is tested: `make orfs-block` (`flow/flow.mk`) runs
+`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/orfs/config.mk finish` on a 2-word key bank
+(`flow/key_bank.v` with `WORDS 2`, 64 key bits) with WORK_HOME `build/orfs`, then the kit's KLayout DRC
+on ORFS's `6_final.gds`, and writes `reports/orfs_block.md` (zero detailed-route and kit DRC
+violations, slack at the typ / slow / fast corners). `flow/orfs/` is the design directory to
+copy: `config.mk`, `pdn.tcl`, `constraint.sdc` and the hooks below.
 
 ## Files
 
@@ -21,30 +24,57 @@ with the same tools.
 
 ## ORFS `config.mk`
 
+The tested file is `flow/orfs/config.mk`. Its jolt-warden settings are below, with `JW` set
+by hand (the file itself derives `JW` from its own path, and reads the views from a snapshot
+folder `JW_VIEWS` when `make orfs-block` gives one); the design part (`DESIGN_NAME`,
+`VERILOG_FILES`, `SDC_FILE`) is in the file.
+
 ```make
-export PLATFORM    = ihp-sg13g2
-export JW          = /path/to/jolt-warden
+export PLATFORM = ihp-sg13g2
+JW       := /path/to/jolt-warden
+JW_ORFS  := $(JW)/flow/orfs          # or your design directory with copies of these files
+export JW JW_ORFS                    # the hooks read them
 
 export ADDITIONAL_LEFS      = $(JW)/views/lef/jolt_warden.lef
 export ADDITIONAL_TYP_LIBS  = $(JW)/views/lib/jolt_warden_typ_3p30V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(wildcard $(JW)/views/lib/jolt_warden_slow_*.lib)
 export ADDITIONAL_FAST_LIBS = $(wildcard $(JW)/views/lib/jolt_warden_fast_*.lib)
 export ADDITIONAL_GDS       = $(JW)/build/jolt_warden.gds
+export CORNERS              = typ slow fast
+
+# The platform's config.mk is read after this file and sets these with '=':
+# without 'override' they silently become CoreSite / sg13g2_tiehi / sg13g2_buf_1 / sg13g2_buf_4.
+override export PLACE_SITE             = jw_hv_site
+override export TIEHI_CELL_AND_PORT    = jw_tiehi L_HI
+override export TIELO_CELL_AND_PORT    = jw_tielo L_LO
+override export MIN_BUF_CELL_AND_PORTS = jw_buf_2 A X
+override export ABC_DRIVER_CELL        = jw_buf_4
 
 # rows: single-height site, plus the double-height site for jw_dfrbp_1 / jw_pdff_1
-export PLACE_SITE       = jw_hv_site
 export ADDITIONAL_SITES = jw_hv_site_2h
 export MAKE_TRACKS      = $(JW)/tech/tracks.tcl
 
 # only jolt-warden cells: keep the kit's 1.2 V cells out
-export DONT_USE_CELLS      = sg13g2_*
-export TIEHI_CELL_AND_PORT = jw_tiehi L_HI
-export TIELO_CELL_AND_PORT = jw_tielo L_LO
-export MIN_BUF_CELL_AND_PORTS = jw_buf_2 A X
-export FILL_CELLS          = jw_fill_1 jw_fill_2 jw_fill_4
-export CTS_BUF_LIST        = jw_buf_2 jw_buf_4
-export TAPCELL_TCL         = $(JW)/flow/no_tap.tcl   # cells are self-tapped: no taps
-export PDN_TCL             = $(DESIGN_DIR)/pdn.tcl   # see "Power grid"
+export DONT_USE_CELLS = sg13g2_*
+export FILL_CELLS     = jw_fill_4 jw_fill_2 jw_fill_1
+export TAPCELL_TCL    = $(JW)/flow/no_tap.tcl   # cells are self-tapped: no taps
+export PDN_TCL        = $(JW_ORFS)/pdn.tcl      # see "Power grid"
+export PWR_NETS_VOLTAGES = VDD 3.3              # IR-drop report (platform default: 1.2)
+export GND_NETS_VOLTAGES = VSS 0.0
+
+# floorplan on the 0.48 x 0.42 um grid (see "Rules for the floorplan")
+export CORE_AREA = 9.60 7.56 310.08 309.96
+export DIE_AREA  = 0 0 319.68 317.52
+
+# clock tree on the root clock only (see "Polymorphic cells")
+export CTS_ARGS = -sink_clustering_enable -root_buf jw_buf_4 -buf_list {jw_buf_2 jw_buf_4} -clk_nets clk
+
+export PRE_FLOORPLAN_TCL     = $(JW_ORFS)/floorplan_pre.tcl  # dont_touch the tamper clock nets
+export POST_PDN_TCL          = $(JW_ORFS)/pdn_post.tcl       # Metal4 straps in the channels
+export POST_DETAIL_PLACE_TCL = $(JW_ORFS)/check_cells.tcl    # jw_* only, double-height rails,
+export POST_CTS_TCL          = $(JW_ORFS)/check_cells.tcl    #   key flops clocked directly
+export PRE_FINAL_REPORT_TCL  = $(JW_ORFS)/check_cells.tcl
+export POST_FINAL_REPORT_TCL = $(JW_ORFS)/final_post.tcl     # slack per corner
 ```
 
 On the IHP platform, macro and extra libraries are read from the per-corner variables
@@ -53,14 +83,29 @@ On the IHP platform, macro and extra libraries are read from the per-corner vari
 and well ties (latch-up clean alone), so no tap cells are needed.
 
 The ORFS platform still reads the kit's cell LEF and Liberty; `DONT_USE_CELLS = sg13g2_*`
-keeps synthesis, repair and CTS from using them.
+keeps synthesis, repair and CTS from using them (`check_cells.tcl` fails the run if any
+non-`jw_*` instance appears). No platform file needs changing.
+
+### What differs from the untested config this page used to give, and why
+
+| variable / file | was | now | why |
+|---|---|---|---|
+| `PLACE_SITE`, `TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT`, `MIN_BUF_CELL_AND_PORTS` | plain `export` | `override export` | the platform `config.mk` (included after the design config) assigns them with `=`; a plain assignment is silently replaced by the kit's `CoreSite` and `sg13g2_*` cells |
+| `ABC_DRIVER_CELL` | not set | `override export ... = jw_buf_4` | same: the platform sets `sg13g2_buf_4` |
+| `CTS_BUF_LIST` | `jw_buf_2 jw_buf_4` | `CTS_ARGS` with `-clk_nets clk -root_buf jw_buf_4` | CTS must build the tree on `clk` only, not through the `jw_pclkbuf_1` |
+| tamper clock | "mark those nets dont_touch" | `floorplan_pre.tcl` (PRE_FLOORPLAN hook) sets dont_touch on the `jw_pclkbuf_1` output nets, not on the instances | ORFS repairs timing already in the floorplan stage; a dont_touch *instance* makes CTS fail (ODB-0370: it must connect the tree to the `jw_pclkbuf_1` input) |
+| `CORE_AREA` / `DIE_AREA` | "or `CORE_UTILIZATION`" | explicit | with `CORE_UTILIZATION` the platform's `CORE_MARGIN` (17.5 um) puts the core origin off the 0.48 x 0.42 um grid |
+| `PDN_TCL` | copy of `flow/block.tcl` | `pdn.tcl` without `pdngen`, check in `POST_PDN_TCL` | ORFS calls `pdngen` itself after `PDN_TCL` |
+| `CORNERS`, `PWR_NETS_VOLTAGES` | not set | `typ slow fast`, `VDD 3.3` | timing at all three Liberty corners; the final IR-drop report assumed 1.2 V |
+| RTL | generate block `bit` | `kbit` | ORFS reads Verilog with `-sv`, where `bit` is a keyword |
+| clock period | 20 ns (`make block`) | 40 ns | with the characterized Liberty, `jw_pdff_1` at the slow corner (3.00 V, 125 C) has clk->Q 18.1 ns and setup 14.6 ns; 20 ns was set against the stand-in Liberty |
 
 ## Rules for the floorplan
 
 - **Core origin on a 0.48 x 0.42 um grid** (x a multiple of 0.48, y of 0.42); then every
   pin access point of every cell lies on the tracks of `tech/tracks.tcl` in any
-  orientation. Give `CORE_AREA` explicitly (e.g. origin 9.60, 7.56), or check the origin
-  that `CORE_UTILIZATION` produced.
+  orientation. Give `CORE_AREA` explicitly (e.g. origin 9.60, 7.56): with
+  `CORE_UTILIZATION` ORFS places the origin at `CORE_MARGIN`, off the grid.
 - **Double-height cells** (`jw_dfrbp_1`, `jw_pdff_1`) have VSS on both outer rails and VDD in
   the middle. With `-additional_sites jw_hv_site_2h` OpenROAD builds 2-row sites starting on
   the R0 rows (VSS at the bottom), so the legalizer puts them on VSS-VDD-VSS. `make
@@ -74,8 +119,10 @@ cells have Metal2 crossing their middle (VDD) rail, so a strap's via stack down 
 land on cell Metal2. `flow/block.tcl` therefore keeps each Metal4 strap pair (VDD and VSS side
 by side) in a narrow cell-free channel (placement blockage, later filled with `jw_fill_*`),
 spaced so that two of the widest cells fit between channels; Metal5 straps (to Metal4 only) are
-free. Copy that part of `flow/block.tcl` into your `pdn.tcl`, or create the blockages in a
-`FLOORPLAN` hook before placement.
+free. `flow/orfs/pdn.tcl` is that power grid (sourced by `flow/block.tcl`, and ORFS's `PDN_TCL`) (blockages
+are made there, before placement; ORFS's fill step fills the channels with `jw_fill_*`), and
+`flow/orfs/pdn_post.tcl` (`POST_PDN_TCL`) fails the run if a Metal4 strap lies outside a
+channel.
 
 ## Polymorphic (tamper) cells
 
@@ -83,12 +130,17 @@ free. Copy that part of `flow/block.tcl` into your `pdn.tcl`, or create the bloc
 synthesis never picks them. Instantiate them in the RTL. Keep an ordinary buffer from ever
 sitting between a `jw_pclkbuf_1` and the key flops it clocks: mark those nets `dont_touch`
 and leave them out of CTS (`clock_tree_synthesis -clk_nets` on the root clock only), as
-`flow/block.tcl` does; one `jw_pclkbuf_1` per 8 flops keeps the net short.
+`flow/block.tcl` does; one `jw_pclkbuf_1` per 8 flops keeps the net short. In ORFS:
+`CTS_ARGS` with `-clk_nets clk`, and `flow/orfs/floorplan_pre.tcl` as `PRE_FLOORPLAN_TCL`
+(dont_touch on the nets only; `check_cells.tcl` checks after placement, CTS and at the end
+that every `jw_pdff_1` is still clocked straight from a `jw_pclkbuf_1`).
 
 ## Sign-off
 
-- DRC: the kit's `run_drc.py` on the merged GDS, extra rules on; `--no_density` only for
-  a block too small for the density windows (then say so).
+- DRC: the kit's `run_drc.py` on the merged GDS (ORFS: `6_final.gds`), extra rules on;
+  `--no_density` only for a block too small for the density windows (then say so).
+  `make orfs-block` runs `signoff/drc_cell.sh` on ORFS's `6_final.gds` with `--no_density`
+  (the test block is 0.1 mm2).
 - LVS: the kit's `run_lvs.py` against a CDL made from `write_verilog -include_pwr_gnd`
   with the cells' `cells/<cell>.cdl` included (`flow/v2cdl.py`). `run_lvs.py` exits 0 on
   a mismatch: read "Netlists match" in its log (`signoff/lvs_cell.sh` does).

@@ -14,7 +14,7 @@ at every input combination.  Requirement (issue 4): holding latch/flop < 20 uA p
 | jw_pnornand_1 | A=0 B=1 | 2.364 |
 | jw_pnornand_1 | A=1 B=0 | 2.364 |
 | jw_pnornand_1 | A=1 B=1 | 0.090 |
-| jw_pclkbuf_1 | A=0 | 0.090 |
-| jw_pclkbuf_1 | A=1 | 2.364 |
+| jw_pclkbuf_1 | A=0 | 2.365 |
+| jw_pclkbuf_1 | A=1 | 2.365 |
 
 Worst holding current: 2.455 uA per bit (limit 20 uA: met; goal 1 uA: not met).
