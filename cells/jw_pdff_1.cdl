@@ -63,6 +63,7 @@ MPRsb rs gns mrs VDD sg13_hv_pmos w=0.86u l=0.40u
 MNG4s0 VDD VDD gds0 VSS sg13_hv_nmos w=0.30u l=3.40u
 MNG3s gds0 gds0 gs VSS sg13_hv_nmos w=0.30u l=3.40u
 MPCs VDD gs VDD VDD sg13_hv_pmos w=0.86u l=3.40u
+MPCsx VDD gs VDD VDD sg13_hv_pmos w=0.86u l=1.70u
 MNLs0_0 gs gs lks0 VSS sg13_hv_nmos w=0.52u l=0.45u
 MNLs0_1 gs gs lks0 VSS sg13_hv_nmos w=0.52u l=0.45u
 MNLs0_2 gs gs lks0 VSS sg13_hv_nmos w=0.52u l=0.45u

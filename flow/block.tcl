@@ -1,6 +1,6 @@
 # jw_key_bank: netlist to routed, filled block (OpenROAD).
-# Env: OUT (run dir), LIB (typical Liberty), SYN_NETLIST, JW_ROOT, CLOCK_PERIOD,
-#      CORE_UTIL, THREADS, JW_LEF.
+# Env: OUT (run dir), LIBS (Liberty files, one OpenROAD corner each), SYN_NETLIST, JW_ROOT,
+#      CLOCK_PERIOD, CORE_UTIL, THREADS, JW_LEF.
 source [file dirname [info script]]/common.tcl
 set out $::env(OUT)
 set_thread_count $::env(THREADS)
@@ -15,7 +15,11 @@ file delete -force $out/stages.log
 
 read_lef $tech_lef
 read_lef $jw_lef
-read_liberty $::env(LIB)
+# every corner at once: repair_design and the hold repair see the slow and fast tables too
+set corners {}
+foreach lib $::env(LIBS) { lappend corners [file rootname [file tail $lib]] }
+define_corners {*}$corners
+foreach lib $::env(LIBS) c $corners { read_liberty -corner $c $lib }
 read_verilog $::env(SYN_NETLIST)
 link_design jw_key_bank
 read_sdc $jw_root/flow/key_bank.sdc
@@ -70,7 +74,8 @@ set_wire_rc -signal -layer Metal3
 set_wire_rc -clock -layer Metal4
 set_dont_touch [get_nets kclk_*]
 estimate_parasitics -placement
-repair_design
+# margins: the routed (global-route) RC comes out above the placement estimate
+repair_design -slew_margin 20 -cap_margin 20
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after repair_design: $err" }
 
@@ -85,6 +90,14 @@ if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after CTS
 if {[jw_check_double_height $block] != 0} { jw_fail "double-height cells on wrong rails" }
 estimate_parasitics -placement
 report_clock_skew
+# CTS balances clk against nothing on the kclk side: the key flops behind the slow tamper
+# clock buffers capture late, so the ordinary flops they feed need hold buffers.
+repair_timing -hold -hold_margin 0.10
+estimate_parasitics -placement
+repair_design -slew_margin 20 -cap_margin 20
+detailed_placement
+if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after hold repair: $err" }
+estimate_parasitics -placement
 report_checks -path_delay min_max -format full_clock_expanded > $out/cts_timing.rpt
 
 # ---- routing ---------------------------------------------------------------------------

@@ -48,8 +48,8 @@ $(JWF_BLOCK)/synth.v: flow/key_bank.v flow/synth.tcl $(JWF_LIB_TYP)
 	    yosys -q -l $(JWF_BLOCK)/synth.log -c flow/synth.tcl
 
 $(JWF_BLOCK)/jw_key_bank.def: $(JWF_BLOCK)/synth.v flow/block.tcl flow/common.tcl flow/key_bank.sdc \
-                              tech/tracks.tcl $(JWF_LEF)
-	$(JWF_ENV) OUT=$(JWF_BLOCK) LIB=$(JWF_LIB_TYP) SYN_NETLIST=$< CLOCK_PERIOD=$(JWF_PERIOD) \
+                              flow/orfs/pdn.tcl tech/tracks.tcl $(JWF_LEF) $(JWF_LIBS_STA)
+	$(JWF_ENV) OUT=$(JWF_BLOCK) LIBS="$(JWF_LIBS_STA)" SYN_NETLIST=$< CLOCK_PERIOD=$(JWF_PERIOD) \
 	    CORE_UTIL=$(JWF_UTIL) THREADS=$(JWF_THREADS) \
 	    openroad -no_init -exit flow/block.tcl > $(JWF_BLOCK)/openroad.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/openroad.log; exit 1; }

@@ -29,6 +29,9 @@ P = dict(
     wcg=0.43, lcg=3.40, ncg=4,  # clock buffer: nmos coupling capacitor, gate en, channel g
     nkeep=4, lkeep=3.00,     # clock buffer: series pmos keeper VDD -> s, gate en (on once tripped)
     cbmpc=1,                 # clock buffer: keep the pmos g <-> VDD capacitor MPC (1) or not (0)
+    wcaps=0.86, lcaps=1.70,  # flop slave: extra g <-> VDD capacitor finger MPCsx (0 = none); its gs
+                             # route (double-height cell) adds ~4.4 fF to VSS, which weakens the
+                             # MPC coupling and delays the reaction on a slow ramp at -40 C
 )
 
 class Cell:
@@ -76,7 +79,7 @@ def nor2(c, p, a, b, y, m, row=0):
     c.mos("MN%sb" % p, "n", y, b, "VSS", 0.30, 0.45, row)
     c.mos("MP%sb" % p, "p", y, b, m, 0.86, 0.40, row, newcol=False)
 
-def gating_gen(c, P, g, row=0, sfx=""):
+def gating_gen(c, P, g, row=0, sfx="", xcap=False):
     """threshold-drop NMOS chain MNG3 (d=g=VDD, s=g) + coupling cap + diode-stack leak"""
     top = "VDD"
     for k in range(P["ndrop"] - 1):
@@ -87,6 +90,8 @@ def gating_gen(c, P, g, row=0, sfx=""):
         c.mos("MNG3%s%s" % (sfx, "" if P["ngf"] == 1 else "_%d" % f), "n", top, top, g, P["wg"], P["lch"], row)
     if P["lcap"] > 0:
         c.mos("MPC%s" % sfx, "p", "VDD", g, "VDD", P["wcap"], P["lcap"], row)
+    if xcap and P["wcaps"] > 0:
+        c.mos("MPC%sx" % sfx, "p", "VDD", g, "VDD", P["wcaps"], P["lcaps"], row)
     prev = g
     for i in range(P["nleak"]):
         nxt = "VSS" if i == P["nleak"] - 1 else "lk%s%d" % (sfx, i)
@@ -124,7 +129,7 @@ def pgate(c, P, p, a, b, y, g, row=0, h=None, lg=None, lbn=0.45, gsfx=""):
     c.mos("MPI%s0" % p, "p", zb, z, "VDD", 0.30, 0.40, row, newcol=False)
     inv(c, "I%s1" % p, zb, y, row, wn=P["wbn"], wp=P["wbp"])
 
-def latch(c, P, d, gate, q, qn, row=0, sfx="", dn=None):
+def latch(c, P, d, gate, q, qn, row=0, sfx="", dn=None, xcap=False):
     """polymorphic NOR latch: S=D&GATE, R=!D&GATE, Q=pNOR(R,Q_N), Q_N=pNOR(S,Q)"""
     gn, s, r, g = "gn" + sfx, "s" + sfx, "r" + sfx, "g" + sfx
     inv(c, "IG" + sfx, gate, gn, row, wp=0.5)
@@ -133,7 +138,7 @@ def latch(c, P, d, gate, q, qn, row=0, sfx="", dn=None):
         inv(c, "ID" + sfx, d, dn, row, wp=0.5)
     nor2(c, "S" + sfx, dn, gn, s, "ms" + sfx, row)   # S = D & GATE
     nor2(c, "R" + sfx, d, gn, r, "mr" + sfx, row)    # R = !D & GATE
-    gating_gen(c, P, g, row, sfx)
+    gating_gen(c, P, g, row, sfx, xcap)
     # one pull-up header per stage: a shared header would let the fighting stage
     # drag the high z of the other stage below VDD (crowbar current in its buffer)
     # designed asymmetry: the Q stage (1) pulls down harder than the Q_N stage (2)
@@ -195,7 +200,7 @@ row 1 slave).  CLK=0: slave holds the bit -> destroyed (Q=Q_N=1) below VB.
     # master: GATE = !CLK (transparent while CLK=0); slave: GATE = CLK, D=qm, Dn=qmn
     inv(c, "IC", "CLK", "ckn", 0, wp=0.5)
     latch(c, P, "D", "ckn", "qm", "qmn", 0, "m")
-    latch(c, P, "qm", "CLK", "Q", "Q_N", 1, "s", dn="qmn")
+    latch(c, P, "qm", "CLK", "Q", "Q_N", 1, "s", dn="qmn", xcap=True)
     cells.append(c)
     return cells
 

@@ -42,7 +42,13 @@ dip: stage 1 becomes NOR first and wins the race, so the latch always resolves t
 old shared header the fighting stage pulled the other stage's high `z` ~1 V below VDD and its
 buffer drew crowbar current (that was most of the old 4.6 uA).
 
-Flop: master (row 0, GATE=!CLK) + slave (row 1, GATE=CLK), 94 devices, double height.
+Flop: master (row 0, GATE=!CLK) + slave (row 1, GATE=CLK), 95 devices, double height.
+The slave's gating node `gs` carries a second coupling finger MPCsx (w=0.86 l=1.70, beside
+MPCs): its route across the double-height cell adds ~4.4 fF to VSS (extracted `gs` 11.8 fF vs
+7.4 fF for the latch's `g`), which weakened the MPC coupling so that on a slow falling ramp at
+mos_ss -40 C (divider current ~pA) `gs` stayed ~30 mV high and the flop tripped ~110 mV of VDD
+later than the latch (2.6 us after VB vs 1.1 us).  0.86 um is the template's widest pmos, hence
+a second finger rather than a wider MPCs.
 Clock buffer (revision 3, finding 2): the gating is taken out of the clock path.  Same gating
 node g (divider + MPC) as the storage cells; an A-independent **sense stage** (header MPH0..2 +
 MPW vs MNG2, node s) drives `en = !s`; `X = A & en` (static NAND2 + 2-finger inverter).

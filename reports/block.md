@@ -6,36 +6,38 @@ RTL `flow/key_bank.v`: write port (we, waddr[1:0], wdata[31:0]), registered read
 
 Sign-off notes: kit DRC `run_drc.py` with the extra rules (sg13g2_maximal) on and `--no_density` (a block this small is below the density windows' meaning), `--mp`. Kit LVS `run_lvs.py --run_mode=deep` (hierarchical; the default flat compare was stopped unfinished after 9 min of comparing), verdict read from the log ("Netlists match") plus the top cell present in the extracted netlist. SPEF: OpenROAD's global-route estimate with the tech LEF RC (no OpenRCX rules file in the kit for this OpenROAD).
 
-**Liberty: stand-in** (`flow/tmp_liberty.py`, areas from the LEF, uncharacterized linear timing): the timing numbers below are placeholders until `views/lib/` exists.
+Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`.
 
 | item | value |
 |---|---|
-| cells (without fill) | 524 |
-| fill cells | 5605 |
-| die / core (um) | 435.84 x 430.92 / 416.64 x 415.80 |
-| cell area (um2) | 87269.0 |
-| core utilization | 0.504 |
+| cells (without fill) | 556 |
+| fill cells | 5811 |
+| die / core (um) | 438.72 x 438.48 / 419.52 x 423.36 |
+| cell area (um2) | 89232.2 |
+| core utilization | 0.502 |
 | detailed-route DRC violations | 0 |
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
-| clock period | 20.00 ns |
-| `make block` wall time | 196 s |
+| clock period | 40.00 ns |
+| `make block` wall time | 719 s |
 
-Cells: jw_a21oi_1 1, jw_buf_2 11, jw_buf_4 29, jw_dfrbp_1 36, jw_inv_1 34, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
+Cells: jw_a21oi_1 1, jw_buf_2 6, jw_buf_4 61, jw_dfrbp_1 36, jw_inv_1 34, jw_inv_2 4, jw_inv_4 1, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
 
-Fill: jw_fill_1 393, jw_fill_2 370, jw_fill_4 4842
+Fill: jw_fill_1 404, jw_fill_2 519, jw_fill_4 4888
 
 ## Static timing (OpenSTA, routed netlist, global-route RC estimate)
 
 | corner | setup WNS (ns) | hold WNS (ns) | setup TNS (ns) | max slew viol. (any corner) | max cap viol. (any corner) |
 |---|---|---|---|---|---|
-| tmp_typ | 12.884 | 1.316 | 0.000 | 0 | 0 |
+| jolt_warden_fast_3p60V_m40C | 27.070 | 0.445 | 0.000 | 9 | 0 |
+| jolt_warden_slow_3p00V_125C | 6.493 | 0.341 | 0.000 | 9 | 0 |
+| jolt_warden_typ_3p30V_25C | 21.944 | 0.746 | 0.000 | 9 | 0 |
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.017; pdn 0.027; global_placement 0.037; detailed_placement 42.963; repair_design 43.161; cts 43.233; global_route 45.278; detailed_route 45.458; fill 81.437; write 81.492; done 81.609;
+floorplan 0.031; pdn 0.042; global_placement 0.053; detailed_placement 41.376; repair_design 41.913; cts 42.181; global_route 52.134; detailed_route 52.331; fill 91.214; write 91.282; done 91.553;
 
-kit DRC: 111 s. 
-kit LVS: 40 s. 
+kit DRC: 114 s. 
+kit LVS: 54 s. 
 
 
