@@ -211,7 +211,7 @@ def page(cell, libs, sizes, layouts, plots, vb):
                         f"{fmt(v.get('rise_transition'))} / {fmt(v.get('fall_transition'))}"]
             delay_rows.append(row)
         else:
-            row = [f"{rel} &#8594; {pin}", tt]
+            row = [f"{pin} vs {rel}", tt]
             for k, _, _ in CORNERS:
                 v = per.get(k, {})
                 row.append(f"{fmt(v.get('rise_constraint'))} / {fmt(v.get('fall_constraint'))}")

@@ -118,8 +118,10 @@ def header(w, data, name):
     lo, hi = int(round(b["slew_lo"] * 100)), int(round(b["slew_hi"] * 100))
     th = int(round(b["delay_th"] * 100))
     w.open(f"library ({name})")
+    src = ("Magic R+C extracted layout, device-less cells from their CDL"
+           if data["netlist_dir"].endswith("netlists") else f'{data["netlist_dir"]}/*{data["ext"]}')
     w(f'comment : "jolt-warden 3.3 V thick-oxide cells, IHP SG13G2 hv devices '
-      f'({data["model"]}), characterized with ngspice from {data["netlist_dir"]}/*{data["ext"]}";')
+      f'({data["model"]}), characterized with ngspice from {src}";')
     w(f'date : "{datetime.date.today().isoformat()}";')
     w('revision : "1.0";')
     w("delay_model : table_lookup;")

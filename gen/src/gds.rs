@@ -45,5 +45,28 @@ pub fn to_bytes(lib: &GdsLibrary) -> Result<Vec<u8>, String> {
     let mut buf = Vec::new();
     lib.write(&mut buf)
         .map_err(|e| format!("GDS write failed: {:?}", e))?;
+    fix_dates(&mut buf);
     Ok(buf)
+}
+
+/// gds21 stamps BGNLIB / BGNSTR with the current time; a fixed date (2000-01-01 00:00:00)
+/// makes the same cell give the same bytes, so sign-off and extraction caches keyed by the
+/// GDS hash hold across regenerations.
+fn fix_dates(buf: &mut [u8]) {
+    const BGNLIB: u8 = 0x01;
+    const BGNSTR: u8 = 0x05;
+    const DATE: [i16; 6] = [2000, 1, 1, 0, 0, 0];
+    let mut i = 0;
+    while i + 4 <= buf.len() {
+        let len = u16::from_be_bytes([buf[i], buf[i + 1]]) as usize;
+        if len < 4 || i + len > buf.len() {
+            break;
+        }
+        if (buf[i + 2] == BGNLIB || buf[i + 2] == BGNSTR) && len == 4 + 24 {
+            for (k, v) in DATE.iter().chain(DATE.iter()).enumerate() {
+                buf[i + 4 + 2 * k..i + 6 + 2 * k].copy_from_slice(&v.to_be_bytes());
+            }
+        }
+        i += len;
+    }
 }
