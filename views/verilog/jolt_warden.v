@@ -19,9 +19,9 @@ module jw_a21oi_1 (
   input A1, A2, B1;
   assign Y = ~((A1 & A2) | B1);
   specify
-    (A1 *> Y) = (0.249, 0.196);
-    (A2 *> Y) = (0.270, 0.188);
-    (B1 *> Y) = (0.264, 0.183);
+    (A1 *> Y) = (0.268, 0.208);
+    (A2 *> Y) = (0.287, 0.199);
+    (B1 *> Y) = (0.280, 0.194);
   endspecify
 endmodule
 `endcelldefine
@@ -40,7 +40,7 @@ module jw_buf_2 (
   input A;
   assign X = A;
   specify
-    (A *> X) = (0.192, 0.203);
+    (A *> X) = (0.211, 0.220);
   endspecify
 endmodule
 `endcelldefine
@@ -59,7 +59,7 @@ module jw_buf_4 (
   input A;
   assign X = A;
   specify
-    (A *> X) = (0.226, 0.233);
+    (A *> X) = (0.251, 0.255);
   endspecify
 endmodule
 `endcelldefine
@@ -85,17 +85,17 @@ module jw_dfrbp_1 (
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (0.548, 0.576);
-    (posedge CLK => (Q_N -: D)) = (0.460, 0.466);
-    (negedge RESET_B => (Q +: RESET_B)) = (0.000, 0.288);
-    (negedge RESET_B => (Q_N -: RESET_B)) = (0.405, 0.000);
-    $setup(D, posedge CLK, 0.167, notifier);
+    (posedge CLK => (Q +: D)) = (0.712, 0.762);
+    (posedge CLK => (Q_N -: D)) = (0.618, 0.601);
+    (negedge RESET_B => (Q +: RESET_B)) = (0.000, 0.324);
+    (negedge RESET_B => (Q_N -: RESET_B)) = (0.509, 0.000);
+    $setup(D, posedge CLK, 0.223, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
-    $width(posedge CLK, 0.261, 0, notifier);
-    $width(negedge CLK, 0.222, 0, notifier);
+    $width(posedge CLK, 0.377, 0, notifier);
+    $width(negedge CLK, 0.315, 0, notifier);
     $recovery(posedge RESET_B, posedge CLK, 0.000, notifier);
-    $removal(posedge RESET_B, posedge CLK, 0.170, notifier);
-    $width(negedge RESET_B, 0.145, 0, notifier);
+    $removal(posedge RESET_B, posedge CLK, 0.243, notifier);
+    $width(negedge RESET_B, 0.184, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -119,11 +119,11 @@ module jw_dlhq_1 (
   always @(notifier) IQ <= 1'bx;
   assign Q = IQ;
   specify
-    (D => Q) = (0.270, 0.374);
-    (posedge GATE => (Q +: D)) = (0.251, 0.409);
-    $setup(D, negedge GATE, 0.229, notifier);
+    (D => Q) = (0.326, 0.452);
+    (posedge GATE => (Q +: D)) = (0.310, 0.503);
+    $setup(D, negedge GATE, 0.268, notifier);
     $hold(negedge GATE, D, 0.000, notifier);
-    $width(posedge GATE, 0.122, 0, notifier);
+    $width(posedge GATE, 0.168, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -178,7 +178,7 @@ module jw_inv_1 (
   input A;
   assign Y = ~A;
   specify
-    (A *> Y) = (0.160, 0.172);
+    (A *> Y) = (0.167, 0.179);
   endspecify
 endmodule
 `endcelldefine
@@ -197,7 +197,7 @@ module jw_inv_2 (
   input A;
   assign Y = ~A;
   specify
-    (A *> Y) = (0.112, 0.118);
+    (A *> Y) = (0.120, 0.128);
   endspecify
 endmodule
 `endcelldefine
@@ -216,7 +216,7 @@ module jw_inv_4 (
   input A;
   assign Y = ~A;
   specify
-    (A *> Y) = (0.081, 0.084);
+    (A *> Y) = (0.094, 0.099);
   endspecify
 endmodule
 `endcelldefine
@@ -235,9 +235,9 @@ module jw_mux2_1 (
   input A0, A1, S;
   assign X = (A0 & ~S) | (A1 & S);
   specify
-    (A0 *> X) = (0.271, 0.327);
-    (A1 *> X) = (0.230, 0.322);
-    (S *> X) = (0.317, 0.386);
+    (A0 *> X) = (0.309, 0.390);
+    (A1 *> X) = (0.268, 0.369);
+    (S *> X) = (0.375, 0.461);
   endspecify
 endmodule
 `endcelldefine
@@ -256,8 +256,8 @@ module jw_nand2_1 (
   input A, B;
   assign Y = ~(A & B);
   specify
-    (A *> Y) = (0.168, 0.175);
-    (B *> Y) = (0.179, 0.166);
+    (A *> Y) = (0.177, 0.184);
+    (B *> Y) = (0.185, 0.174);
   endspecify
 endmodule
 `endcelldefine
@@ -276,8 +276,8 @@ module jw_nor2_1 (
   input A, B;
   assign Y = ~(A | B);
   specify
-    (A *> Y) = (0.239, 0.176);
-    (B *> Y) = (0.237, 0.194);
+    (A *> Y) = (0.256, 0.187);
+    (B *> Y) = (0.252, 0.204);
   endspecify
 endmodule
 `endcelldefine
@@ -296,9 +296,9 @@ module jw_o21ai_1 (
   input A1, A2, B1;
   assign Y = ~((A1 | A2) & B1);
   specify
-    (A1 *> Y) = (0.275, 0.172);
-    (A2 *> Y) = (0.273, 0.190);
-    (B1 *> Y) = (0.170, 0.198);
+    (A1 *> Y) = (0.294, 0.183);
+    (A2 *> Y) = (0.291, 0.202);
+    (B1 *> Y) = (0.178, 0.207);
   endspecify
 endmodule
 `endcelldefine
@@ -317,7 +317,7 @@ module jw_pclkbuf_1 (
   input A;
   assign X = A;
   specify
-    (A *> X) = (4.846, 0.250);
+    (A *> X) = (0.229, 0.271);
   endspecify
 endmodule
 `endcelldefine
@@ -342,12 +342,12 @@ module jw_pdff_1 (
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (9.751, 5.323);
-    (posedge CLK => (Q_N -: D)) = (7.605, 6.703);
-    $setup(D, posedge CLK, 7.598, notifier);
+    (posedge CLK => (Q +: D)) = (16.256, 7.534);
+    (posedge CLK => (Q_N -: D)) = (12.748, 10.350);
+    $setup(D, posedge CLK, 11.707, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
-    $width(posedge CLK, 7.649, 0, notifier);
-    $width(negedge CLK, 7.706, 0, notifier);
+    $width(posedge CLK, 12.096, 0, notifier);
+    $width(negedge CLK, 11.812, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -372,13 +372,13 @@ module jw_pdlat_1 (
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (D => Q) = (9.642, 4.863);
-    (posedge GATE => (Q +: D)) = (9.752, 5.323);
-    (D => Q_N) = (7.051, 6.631);
-    (posedge GATE => (Q_N -: D)) = (7.605, 6.703);
-    $setup(D, negedge GATE, 7.567, notifier);
+    (D => Q) = (18.592, 7.516);
+    (posedge GATE => (Q +: D)) = (18.767, 9.168);
+    (D => Q_N) = (12.286, 9.755);
+    (posedge GATE => (Q_N -: D)) = (14.029, 9.858);
+    $setup(D, negedge GATE, 13.561, notifier);
     $hold(negedge GATE, D, 0.000, notifier);
-    $width(posedge GATE, 7.649, 0, notifier);
+    $width(posedge GATE, 13.746, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -397,8 +397,8 @@ module jw_pnornand_1 (
   input A, B;
   assign Y = ~(A | B);
   specify
-    (A *> Y) = (2.369, 5.040);
-    (B *> Y) = (2.369, 5.040);
+    (A *> Y) = (4.072, 6.524);
+    (B *> Y) = (4.073, 6.524);
   endspecify
 endmodule
 `endcelldefine

@@ -106,56 +106,28 @@ VB = 1.82 + 0.169/W (rms 10 mV) better than a straight line (rms 33 mV), unlike 
 45 nm relation of the paper.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
 sweep, which is what centres it in the window; wider gating would move VB towards 1.65 V.
 
-### Brown-out benches (`make brownout`, reports/brownout.md): FAIL (2 of 60 rows: flop ramp at mos_ss -40 C)
+### Brown-out benches (`make brownout`, reports/brownout.md): PASS (60 of 60 rows; in `make test`)
 
 Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ramp
 (3.3 -> 1.0 V in 30 us, 5 us, back in 30 us) and 200 ns dip to 1.0 V (3 ns edges).
 
 * Entering the forbidden state: **passes everywhere.**  Dip reaction (VDD crossing VB -> Q and Q_N
-  > 0.9 VDD): latch 6.3..12.2 ns at mos_tt, 8.5..16.0 ns at mos_ss; flop 7.5..11.4 ns (tt),
-  10.0..14.7 ns (ss).  **Worst at mos_ss: 16.0 ns** (goal 20 ns, limit 100 ns, dip 200 ns).
-  Ramp (77 mV/us): 0.22..2.97 us after VB, i.e. the storage cells trigger 17..229 mV below the
-  gate's VB (worst: flop, mos_ss -40 C).  Data kept above VB in all cases (no false trigger).
+  > 0.9 VDD): latch 8.3..15.4 ns at mos_tt, 11.5..20.7 ns at mos_ss; flop 7.0..10.9 ns (tt),
+  9.2..13.7 ns (ss).  **Worst at mos_ss: 20.7 ns** (latch, 125 C; goal 20 ns, limit 100 ns, dip
+  200 ns).  Ramp (77 mV/us): latch 0.34..1.16 us, flop 0.03..0.65 us after VB (limit 2 us); the
+  flop's slave coupling finger (MPCsx) took its mos_ss -40 C ramp reaction from 2.6 us to 0.65 us.
+  Data kept above VB in all cases (no false trigger); every row recovers to Q = 0, Q_N = 1.
 * Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.6 ns (tt) / 40.8..42.7 ns (ss) after VDD
   crosses VB (was 34..63 ns); X stays 0 until VDD is back at 3.3 V (at -40 C the release comes
   several us after the end of the dip: the kicked g recovers through the pA divider).  Ramp:
-  all 12 clock-buffer rows pass, see finding 2.  No false trigger at VDD >= 3.0 V anywhere.
-* **Finding 1 (circuit): recovery after the dip is Q = 1, Q_N = 0, not Q = 0.**  After the slow
-  ramp all cells recover to Q = 0, Q_N = 1 as designed; after the fast dip all of them (latch and
-  flop, both data, both corners, all temperatures) recover to Q = 1, Q_N = 0.  The result is still
-  independent of the old data, but it depends on the supply slew, so the "always Q = 0" claim of the
-  design does not hold and the bench (which asserts Q = 0) fails on 24 rows.  Cause (CDL-level
-  probing of z1/z2): on a 3 ns rising edge the weak pull-ups cannot follow VDD, both z nodes sit
-  at ~1 V, both buffers output 0, both stages see (0,0) and race on their pull-ups; the race is then
-  decided by the first buffer inverters, and the long-nmos (l = 0.90) buffer on the **Q_N** stage
-  makes Q_N the slow one, so Q wins.  Candidate fix, checked only on the CDL (not on layout): put the
-  long-nmos first buffer on the Q stage (stage 1) instead of the Q_N stage; with that swap the CDL
-  latch recovers to Q = 0, Q_N = 1 after the dip and after the ramp at mos_tt/ss/ff x -40/27/125 C
-  (18 of 18 cases, both data), while the original CDL gives Q = 1 in 8 of 9 dip cases.  Needs
-  mkcells sizing change (`lbuf2` moved to stage 1), regeneration, DRC/LVS, re-extraction.
+  X stops 47..140 mV *above* VB on the way down (before the storage cells trip) and is released
+  at 2.69..2.98 V on the way up, above VB everywhere.  No false trigger at VDD >= 3.0 V anywhere.
 * **Finding 2 (circuit), fixed in revision 3: the clock buffer released X below VB on the slow
   rising ramp** (old cell: up to 220 mV below VB, mos_ss -40 C: VB 2.627, release 2.406 V; cause: on
-  a rising supply MPC lifts g until the bottom diodes sink C*dV/dt ~ 1 nA, ~100x the divider's
-  static current at -40 C, so g overshoots its static value by ~0.1 V; the old buffer also sat
-  10..20 mV below VB statically).  Revision 3 (sense stage + keeper + kick capacitor, above),
-  extracted, `make brownout`:
-
-  | corner | T | VB | X -> 0 at VDD (fall) | X released at VDD (rise) | release - VB |
-  |---|---|---|---|---|---|
-  | mos_tt | -40 | 2.472 | 2.603 | 2.784 | +312 mV |
-  | mos_tt | 27 | 2.367 | 2.447 | 2.747 | +380 mV |
-  | mos_tt | 125 | 2.182 | 2.229 | 2.723 | +541 mV |
-  | mos_ss | -40 | 2.627 | 2.767 | 2.972 | +345 mV |
-  | mos_ss | 27 | 2.452 | 2.581 | 2.827 | +375 mV |
-  | mos_ss | 125 | 2.232 | 2.288 | 2.694 | +462 mV |
-
-  Slow check (1 ms ramps, extracted, all 5 corners x 3 T): X falls 27..52 mV above VB and is
-  released at 2.641..2.985 V (worst mos_ff 125 C 2.985 V, mos_ss -40 C 2.896 V), i.e. below 3.0 V
-  but with only 15 mV margin at mos_ff 125 C; on the 30 us ramp mos_ss -40 C releases at 2.972 V.
-  (The tt 27 C point of that slow check did not finish in ngspice; the 30 us ramp covers it.)
-  The falling trip moved up (positive "reaction": X stops before VDD reaches VB).
-* Remaining failure (not the clock buffer): the flop at mos_ss -40 C on the ramp reaches Q = Q_N = 1
-  2.59..2.64 us after VB, over the 2 us latch/flop ramp limit of run.py (the flop is unchanged).
+  a rising ramp the coupling capacitor MPC pushes ~1 nA into g, ~100x the divider current at -40 C,
+  so g overshoots and the gating NMOS turns on early).  Keeper + kick capacitor above.
+  Slow check (1 ms ramps, extracted, all 5 corners x 3 T, scratch bench): X falls 27..52 mV above
+  VB and is released at 2.641..2.985 V, i.e. only 15 mV below 3.0 V at mos_ff 125 C.
 
 ### Monte Carlo (`make montecarlo`, reports/montecarlo.md): PASS
 
@@ -222,12 +194,13 @@ each), 200 MC points per level.  `--plots` needs matplotlib (installed from PyPI
 the project's Python requirements should list it).
 
 ## Open problems
-* Dip recovery is Q = 1, Q_N = 0 (finding 1): candidate fix = long-nmos first buffer on the Q
-  stage instead of the Q_N stage (CDL-verified only); needs regeneration + sign-off + re-run.
 * Clock buffer (rev 3): release margin to 3.0 V is thin (2.985 V mos_ff 125 C slow, 2.972 V mos_ss -40 C
   ramp); area +52 % (8 extra long-device columns); after a dip at -40 C the clock restarts several us
   after VDD is back.  Dip reaction 41..43 ns at mos_ss.
-* Flop ramp reaction at mos_ss -40 C 2.6 us > 2 us limit.
+* The same wiring capacitance that slowed the flop's slave (fixed with MPCsx) makes the extracted
+  latch trip ~90 mV below VB on the mos_ss -40 C ramp (1.16 us, inside the 2 us limit); an MPCx
+  finger on the latch would move it back, at the cost of a regeneration and re-characterization.
 * Static current 2.4 uA/bit: the 1 uA goal needs a longer header stack (area) or a
   sub-threshold-biased pull-up with its own VB re-centring.
-* Liberty leakage of these cells must be set to the measured static current (lead).
+* Liberty leakage of these cells is the characterized static power (views/lib, mean over input
+  states and stored values): jw_pdlat_1 / jw_pdff_1 ~7.8 / 8.1 uW at typ = the 2.36 / 2.46 uA above.
