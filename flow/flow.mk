@@ -7,7 +7,8 @@
 JWF_DIR      := build/flow
 JWF_BLOCK    := $(JWF_DIR)/block
 JWF_THREADS  ?= $(shell nproc)
-JWF_PERIOD   ?= 40.0
+# 80 ns: the slow-corner (post-layout) jw_pdff_1 has clk->Q 30.4 ns and setup 23.1 ns
+JWF_PERIOD   ?= 80.0
 JWF_UTIL     ?= 0.50
 JWF_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 JWF_MAP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map

@@ -1,5 +1,5 @@
 # jw_key_bank constraints.  CLOCK_PERIOD (ns) comes from the flow (flow.mk).
-set period [expr {[info exists ::env(CLOCK_PERIOD)] ? $::env(CLOCK_PERIOD) : 40.0}]
+set period [expr {[info exists ::env(CLOCK_PERIOD)] ? $::env(CLOCK_PERIOD) : 80.0}]
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.5 [get_clocks clk]

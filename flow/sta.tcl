@@ -8,7 +8,15 @@ foreach lib $::env(STA_LIBS) c $corners { read_liberty -corner $c $lib }
 read_verilog $::env(NETLIST)
 link_design jw_key_bank
 read_sdc $::env(JW_ROOT)/flow/key_bank.sdc
-read_spef $::env(SPEF)
+# block.tcl writes one SPEF per corner (<name>_<corner>.spef) when it ran with several corners
+set spef_root [file rootname $::env(SPEF)]
+foreach c $corners {
+    if {[file exists ${spef_root}_$c.spef]} {
+        read_spef -corner $c ${spef_root}_$c.spef
+    } else {
+        read_spef -corner $c $::env(SPEF)
+    }
+}
 set_propagated_clock [all_clocks]
 
 set out [open $::env(STA_OUT) w]

@@ -13,9 +13,20 @@ mkdir -p "$out"; out=$(realpath "$out")
 run="$out/drc"; rm -rf "$run"; rm -f "$out/$top.drc.count"
 t0=$(date +%s.%N)
 # run_drc.py exits 1 on violations; the count below decides.
-"$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
-    --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
-    --mp="${DRC_MP:-1}" > "$out/$top.drc.log" 2>&1 || true
+run_kit_drc() {
+    rm -rf "$run"
+    "$py" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+        --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
+        --mp="${DRC_MP:-1}" > "$out/$top.drc.log" 2>&1 || true
+}
+run_kit_drc
+# KLayout 0.30 sometimes dies with SIGSEGV in the multi-threaded deep-mode extra-rules deck
+# (seen on blocks, on a rerun of the same GDS it completes): one full rerun, then any failure
+# below stands.
+if grep -q "returned non-zero exit status -\?11" "$out/$top.drc.log"; then
+    echo "drc_cell: KLayout crashed (SIGSEGV), running the kit DRC once more" >&2
+    run_kit_drc
+fi
 t1=$(date +%s.%N)
 # Both decks must have run: main (ihp-sg13g2.drc) and sg13g2_maximal.
 grep -q "Completed running Sg13g2_maximal checks\|sg13g2_maximal" "$out/$top.drc.log" \

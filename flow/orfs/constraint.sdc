@@ -1,9 +1,9 @@
 # jw_key_bank (ORFS): same constraints as flow/key_bank.sdc.  ORFS reads the period from
 # the first "set clk_period" line for abc (ABC_CLOCK_PERIOD_IN_PS).
-# Period 40 ns, not the 20 ns of make block: with the characterized Liberty, jw_pdff_1 at the
-# slow corner (3.00 V, 125 C) has clk->Q 18.1 ns and setup 14.6 ns (its key-hold loop alone
-# needs about 33 ns); make block's 20 ns was set against the stand-in Liberty.
-set clk_period 40.0
+# Period 80 ns as make block: with the post-layout Liberty, jw_pdff_1 at the slow corner
+# (3.00 V, 125 C) has clk->Q 30.4 ns and setup 23.1 ns, so its key-hold loop (Q -> mux -> D)
+# alone needs about 54 ns.
+set clk_period 80.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_clock_transition 0.5 [get_clocks clk]

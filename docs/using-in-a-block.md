@@ -98,7 +98,7 @@ non-`jw_*` instance appears). No platform file needs changing.
 | `PDN_TCL` | copy of `flow/block.tcl` | `pdn.tcl` without `pdngen`, check in `POST_PDN_TCL` | ORFS calls `pdngen` itself after `PDN_TCL` |
 | `CORNERS`, `PWR_NETS_VOLTAGES` | not set | `typ slow fast`, `VDD 3.3` | timing at all three Liberty corners; the final IR-drop report assumed 1.2 V |
 | RTL | generate block `bit` | `kbit` | ORFS reads Verilog with `-sv`, where `bit` is a keyword |
-| clock period | 20 ns (`make block`) | 40 ns | with the characterized Liberty, `jw_pdff_1` at the slow corner (3.00 V, 125 C) has clk->Q 18.1 ns and setup 14.6 ns; 20 ns was set against the stand-in Liberty |
+| clock period | 20 ns | 80 ns (also `make block`) | with the post-layout Liberty, `jw_pdff_1` at the slow corner (3.00 V, 125 C) has clk->Q 30.4 ns and setup 23.1 ns; 20 ns was set against a stand-in Liberty |
 
 ## Rules for the floorplan
 

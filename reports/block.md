@@ -11,33 +11,33 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`.
 | item | value |
 |---|---|
 | cells (without fill) | 556 |
-| fill cells | 5811 |
+| fill cells | 5796 |
 | die / core (um) | 438.72 x 438.48 / 419.52 x 423.36 |
-| cell area (um2) | 89232.2 |
+| cell area (um2) | 89239.4 |
 | core utilization | 0.502 |
 | detailed-route DRC violations | 0 |
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
-| clock period | 40.00 ns |
-| `make block` wall time | 719 s |
+| clock period | 80.00 ns |
+| `make block` wall time | 583 s |
 
-Cells: jw_a21oi_1 1, jw_buf_2 6, jw_buf_4 61, jw_dfrbp_1 36, jw_inv_1 34, jw_inv_2 4, jw_inv_4 1, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
+Cells: jw_a21oi_1 1, jw_buf_2 6, jw_buf_4 61, jw_dfrbp_1 36, jw_inv_1 34, jw_inv_2 3, jw_inv_4 2, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
 
-Fill: jw_fill_1 404, jw_fill_2 519, jw_fill_4 4888
+Fill: jw_fill_1 386, jw_fill_2 517, jw_fill_4 4893
 
 ## Static timing (OpenSTA, routed netlist, global-route RC estimate)
 
 | corner | setup WNS (ns) | hold WNS (ns) | setup TNS (ns) | max slew viol. (any corner) | max cap viol. (any corner) |
 |---|---|---|---|---|---|
-| jolt_warden_fast_3p60V_m40C | 27.070 | 0.445 | 0.000 | 9 | 0 |
-| jolt_warden_slow_3p00V_125C | 6.493 | 0.341 | 0.000 | 9 | 0 |
-| jolt_warden_typ_3p30V_25C | 21.944 | 0.746 | 0.000 | 9 | 0 |
+| jolt_warden_fast_3p60V_m40C | 59.051 | 0.469 | 0.000 | 0 | 0 |
+| jolt_warden_slow_3p00V_125C | 25.567 | 1.725 | 0.000 | 0 | 0 |
+| jolt_warden_typ_3p30V_25C | 50.385 | 1.013 | 0.000 | 0 | 0 |
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.031; pdn 0.042; global_placement 0.053; detailed_placement 41.376; repair_design 41.913; cts 42.181; global_route 52.134; detailed_route 52.331; fill 91.214; write 91.282; done 91.553;
+floorplan 0.054; pdn 0.071; global_placement 0.092; detailed_placement 7.392; repair_design 7.748; cts 8.036; global_route 16.371; detailed_route 16.656; fill 135.232; write 135.347; done 135.731;
 
-kit DRC: 114 s. 
-kit LVS: 54 s. 
+kit DRC: 180 s. 
+kit LVS: 31 s. 
 
 
