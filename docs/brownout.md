@@ -202,5 +202,7 @@ the project's Python requirements should list it).
   finger on the latch would move it back, at the cost of a regeneration and re-characterization.
 * Static current 2.4 uA/bit: the 1 uA goal needs a longer header stack (area) or a
   sub-threshold-biased pull-up with its own VB re-centring.
-* Liberty leakage of these cells is the characterized static power (views/lib, mean over input
-  states and stored values): jw_pdlat_1 / jw_pdff_1 ~7.8 / 8.1 uW at typ = the 2.36 / 2.46 uA above.
+* Liberty leakage of these cells is the characterized static power per state (views/lib,
+  post-layout): a holding jw_pdlat_1 (GATE = 0) 7.84 uW at typ = 2.38 uA at 3.30 V, the same as
+  `make tamper-iddq` (2.36 uA); 0.29 uW while transparent; `cell_leakage_power` is the mean
+  over states (jw_pdlat_1 5.3 uW, jw_pdff_1 8.1 uW).

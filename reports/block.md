@@ -10,34 +10,34 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`.
 
 | item | value |
 |---|---|
-| cells (without fill) | 556 |
-| fill cells | 5796 |
+| cells (without fill) | 530 |
+| fill cells | 5839 |
 | die / core (um) | 438.72 x 438.48 / 419.52 x 423.36 |
-| cell area (um2) | 89239.4 |
-| core utilization | 0.502 |
+| cell area (um2) | 88673.4 |
+| core utilization | 0.499 |
 | detailed-route DRC violations | 0 |
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
 | clock period | 80.00 ns |
-| `make block` wall time | 583 s |
+| `make block` wall time | 330 s |
 
-Cells: jw_a21oi_1 1, jw_buf_2 6, jw_buf_4 61, jw_dfrbp_1 36, jw_inv_1 34, jw_inv_2 3, jw_inv_4 2, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
+Cells: jw_a21oi_1 1, jw_buf_2 6, jw_buf_4 35, jw_dfrbp_1 36, jw_inv_1 34, jw_inv_2 3, jw_inv_4 2, jw_mux2_1 224, jw_nand2_1 35, jw_nor2_1 10, jw_pclkbuf_1 16, jw_pdff_1 128
 
-Fill: jw_fill_1 386, jw_fill_2 517, jw_fill_4 4893
+Fill: jw_fill_1 388, jw_fill_2 522, jw_fill_4 4929
 
 ## Static timing (OpenSTA, routed netlist, global-route RC estimate)
 
 | corner | setup WNS (ns) | hold WNS (ns) | setup TNS (ns) | max slew viol. (any corner) | max cap viol. (any corner) |
 |---|---|---|---|---|---|
-| jolt_warden_fast_3p60V_m40C | 59.051 | 0.469 | 0.000 | 0 | 0 |
-| jolt_warden_slow_3p00V_125C | 25.567 | 1.725 | 0.000 | 0 | 0 |
-| jolt_warden_typ_3p30V_25C | 50.385 | 1.013 | 0.000 | 0 | 0 |
+| jolt_warden_fast_3p60V_m40C | 55.164 | 0.609 | 0.000 | 0 | 1 |
+| jolt_warden_slow_3p00V_125C | 25.567 | 1.662 | 0.000 | 0 | 1 |
+| jolt_warden_typ_3p30V_25C | 50.201 | 0.975 | 0.000 | 0 | 1 |
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.054; pdn 0.071; global_placement 0.092; detailed_placement 7.392; repair_design 7.748; cts 8.036; global_route 16.371; detailed_route 16.656; fill 135.232; write 135.347; done 135.731;
+floorplan 0.063; pdn 0.082; global_placement 0.105; detailed_placement 0.662; repair_design 1.117; cts 1.426; global_route 10.907; detailed_route 11.233; fill 135.305; write 135.414; done 135.815;
 
-kit DRC: 180 s. 
-kit LVS: 31 s. 
+kit DRC: 188 s. 
+kit LVS: 38 s. 
 
 
