@@ -23,6 +23,7 @@ ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 import cells as C  # noqa: E402
 import libparse  # noqa: E402
+from liberty import lef_sizes  # noqa: E402
 
 CORNERS = [("typ", "jolt_warden_typ_3p30V_25C.lib", "mos_tt 3.30 V 25 C"),
            ("slow", "jolt_warden_slow_3p00V_125C.lib", "mos_ss 3.00 V 125 C"),
@@ -47,17 +48,6 @@ def worst_delay(lib, cell):
           if tt in ("combinational", "rising_edge", "falling_edge")
           and ("cell_rise" in v or "cell_fall" in v)]
     return max(ds) if ds else None
-
-
-def lef_sizes(path):
-    sizes, cell = {}, None
-    for line in open(path):
-        t = line.split()
-        if len(t) >= 2 and t[0] == "MACRO":
-            cell = t[1]
-        elif cell and len(t) >= 4 and t[0] == "SIZE":
-            sizes[cell] = (float(t[1]), float(t[3]))
-    return sizes
 
 
 # ---- tamper figures from the committed reports -----------------------------------------

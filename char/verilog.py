@@ -21,10 +21,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import cells as C  # noqa: E402
 import libparse  # noqa: E402
+from datasheet import TYP_SLEW, TYP_LOAD  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
 TYP_LIB = os.path.join(ROOT, "views", "lib", "jolt_warden_typ_3p30V_25C.lib")
-TYP_SLEW, TYP_LOAD = 0.2, 0.010       # ns, pF (as the datasheets)
 
 
 class Timing:
