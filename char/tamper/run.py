@@ -16,7 +16,7 @@ One single-threaded ngspice session per corner x temperature (x wave / MC seed),
 results cached by the sha256 of the deck (which includes the netlist text) under build/tamper/.
 Exit status is non-zero on any failed assertion.
 """
-import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, subprocess, sys, time
+import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, subprocess, sys, tempfile, time
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -98,36 +98,44 @@ def ngspice(deck, tag, outs):
     """run a deck (cached by its sha256); returns {out-name: array}."""
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     d = os.path.join(BUILD, "runs", tag + "_" + key)
-    done = os.path.join(d, "ok")
-    if not os.path.exists(done):
-        os.makedirs(d, exist_ok=True)
-        shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), d)
+    if os.path.exists(os.path.join(d, "ok")):
+        log("cached", tag)
+    else:
+        # several make targets (threshold-spread, brownout, ...) may need the same deck at the
+        # same time: each runs in a private directory, the first to finish publishes it
+        os.makedirs(os.path.dirname(d), exist_ok=True)
+        work = tempfile.mkdtemp(prefix=os.path.basename(d) + ".", dir=os.path.dirname(d))
+        shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), work)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
         env.setdefault("OMP_NUM_THREADS", "1")   # sessions run in parallel already
-        text = deck.replace("{DIR}", d)
+        text = deck.replace("{DIR}", work)
         for attempt in range(3):
             # a large max step occasionally ends in "timestep too small" right after a latch
             # flips; then the same deck is rerun with the max step divided by 4 (at most twice)
-            for o in outs:
-                if os.path.exists(os.path.join(d, o)):
-                    os.remove(os.path.join(d, o))
-            open(os.path.join(d, "deck.sp"), "w").write(text)
-            r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
-            open(os.path.join(d, "log"), "w").write(r.stdout + r.stderr)
-            bad = [o for o in outs if not os.path.exists(os.path.join(d, o))]
+            open(os.path.join(work, "deck.sp"), "w").write(text)
+            r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True)
+            open(os.path.join(work, "log"), "w").write(r.stdout + r.stderr)
+            bad = [o for o in outs if not os.path.exists(os.path.join(work, o))]
             failed = bad or re.search(r"timestep too small|aborted|simulation interrupted", r.stdout + r.stderr, re.I)
             m = re.search(r"^(\s*tran \S+ \S+ 0 )(\d*\.?\d+)(n|p|u)\s*$", text, re.M)
             if not (failed and re.search(r"timestep too small", r.stdout + r.stderr, re.I) and m):
                 break
+            for o in outs:
+                if os.path.exists(os.path.join(work, o)):
+                    os.remove(os.path.join(work, o))
             new = "%s%g%s" % (m.group(1), float(m.group(2)) / 4, m.group(3))
             log("retry %s: timestep too small, max step %s%s -> %s" % (tag, m.group(2), m.group(3), new.split()[-1]))
             text = re.sub(r"^\s*tran \S+ \S+ 0 \S+\s*$", lambda _: new, text, count=1, flags=re.M)
         if failed:
-            raise RuntimeError("ngspice failed (%s): see %s/log" % (tag, d))
-        open(done, "w").write("")
+            tail = "\n".join((r.stdout + r.stderr).strip().splitlines()[-15:])
+            raise RuntimeError("ngspice failed (%s%s): see %s/log\n%s" % (
+                tag, ", missing " + " ".join(bad) if bad else "", work, tail))
+        open(os.path.join(work, "ok"), "w").write("")
+        try:
+            os.rename(work, d)
+        except OSError:             # another process published the same deck first
+            shutil.rmtree(work)
         log("ran", tag)
-    else:
-        log("cached", tag)
     return {o: np.loadtxt(os.path.join(d, o)) for o in outs}
 
 
