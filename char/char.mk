@@ -1,7 +1,8 @@
 # char/char.mk -- characterization and view tests (included by the top Makefile)
 #
-#   make char                 all three corners in parallel (one ngspice session
-#                             per corner) on the extracted netlists, then
+#   make char                 all three corners in parallel (each a pool of
+#                             CHAR_JOBS long-lived ngspice sessions) on the
+#                             extracted netlists, then
 #                             views/lib/*.lib and the Verilog
 #   make char NETLIST_DIR=cells             pre-layout, hand CDL
 #   make char-typ|char-slow|char-fast       one corner (+ its Liberty)
@@ -19,11 +20,13 @@ CHAR_BUILD   ?= build/char
 NETLIST_DIR  ?= $(CHAR_BUILD)/netlists
 NETLIST_EXT  ?= $(if $(filter cells cells/,$(NETLIST_DIR)),.cdl,.spice)
 CHAR_CORNERS := typ slow fast
+# ngspice sessions per corner: the corners run side by side and share the cores
+CHAR_JOBS    ?= $(shell echo $$(( ($(NPROC) + 2) / 3 )))
 CHAR_ARGS    ?=
 CHAR_PYTHON  ?= python3
 
 CHAR_RUN = $(CHAR_PYTHON) char/characterize.py --netlist-dir $(NETLIST_DIR) \
-	--ext $(NETLIST_EXT) --build $(CHAR_BUILD) $(CHAR_ARGS)
+	--ext $(NETLIST_EXT) --build $(CHAR_BUILD) --jobs $(CHAR_JOBS) $(CHAR_ARGS)
 
 .PHONY: char char-lib char-verilog views-test datasheets $(addprefix char-,$(CHAR_CORNERS))
 

@@ -2,12 +2,15 @@
 """jolt-warden characterization driver (one corner per process).
 
     char/characterize.py --corner typ [--netlist-dir cells --ext .cdl]
-                         [--cells jw_inv_1,jw_nand2_1] [--force]
+                         [--cells jw_inv_1,jw_nand2_1] [--force] [--jobs N]
 
-One libngspice session (char/spice.py) runs every bench of the corner.
-Benches put many copies of the cell into one deck (one copy per table
-point / per search candidate), each copy with its own supply source, input
-sources and load, so a whole NLDM table is one transient.
+A pool of N long-lived libngspice sessions (char/spice.py, one worker
+process each, started once per corner) runs every bench of the corner.
+A bench is a deck with one copy of the cell per table point / search
+candidate, each copy with its own supply, input sources and load; every
+copy is one transient, handed to whichever session is free.  Cells run side
+by side, and so do the constraint searches of a cell (one chain of table
+points per related slew and direction).
 
 Results: build/char/<corner>.json (read by char/liberty.py); per-cell cache
 build/char/cache/<cell>.<corner>.<hash>.json, the hash covering the netlist
@@ -29,11 +32,14 @@ Conventions (written into the Liberty header by liberty.py):
 """
 
 import argparse
+import ast
+import concurrent.futures as cf
 import hashlib
 import itertools
 import json
 import os
 import sys
+import threading
 import time
 
 os.environ.setdefault("OMP_NUM_THREADS", "1")   # small circuits: threads do not pay
@@ -88,7 +94,9 @@ VERBOSE = bool(os.environ.get("CHAR_VERBOSE"))
 
 
 def log(msg):
-    print(msg, flush=True)
+    # one write per line: cells log from several threads
+    sys.stdout.write(msg + "\n")
+    sys.stdout.flush()
 
 
 class NotSettled(Exception):
@@ -276,8 +284,8 @@ def settled(res, k, out, at, value):
 # -------------------------------------------------------------- the cell
 
 class CellChar:
-    def __init__(self, sess, cell, netlist, corner_name):
-        self.sess = sess
+    def __init__(self, pool, cell, netlist, corner_name):
+        self.pool = pool
         self.cell = cell
         self.netlist = netlist
         self.corner_name = corner_name
@@ -295,52 +303,59 @@ class CellChar:
         self.inputs = C.inputs_from_ports(cell, self.ports)
         self.nsims = 0
         self.ninst = 0
+        self.lock = threading.Lock()
         self.H0 = BENCH["half_period"]      # sequential cells: from probe()
         self.reltol = BENCH["reltol"]
         self.XR = 4.0                       # constraint search range +-, ns
         self.stol = BENCH["search_resolution"]
         self.swin = BENCH["search_window"]
         self.models = spice.flat_corner_lib(
-            self.corner["model"], os.path.join(sess.rundir, f"hv_{self.corner['model']}.lib"))
+            self.corner["model"], os.path.join(pool.rundir, f"hv_{self.corner['model']}.lib"))
 
     # -- running
     def run(self, deck, tstop=None, H=None, quiet=False, allow_fail=False):
         """Operating point: one deck with every instance.  Transient: one
-        run per instance in the session (instances do not share time
-        points, which keeps quiet copies from being re-evaluated at every
-        step of busy ones); an instance stops at its own 'tend' if given."""
-        self.nsims += 1
-        self.ninst += len(deck.insts)
+        run per instance, spread over the pool's sessions (instances do not
+        share time points, which keeps quiet copies from being re-evaluated
+        at every step of busy ones); an instance stops at its own 'tend' if
+        given.  A failed transient is retried once with gear integration
+        (metastable points of a constraint search can stall trapezoidal)."""
+        with self.lock:
+            self.nsims += 1
+            self.ninst += len(deck.insts)
         t = time.time()
         res = Result(self.vdd)
         if tstop is None:
-            res.add([i["k"] for i in deck.insts], self.sess.run(deck.lines()))
+            res.add([i["k"] for i in deck.insts], self.pool.submit([deck.lines()]).result())
         else:
+            jobs = []
             for ins in deck.insts:
                 ts = ins.get("tend", tstop)
                 lines = deck.lines(ts, H / BENCH["tmax_div"], only=ins["k"])
+                gear = [x + " method=gear" if x.startswith(".options") else x for x in lines]
+                jobs.append((ins, self.pool.submit([lines, gear], ts * 1e-9)))
+            for ins, job in jobs:
                 try:
-                    vecs = self.sess.run(lines, ts * 1e-9)
+                    res.add([ins["k"]], job.result())
                 except spice.SpiceError as e:
-                    # retry once with gear integration (metastable points
-                    # of a constraint search can stall trapezoidal)
-                    lines = [x + " method=gear" if x.startswith(".options") else x
-                             for x in lines]
-                    try:
-                        vecs = self.sess.run(lines, ts * 1e-9)
-                    except spice.SpiceError:
-                        if not allow_fail:
-                            raise
-                        log(f"    [{self.corner_name}] {self.cell}: {deck.title}: "
-                            f"simulation failed, counted as a fail: "
-                            f"{str(e).splitlines()[1] if len(str(e).splitlines()) > 1 else e}")
-                        res.failed.add(ins["k"])
-                        continue
-                res.add([ins["k"]], vecs)
+                    if not allow_fail:
+                        raise
+                    log(f"    [{self.corner_name}] {self.cell}: {deck.title}: "
+                        f"simulation failed, counted as a fail: "
+                        f"{str(e).splitlines()[1] if len(str(e).splitlines()) > 1 else e}")
+                    res.failed.add(ins["k"])
         if VERBOSE and not quiet:
             log(f"      {deck.title}: {len(deck.insts)} inst, {res.npts} pts, "
                 f"{time.time() - t:.1f} s")
         return res
+
+    def map(self, fn, items):
+        """fn over items in threads (each blocks on its own pool runs)."""
+        items = list(items)
+        if len(items) <= 1:
+            return [fn(x) for x in items]
+        with cf.ThreadPoolExecutor(len(items)) as ex:
+            return list(ex.map(fn, items))
 
     def with_settle(self, fn, *args):
         """Run a bench with a growing half period until all outputs settle."""
@@ -622,7 +637,8 @@ class CellChar:
 
         def ev(p, x, role="cand", ref=None):
             nonlocal nev
-            nev += 1
+            with self.lock:
+                nev += 1
             d = Deck(self, f"{name} {p} x={x:.4f}", BENCH["search_reltol"])
             build(d, p, x, role)
             r = self.run(d, d.insts[0]["tend"], H, quiet=True, allow_fail=(role != "ref"))
@@ -633,16 +649,23 @@ class CellChar:
             return metric(r, d.insts[0], ref)
 
         t = time.time()
-        for p in points:
-            rk = ref_key(p) if ref_key else p
-            if rk not in refs:
-                # only the push-out criterion needs a reference run
-                refs[rk] = ev(p, ref_x, "ref") if metric == self.chk_pushout else 0.0
-            ref = refs[rk]
-            # first bracket: around the previous point's result if any
-            # (neighbouring slews give close thresholds), grown 4x per step
-            if out:
-                last = list(out.values())[-1]
+        # reference runs first (only the push-out criterion needs them)
+        if metric == self.chk_pushout:
+            first = {}
+            for p in points:
+                first.setdefault(ref_key(p) if ref_key else p, p)
+            refs = dict(zip(first, self.map(lambda p: ev(p, ref_x, "ref"), first.values())))
+
+        def chain(ps):
+            """Points in order, each bracketed first around its predecessor's
+            result (neighbouring slews give close thresholds)."""
+            for p in ps:
+                ref = refs.get(ref_key(p) if ref_key else p, 0.0)
+                out[p] = threshold(p, ref, out.get(prev.get(p)))
+
+        def threshold(p, ref, last):
+            # first bracket: around the predecessor's result if any, grown 4x per step
+            if last is not None:
                 step = self.swin
                 a, b = max(lo, last - step), min(hi, last + step)
             else:
@@ -668,8 +691,7 @@ class CellChar:
                 fb = ev(p, b, ref=ref)
                 grow += 1
             if fa <= 0:
-                out[p] = a               # passes over the whole range
-                continue
+                return a                 # passes over the whole range
             side = 0
             while b - a > tol:
                 w = b - a
@@ -689,7 +711,18 @@ class CellChar:
                     if side == 1 and np.isfinite(fa):
                         fa *= 0.5
                     side = 1
-            out[p] = b
+            return b
+
+        # table points (related slew, constrained slew, direction) form one
+        # chain per related slew and direction, run side by side
+        chains = {}
+        for p in points:
+            chains.setdefault((p[0], p[2]) if isinstance(p, tuple) else None, []).append(p)
+        prev = {}
+        for ps in chains.values():
+            prev.update(zip(ps[1:], ps[:-1]))
+        self.map(chain, list(chains.values()))
+        out = {p: out[p] for p in points}
         if VERBOSE:
             log(f"      {name}: {len(points)} points, {nev} runs, {time.time() - t:.1f} s")
         return out
@@ -1056,10 +1089,18 @@ def when_str(vals):
 # ------------------------------------------------------------- driver
 
 def code_hash():
+    """Source of the code that shapes the results; of cells.py everything but
+    the CELLS table (a cell's own entry is in its key), so that adding or
+    editing one cell does not invalidate the others."""
     h = hashlib.sha256()
     for f in CODE_FILES:
-        with open(os.path.join(HERE, f), "rb") as fh:
-            h.update(fh.read())
+        with open(os.path.join(HERE, f)) as fh:
+            src = fh.read()
+        if f == "cells.py":
+            src = "\n".join(ast.get_source_segment(src, n) for n in ast.parse(src).body
+                            if not (isinstance(n, ast.Assign) and
+                                    any(getattr(t, "id", None) == "CELLS" for t in n.targets)))
+        h.update(src.encode())
     return h.hexdigest()
 
 
@@ -1081,6 +1122,8 @@ def main(argv=None):
     ap.add_argument("--cells", default="", help="comma list (default: all)")
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "char"))
     ap.add_argument("--force", action="store_true", help="ignore the cache")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                    help="ngspice sessions (worker processes) of this corner")
     a = ap.parse_args(argv)
 
     build = os.path.abspath(a.build)
@@ -1098,30 +1141,19 @@ def main(argv=None):
             log(f"[{corner}] WARNING: {c} not in char/cells.py, skipped")
             continue
         todo.append(c)
-    log(f"[{corner}] {len(todo)} cells from {ndir} ({a.ext})")
+    log(f"[{corner}] {len(todo)} cells from {ndir} ({a.ext}), {a.jobs} ngspice sessions")
     t_all = time.time()
-    sess = None
+    pool = None
     results = {}
-    timing = {}
-    for n, c in enumerate(todo, 1):
-        net = os.path.join(ndir, c + a.ext)
-        key = cache_key(net, corner, c)
-        cpath = os.path.join(cache, f"{c}.{corner}.{key}.json")
-        if os.path.exists(cpath) and not a.force:
-            with open(cpath) as f:
-                results[c] = json.load(f)
-            log(f"[{corner}] ({n}/{len(todo)}) {c}: cached")
-            continue
-        if sess is None:
-            sess = spice.Session(os.path.join(build, "run", corner))
+
+    def one(n, c, key, cpath):
         t = time.time()
-        ch = CellChar(sess, c, net, corner)
+        ch = CellChar(pool, c, os.path.join(ndir, c + a.ext), corner)
         log(f"[{corner}] ({n}/{len(todo)}) {c}: characterizing ({ch.kind})")
         r = ch.characterize()
         dt = time.time() - t
-        r["netlist"] = os.path.relpath(net, ROOT)
+        r["netlist"] = os.path.relpath(os.path.join(ndir, c + a.ext), ROOT)
         r["stats"] = dict(seconds=round(dt, 2), sims=ch.nsims, instances=ch.ninst)
-        timing[c] = dt
         log(f"[{corner}] ({n}/{len(todo)}) {c}: done in {dt:.1f} s "
             f"({ch.nsims} sims, {ch.ninst} cell instances)")
         tmp = cpath + ".tmp"
@@ -1132,7 +1164,33 @@ def main(argv=None):
             if old.startswith(f"{c}.{corner}.") and old != os.path.basename(cpath) \
                     and old.endswith(".json"):
                 os.remove(os.path.join(cache, old))
-        results[c] = r
+        return r
+
+    work = []
+    for n, c in enumerate(todo, 1):
+        key = cache_key(os.path.join(ndir, c + a.ext), corner, c)
+        cpath = os.path.join(cache, f"{c}.{corner}.{key}.json")
+        if os.path.exists(cpath) and not a.force:
+            with open(cpath) as f:
+                results[c] = json.load(f)
+            log(f"[{corner}] ({n}/{len(todo)}) {c}: cached")
+        else:
+            work.append((n, c, key, cpath))
+    if work:
+        # every cell in its own thread, all sharing the sessions; the slow
+        # sequential cells start first so that the short ones fill the gaps
+        work.sort(key=lambda w: C.CELLS[w[1]]["kind"] not in ("flop", "latch"))
+        pool = spice.Pool(os.path.join(build, "run", corner), a.jobs)
+        try:
+            with cf.ThreadPoolExecutor(len(work)) as ex:
+                jobs = {w[1]: ex.submit(one, *w) for w in work}
+                for c, job in jobs.items():
+                    results[c] = job.result()
+        except BaseException:
+            pool.close(cancel=True)      # the other cells' threads fail fast
+            raise
+        pool.close()
+    results = {c: results[c] for c in todo}
     out = dict(corner=corner, **CORNERS[corner], bench=BENCH,
                netlist_dir=os.path.relpath(ndir, ROOT), ext=a.ext, cells=results)
     opath = os.path.join(build, f"{corner}.json")

@@ -9,12 +9,17 @@
   run() loads a circuit, runs its analysis and returns the saved vectors
   as numpy arrays; the circuit and plots are removed afterwards so the
   session can run hundreds of benches without growing.
+* Pool: a fixed set of worker processes, each holding one Session for its
+  whole life; benches are handed to whichever session is free.
 """
 
+import concurrent.futures as cf
 import ctypes
+import multiprocessing as mp
 import os
 import re
 import shutil
+import signal
 
 import numpy as np
 
@@ -322,3 +327,45 @@ class Session:
     def _cleanup(self):
         self.cmd("destroy all")
         self.cmd("remcirc")
+
+
+_session = None
+
+
+def _worker_init(rundir):
+    global _session
+    # end with the corner process however it ends (PR_SET_PDEATHSIG)
+    ctypes.CDLL("libc.so.6").prctl(1, signal.SIGTERM)
+    _session = Session(os.path.join(rundir, f"w{os.getpid()}"))
+
+
+def _worker_run(attempts, expect_tstop):
+    """Run the first deck of `attempts` that succeeds (the later ones are
+    fallbacks, e.g. another integration method); raise the first error if
+    none does."""
+    first = None
+    for lines in attempts:
+        try:
+            return _session.run(lines, expect_tstop)
+        except SpiceError as e:
+            first = first or e
+    raise first
+
+
+class Pool:
+    """`jobs` long-lived sessions, one per worker process (spawned: the
+    libngspice state is never forked)."""
+
+    def __init__(self, rundir, jobs):
+        prepare_rundir(rundir)
+        self.rundir = os.path.abspath(rundir)
+        self.jobs = jobs
+        self._ex = cf.ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn"),
+                                          initializer=_worker_init, initargs=(self.rundir,))
+
+    def submit(self, attempts, expect_tstop=None):
+        """Future of {vector name: array} for the first deck of `attempts` that runs."""
+        return self._ex.submit(_worker_run, attempts, expect_tstop)
+
+    def close(self, cancel=False):
+        self._ex.shutdown(wait=not cancel, cancel_futures=cancel)

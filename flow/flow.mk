@@ -88,7 +88,11 @@ $(JWF_BLOCK)/sta.txt: $(JWF_BLOCK)/jw_key_bank.def flow/sta.tcl $(JWF_LIBS_STA)
 	    SPEF=$(JWF_BLOCK)/jw_key_bank.spef CLOCK_PERIOD=$(JWF_PERIOD) STA_OUT=$@.tmp \
 	    sta -no_init -exit flow/sta.tcl > $(JWF_BLOCK)/sta.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/sta.log; exit 1; }
-	@mv $@.tmp $@; cat $@
+	@cat $@.tmp
+	@awk 'NR > 1 && ($$2 < 0 || $$3 < 0 || $$5 > 0 || $$6 > 0) { bad = 1; \
+	    print "block-sta: " $$1 ": negative slack or max slew/cap violations" } \
+	    END { exit bad }' $@.tmp
+	@mv $@.tmp $@
 
 block: $(JWF_BLOCK)/drc.ok $(JWF_BLOCK)/lvs.ok $(JWF_BLOCK)/sta.txt
 	python3 flow/block_report.py $(JWF_BLOCK) $(JWF_PERIOD) "$(JWF_LIB_TYP)" > reports/block.md

@@ -5,9 +5,10 @@
 // Key bits are explicit jw_pdff_1 instances (polymorphic master-slave flops whose bit is
 // destroyed, Q = Q_N = 1, when the supply is lowered); each word's clock goes through its
 // explicit jw_pclkbuf_1 (one per GROUP bits, so that the size-1 polymorphic buffer drives
-// a short net directly), which holds the clock at 0 below the tamper threshold.
+// a short net directly: 4 flop clock pins plus the route stay inside its Liberty load range,
+// 8 were at its 0.1 pF edge), which holds the clock at 0 below the tamper threshold.
 // Hold/write muxes, address decode, read mux and control registers are synthesized.
-module jw_key_bank #(parameter WORDS = 4, parameter AW = 2, parameter GROUP = 8) (
+module jw_key_bank #(parameter WORDS = 4, parameter AW = 2, parameter GROUP = 4) (
   input             clk,
   input             rst_n,
   input             we,

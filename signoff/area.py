@@ -9,8 +9,12 @@ import sys
 
 KIT_EQUIVALENT = {
     "jw_inv_1": "sg13g2_inv_1", "jw_inv_2": "sg13g2_inv_2", "jw_inv_4": "sg13g2_inv_4",
-    "jw_buf_2": "sg13g2_buf_2", "jw_buf_4": "sg13g2_buf_4",
+    "jw_buf_1": "sg13g2_buf_1", "jw_buf_2": "sg13g2_buf_2", "jw_buf_4": "sg13g2_buf_4",
     "jw_nand2_1": "sg13g2_nand2_1", "jw_nor2_1": "sg13g2_nor2_1",
+    "jw_nand2_2": "sg13g2_nand2_2", "jw_nor2_2": "sg13g2_nor2_2",
+    "jw_nand3_1": "sg13g2_nand3_1", "jw_nor3_1": "sg13g2_nor3_1",
+    "jw_and2_1": "sg13g2_and2_1", "jw_or2_1": "sg13g2_or2_1",
+    "jw_xor2_1": "sg13g2_xor2_1", "jw_xnor2_1": "sg13g2_xnor2_1",
     "jw_a21oi_1": "sg13g2_a21oi_1", "jw_o21ai_1": "sg13g2_o21ai_1", "jw_mux2_1": "sg13g2_mux2_1",
     "jw_tiehi": "sg13g2_tiehi", "jw_tielo": "sg13g2_tielo",
     "jw_fill_1": "sg13g2_fill_1", "jw_fill_2": "sg13g2_fill_2", "jw_fill_4": "sg13g2_fill_4",

@@ -2,8 +2,8 @@
 
 | file | role |
 |---|---|
-| `characterize.py` | one corner per process, one libngspice session per corner, all benches; results `build/char/<corner>.json`, cache `build/char/cache/` |
-| `spice.py` | netlist loader (hand CDL or Magic-extracted SPICE) and the libngspice (ctypes) session |
+| `characterize.py` | one corner per process; a pool of long-lived libngspice sessions per corner runs all its benches; results `build/char/<corner>.json`, cache `build/char/cache/` |
+| `spice.py` | netlist loader (hand CDL or Magic-extracted SPICE), the libngspice (ctypes) session and the session pool |
 | `cells.py` | which ports are outputs, functions (Liberty syntax), sequential structure, `dont_use` |
 | `liberty.py` | `views/lib/jolt_warden_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib` |
 | `verilog.py` | `views/verilog/jolt_warden.v` |
@@ -14,9 +14,10 @@ library (`libngspice.so`, found next to the `ngspice` binary or `$LIBNGSPICE`),
 OpenSTA (`sta`), yosys, iverilog.
 
 ```
-make char                                  # 3 corners in parallel, cells/*.cdl
-make char NETLIST_DIR=build/extract        # extracted <cell>.spice (R, C)
+make char                                  # 3 corners in parallel, extracted netlists (R, C)
+make char NETLIST_DIR=cells                # pre-layout, hand CDL
 make char CHAR_ARGS="--cells=jw_inv_1 --force"
+make char CHAR_JOBS=4                      # sessions per corner (default nproc/3, rounded up)
 make views-test
 ```
 
@@ -40,9 +41,16 @@ through; any other device model is an error.
 ## Method
 
 * Every table point is its own cell copy with its own supply, input sources
-  and load. Copies run one after the other in the corner's session (one
-  circuit load + transient each): copies of one deck do not share time
-  steps, so a quiet copy is not re-evaluated at every step of a busy one.
+  and load, and its own circuit load + transient: copies do not share time
+  steps, so a quiet copy is not re-evaluated at every step of a busy one
+  (14 flop copies in one circuit took 5x the time of 14 separate runs, and
+  ngspice's OpenMP did not recover it).
+* Parallelism: each corner process starts `--jobs` worker processes once,
+  each with one libngspice session for the whole run; every copy is handed to
+  whichever session is free. All cells of the corner run side by side
+  (threads; sequential cells first), and a cell's constraint search runs one
+  chain of table points per related slew and direction side by side, each
+  point bracketed around its predecessor's result in the chain.
 * The kit's `.lib cornerMOShv.lib <section>` is written once per run as a flat
   include file (its `.param` lines and `.include`s, `build/char/run/<corner>/
   hv_<section>.lib`): in a long-lived libngspice session the `.lib` form

@@ -6,6 +6,8 @@ sg13g2_stdcell.lef. The kit cells are 1.2 V thin-oxide: shown as context only.
 | cell | W x H (um) | area (um^2) | kit cell | kit area (um^2) | ratio |
 |---|---|---|---|---|---|
 | jw_a21oi_1 | 3.84 x 3.78 | 14.52 | sg13g2_a21oi_1 | 9.07 | 1.6 |
+| jw_and2_1 | 3.84 x 3.78 | 14.52 | sg13g2_and2_1 | 9.07 | 1.6 |
+| jw_buf_1 | 2.88 x 3.78 | 10.89 | sg13g2_buf_1 | 7.26 | 1.5 |
 | jw_buf_2 | 3.84 x 3.78 | 14.52 | sg13g2_buf_2 | 9.07 | 1.6 |
 | jw_buf_4 | 5.76 x 3.78 | 21.77 | sg13g2_buf_4 | 14.52 | 1.5 |
 | jw_dfrbp_1 | 12.48 x 7.56 | 94.35 | sg13g2_dfrbp_1 | 52.62 | 1.8 |
@@ -18,12 +20,19 @@ sg13g2_stdcell.lef. The kit cells are 1.2 V thin-oxide: shown as context only.
 | jw_inv_4 | 4.80 x 3.78 | 18.14 | sg13g2_inv_4 | 10.89 | 1.7 |
 | jw_mux2_1 | 7.68 x 3.78 | 29.03 | sg13g2_mux2_1 | 18.14 | 1.6 |
 | jw_nand2_1 | 2.88 x 3.78 | 10.89 | sg13g2_nand2_1 | 7.26 | 1.5 |
+| jw_nand2_2 | 4.80 x 3.78 | 18.14 | sg13g2_nand2_2 | 10.89 | 1.7 |
+| jw_nand3_1 | 3.84 x 3.78 | 14.52 | sg13g2_nand3_1 | 9.07 | 1.6 |
 | jw_nor2_1 | 2.88 x 3.78 | 10.89 | sg13g2_nor2_1 | 7.26 | 1.5 |
+| jw_nor2_2 | 4.80 x 3.78 | 18.14 | sg13g2_nor2_2 | 10.89 | 1.7 |
+| jw_nor3_1 | 3.84 x 3.78 | 14.52 | sg13g2_nor3_1 | 9.07 | 1.6 |
 | jw_o21ai_1 | 3.84 x 3.78 | 14.52 | sg13g2_o21ai_1 | 9.07 | 1.6 |
-| jw_pclkbuf_1 | 40.32 x 3.78 | 152.41 | sg13g2_buf_1 | 7.26 | 21.0 |
+| jw_or2_1 | 3.84 x 3.78 | 14.52 | sg13g2_or2_1 | 9.07 | 1.6 |
+| jw_pclkbuf_1 | 61.44 x 3.78 | 232.24 | sg13g2_buf_1 | 7.26 | 32.0 |
 | jw_pdff_1 | 75.84 x 7.56 | 573.35 | sg13g2_dfrbp_1 | 52.62 | 10.9 |
 | jw_pdlat_1 | 76.80 x 3.78 | 290.30 | sg13g2_dlhq_1 | 30.84 | 9.4 |
 | jw_pnornand_1 | 43.20 x 3.78 | 163.30 | sg13g2_nor2_1 | 7.26 | 22.5 |
 | jw_tap | 1.92 x 3.78 | 7.26 | - | - | - |
 | jw_tiehi | 1.92 x 3.78 | 7.26 | sg13g2_tiehi | 7.26 | 1.0 |
 | jw_tielo | 1.92 x 3.78 | 7.26 | sg13g2_tielo | 7.26 | 1.0 |
+| jw_xnor2_1 | 8.64 x 3.78 | 32.66 | sg13g2_xnor2_1 | 14.52 | 2.2 |
+| jw_xor2_1 | 8.64 x 3.78 | 32.66 | sg13g2_xor2_1 | 14.52 | 2.2 |
