@@ -44,9 +44,11 @@ char: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlist
 	done; \
 	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
 	echo "char: corners finished in $$(( $$(date +%s) - start )) s"; \
+	echo $$(( $$(date +%s) - start )) > $(CHAR_BUILD)/wall_seconds; \
 	exit $$rc
 	$(CHAR_PYTHON) char/liberty.py --build $(CHAR_BUILD) $(CHAR_CORNERS)
 	$(CHAR_PYTHON) char/verilog.py
+	$(CHAR_PYTHON) char/char_report.py --build $(CHAR_BUILD) $(CHAR_CORNERS) > reports/char_time.md
 
 $(addprefix char-,$(CHAR_CORNERS)): char-%: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlists.stamp)
 	@mkdir -p $(CHAR_BUILD)

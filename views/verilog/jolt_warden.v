@@ -27,6 +27,45 @@ endmodule
 `endcelldefine
 
 `celldefine
+module jw_and2_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  X, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output X;
+  input A, B;
+  assign X = A & B;
+  specify
+    (A *> X) = (0.222, 0.246);
+    (B *> X) = (0.216, 0.263);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_buf_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  X, A
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output X;
+  input A;
+  assign X = A;
+  specify
+    (A *> X) = (0.212, 0.232);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module jw_buf_2 (
 `ifdef USE_POWER_PINS
   VDD, VSS,
@@ -89,7 +128,7 @@ module jw_dfrbp_1 (
     (posedge CLK => (Q_N -: D)) = (0.618, 0.601);
     (negedge RESET_B => (Q +: RESET_B)) = (0.000, 0.324);
     (negedge RESET_B => (Q_N -: RESET_B)) = (0.509, 0.000);
-    $setup(D, posedge CLK, 0.223, notifier);
+    $setup(D, posedge CLK, 0.221, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
     $width(posedge CLK, 0.377, 0, notifier);
     $width(negedge CLK, 0.315, 0, notifier);
@@ -263,6 +302,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+module jw_nand2_2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  Y, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output Y;
+  input A, B;
+  assign Y = ~(A & B);
+  specify
+    (A *> Y) = (0.130, 0.131);
+    (B *> Y) = (0.146, 0.125);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_nand3_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  Y, A, B, C
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output Y;
+  input A, B, C;
+  assign Y = ~(A & B & C);
+  specify
+    (A *> Y) = (0.184, 0.230);
+    (B *> Y) = (0.194, 0.230);
+    (C *> Y) = (0.202, 0.225);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module jw_nor2_1 (
 `ifdef USE_POWER_PINS
   VDD, VSS,
@@ -278,6 +358,47 @@ module jw_nor2_1 (
   specify
     (A *> Y) = (0.256, 0.187);
     (B *> Y) = (0.252, 0.204);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_nor2_2 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  Y, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output Y;
+  input A, B;
+  assign Y = ~(A | B);
+  specify
+    (A *> Y) = (0.184, 0.138);
+    (B *> Y) = (0.187, 0.162);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_nor3_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  Y, A, B, C
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output Y;
+  input A, B, C;
+  assign Y = ~(A | B | C);
+  specify
+    (A *> Y) = (0.356, 0.197);
+    (B *> Y) = (0.379, 0.217);
+    (C *> Y) = (0.388, 0.228);
   endspecify
 endmodule
 `endcelldefine
@@ -299,6 +420,26 @@ module jw_o21ai_1 (
     (A1 *> Y) = (0.294, 0.183);
     (A2 *> Y) = (0.291, 0.202);
     (B1 *> Y) = (0.178, 0.207);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_or2_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  X, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output X;
+  input A, B;
+  assign X = A | B;
+  specify
+    (A *> X) = (0.218, 0.294);
+    (B *> X) = (0.245, 0.291);
   endspecify
 endmodule
 `endcelldefine
@@ -344,7 +485,7 @@ module jw_pdff_1 (
   specify
     (posedge CLK => (Q +: D)) = (16.256, 7.534);
     (posedge CLK => (Q_N -: D)) = (12.748, 10.350);
-    $setup(D, posedge CLK, 11.707, notifier);
+    $setup(D, posedge CLK, 11.705, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
     $width(posedge CLK, 12.096, 0, notifier);
     $width(negedge CLK, 11.812, 0, notifier);
@@ -376,7 +517,7 @@ module jw_pdlat_1 (
     (posedge GATE => (Q +: D)) = (18.767, 9.168);
     (D => Q_N) = (12.286, 9.755);
     (posedge GATE => (Q_N -: D)) = (14.029, 9.858);
-    $setup(D, negedge GATE, 13.561, notifier);
+    $setup(D, negedge GATE, 13.505, notifier);
     $hold(negedge GATE, D, 0.000, notifier);
     $width(posedge GATE, 13.746, 0, notifier);
   endspecify
@@ -442,5 +583,45 @@ module jw_tielo (
 `endif
   output L_LO;
   assign L_LO = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_xnor2_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  Y, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output Y;
+  input A, B;
+  assign Y = (A & B) | (~A & ~B);
+  specify
+    (A *> Y) = (0.363, 0.271);
+    (B *> Y) = (0.406, 0.313);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module jw_xor2_1 (
+`ifdef USE_POWER_PINS
+  VDD, VSS,
+`endif
+  X, A, B
+);
+`ifdef USE_POWER_PINS
+  inout VDD, VSS;
+`endif
+  output X;
+  input A, B;
+  assign X = (A & ~B) | (~A & B);
+  specify
+    (A *> X) = (0.343, 0.257);
+    (B *> X) = (0.363, 0.273);
+  endspecify
 endmodule
 `endcelldefine
