@@ -1,7 +1,7 @@
 # char/char.mk -- characterization and view tests (included by the top Makefile)
 #
-#   make char                 all three corners in parallel (each a pool of
-#                             CHAR_JOBS long-lived ngspice sessions) on the
+#   make char                 all three corners side by side on one pool of
+#                             CHAR_JOBS long-lived ngspice sessions, on the
 #                             extracted netlists, then
 #                             views/lib/*.lib and the Verilog
 #   make char NETLIST_DIR=cells             pre-layout, hand CDL
@@ -20,8 +20,11 @@ CHAR_BUILD   ?= build/char
 NETLIST_DIR  ?= $(CHAR_BUILD)/netlists
 NETLIST_EXT  ?= $(if $(filter cells cells/,$(NETLIST_DIR)),.cdl,.spice)
 CHAR_CORNERS := typ slow fast
-# ngspice sessions per corner: the corners run side by side and share the cores
-CHAR_JOBS    ?= $(shell echo $$(( ($(NPROC) + 2) / 3 )))
+# ngspice sessions shared by all corners.  Half the cores: on the 8-core CI/dev machine the
+# throughput of parallel ngspice runs peaks at 4 (8 ran 3x slower in all, see char/README.md)
+CHAR_JOBS    ?= $(shell echo $$(( $(NPROC) / 2 > 0 ? $(NPROC) / 2 : 1 )))
+comma := ,
+space := $(empty) $(empty)
 CHAR_ARGS    ?=
 CHAR_PYTHON  ?= python3
 
@@ -38,21 +41,17 @@ $(CHAR_BUILD)/netlists.stamp: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) $(DEVICELESS:
 
 char: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlists.stamp)
 	@mkdir -p $(CHAR_BUILD)
-	@start=$$(date +%s); pids=""; \
-	for c in $(CHAR_CORNERS); do \
-	    $(CHAR_RUN) --corner $$c & pids="$$pids $$!"; \
-	done; \
-	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
-	echo "char: corners finished in $$(( $$(date +%s) - start )) s"; \
-	echo $$(( $$(date +%s) - start )) > $(CHAR_BUILD)/wall_seconds; \
-	exit $$rc
+	@start=$$(date +%s); \
+	$(CHAR_RUN) --corners $(subst $(space),$(comma),$(CHAR_CORNERS)); \
+	echo "char: $(CHAR_CORNERS) finished in $$(( $$(date +%s) - start )) s"; \
+	echo $$(( $$(date +%s) - start )) > $(CHAR_BUILD)/wall_seconds
 	$(CHAR_PYTHON) char/liberty.py --build $(CHAR_BUILD) $(CHAR_CORNERS)
 	$(CHAR_PYTHON) char/verilog.py
 	$(CHAR_PYTHON) char/char_report.py --build $(CHAR_BUILD) $(CHAR_CORNERS) > reports/char_time.md
 
 $(addprefix char-,$(CHAR_CORNERS)): char-%: $(if $(filter $(CHAR_BUILD)/netlists,$(NETLIST_DIR)),$(CHAR_BUILD)/netlists.stamp)
 	@mkdir -p $(CHAR_BUILD)
-	$(CHAR_RUN) --corner $*
+	$(CHAR_RUN) --corners $*
 	$(CHAR_PYTHON) char/liberty.py --build $(CHAR_BUILD) $*
 
 char-lib:

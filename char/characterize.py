@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""jolt-warden characterization driver (one corner per process).
+"""jolt-warden characterization driver.
 
-    char/characterize.py --corner typ [--netlist-dir cells --ext .cdl]
+    char/characterize.py --corners typ,slow,fast [--netlist-dir cells --ext .cdl]
                          [--cells jw_inv_1,jw_nand2_1] [--force] [--jobs N]
 
 A pool of N long-lived libngspice sessions (char/spice.py, one worker
-process each, started once per corner) runs every bench of the corner.
+process each, started once per run) runs every bench of every corner; the
+corners run side by side on it (a deck carries its own corner's models).
 A bench is a deck with one copy of the cell per table point / search
 candidate, each copy with its own supply, input sources and load; every
 copy is one transient, handed to whichever session is free.  Cells run side
@@ -1116,37 +1117,42 @@ def cache_key(netlist, corner, cell):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--corners", required=True,
+                    help="comma list of " + ", ".join(sorted(CORNERS)))
     ap.add_argument("--netlist-dir", default=os.path.join(ROOT, "cells"))
     ap.add_argument("--ext", default=".cdl")
     ap.add_argument("--cells", default="", help="comma list (default: all)")
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "char"))
     ap.add_argument("--force", action="store_true", help="ignore the cache")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                    help="ngspice sessions (worker processes) of this corner")
+    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2),
+                    help="ngspice sessions (worker processes) shared by all corners")
     a = ap.parse_args(argv)
 
+    corners = [c for c in a.corners.split(",") if c]
+    for corner in corners:
+        if corner not in CORNERS:
+            sys.exit(f"characterize.py: unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     build = os.path.abspath(a.build)
     ndir = os.path.abspath(a.netlist_dir)
     cache = os.path.join(build, "cache")
     os.makedirs(cache, exist_ok=True)
-    corner = a.corner
     found = C.netlist_cells(ndir, a.ext)
     want = [c for c in a.cells.split(",") if c] or found
     todo = []
     for c in want:
         if c not in found:
-            sys.exit(f"[{corner}] no netlist {ndir}/{c}{a.ext}")
+            sys.exit(f"characterize.py: no netlist {ndir}/{c}{a.ext}")
         if c not in C.CELLS:
-            log(f"[{corner}] WARNING: {c} not in char/cells.py, skipped")
+            log(f"WARNING: {c} not in char/cells.py, skipped")
             continue
         todo.append(c)
-    log(f"[{corner}] {len(todo)} cells from {ndir} ({a.ext}), {a.jobs} ngspice sessions")
+    log(f"{len(todo)} cells x {len(corners)} corners from {ndir} ({a.ext}), "
+        f"{a.jobs} ngspice sessions")
     t_all = time.time()
     pool = None
-    results = {}
+    results = {corner: {} for corner in corners}
 
-    def one(n, c, key, cpath):
+    def one(corner, n, c, cpath):
         t = time.time()
         ch = CellChar(pool, c, os.path.join(ndir, c + a.ext), corner)
         log(f"[{corner}] ({n}/{len(todo)}) {c}: characterizing ({ch.kind})")
@@ -1167,37 +1173,43 @@ def main(argv=None):
         return r
 
     work = []
-    for n, c in enumerate(todo, 1):
-        key = cache_key(os.path.join(ndir, c + a.ext), corner, c)
-        cpath = os.path.join(cache, f"{c}.{corner}.{key}.json")
-        if os.path.exists(cpath) and not a.force:
-            with open(cpath) as f:
-                results[c] = json.load(f)
-            log(f"[{corner}] ({n}/{len(todo)}) {c}: cached")
-        else:
-            work.append((n, c, key, cpath))
+    for corner in corners:
+        for n, c in enumerate(todo, 1):
+            key = cache_key(os.path.join(ndir, c + a.ext), corner, c)
+            cpath = os.path.join(cache, f"{c}.{corner}.{key}.json")
+            if os.path.exists(cpath) and not a.force:
+                with open(cpath) as f:
+                    results[corner][c] = json.load(f)
+                log(f"[{corner}] ({n}/{len(todo)}) {c}: cached")
+            else:
+                work.append((corner, n, c, cpath))
     if work:
-        # every cell in its own thread, all sharing the sessions; the slow
-        # sequential cells start first so that the short ones fill the gaps
-        work.sort(key=lambda w: C.CELLS[w[1]]["kind"] not in ("flop", "latch"))
-        pool = spice.Pool(os.path.join(build, "run", corner), a.jobs)
+        # every (corner, cell) in its own thread, all sharing the sessions;
+        # the slow sequential cells start first so the short ones fill the gaps
+        work.sort(key=lambda w: C.CELLS[w[2]]["kind"] not in ("flop", "latch"))
+        pool = spice.Pool(os.path.join(build, "run"), a.jobs)
+        for corner in corners:   # written once here, before the threads read them
+            m = CORNERS[corner]["model"]
+            spice.flat_corner_lib(m, os.path.join(pool.rundir, f"hv_{m}.lib"))
         try:
             with cf.ThreadPoolExecutor(len(work)) as ex:
-                jobs = {w[1]: ex.submit(one, *w) for w in work}
-                for c, job in jobs.items():
-                    results[c] = job.result()
+                jobs = [(w[0], w[2], ex.submit(one, *w)) for w in work]
+                for corner, c, job in jobs:
+                    results[corner][c] = job.result()
         except BaseException:
-            pool.close(cancel=True)      # the other cells' threads fail fast
+            pool.close(cancel=True)      # the other threads fail fast
             raise
         pool.close()
-    results = {c: results[c] for c in todo}
-    out = dict(corner=corner, **CORNERS[corner], bench=BENCH,
-               netlist_dir=os.path.relpath(ndir, ROOT), ext=a.ext, cells=results)
-    opath = os.path.join(build, f"{corner}.json")
-    with open(opath + ".tmp", "w") as f:
-        json.dump(out, f, indent=1)
-    os.replace(opath + ".tmp", opath)
-    log(f"[{corner}] wrote {os.path.relpath(opath, ROOT)} in {time.time() - t_all:.1f} s")
+    for corner in corners:
+        out = dict(corner=corner, **CORNERS[corner], bench=BENCH,
+                   netlist_dir=os.path.relpath(ndir, ROOT), ext=a.ext,
+                   cells={c: results[corner][c] for c in todo})
+        opath = os.path.join(build, f"{corner}.json")
+        with open(opath + ".tmp", "w") as f:
+            json.dump(out, f, indent=1)
+        os.replace(opath + ".tmp", opath)
+        log(f"[{corner}] wrote {os.path.relpath(opath, ROOT)}")
+    log(f"characterize: {len(work)} cell x corner runs in {time.time() - t_all:.1f} s")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 | file | role |
 |---|---|
-| `characterize.py` | one corner per process; a pool of long-lived libngspice sessions per corner runs all its benches; results `build/char/<corner>.json`, cache `build/char/cache/` |
+| `characterize.py` | one process, one pool of long-lived libngspice sessions running every bench of every corner (corners side by side); results `build/char/<corner>.json`, cache `build/char/cache/` |
 | `spice.py` | netlist loader (hand CDL or Magic-extracted SPICE), the libngspice (ctypes) session and the session pool |
 | `cells.py` | which ports are outputs, functions (Liberty syntax), sequential structure, `dont_use` |
 | `liberty.py` | `views/lib/jolt_warden_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib` |
@@ -17,7 +17,7 @@ OpenSTA (`sta`), yosys, iverilog.
 make char                                  # 3 corners in parallel, extracted netlists (R, C)
 make char NETLIST_DIR=cells                # pre-layout, hand CDL
 make char CHAR_ARGS="--cells=jw_inv_1 --force"
-make char CHAR_JOBS=4                      # sessions per corner (default nproc/3, rounded up)
+make char CHAR_JOBS=4                      # ngspice sessions in all (default nproc/2)
 make views-test
 ```
 
@@ -45,12 +45,18 @@ through; any other device model is an error.
   steps, so a quiet copy is not re-evaluated at every step of a busy one
   (14 flop copies in one circuit took 5x the time of 14 separate runs, and
   ngspice's OpenMP did not recover it).
-* Parallelism: each corner process starts `--jobs` worker processes once,
+* Parallelism: `characterize.py` starts `--jobs` worker processes once,
   each with one libngspice session for the whole run; every copy is handed to
-  whichever session is free. All cells of the corner run side by side
-  (threads; sequential cells first), and a cell's constraint search runs one
-  chain of table points per related slew and direction side by side, each
-  point bracketed around its predecessor's result in the chain.
+  whichever session is free. All (corner, cell) pairs run side by side
+  (threads; sequential cells first; a deck names its own corner's models),
+  and a cell's constraint search runs one chain of table points per related
+  slew and direction side by side, each point bracketed around its
+  predecessor's result in the chain.
+* How many sessions: on this 8-core machine the throughput of parallel
+  jw_pdff_1 transients (runs per second, all sessions together) was 0.29 with
+  1 session, 0.61 with 2, 1.13 with 4, 1.05 with 5, 0.92 with 6 and 0.38 with
+  8 (each run 6x slower than alone). A first run with 3 corners x 3 sessions
+  took 77 min and 584 CPU-min; hence the default of nproc/2 sessions.
 * The kit's `.lib cornerMOShv.lib <section>` is written once per run as a flat
   include file (its `.param` lines and `.include`s, `build/char/run/<corner>/
   hv_<section>.lib`): in a long-lived libngspice session the `.lib` form

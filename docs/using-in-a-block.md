@@ -130,7 +130,8 @@ channel.
 synthesis never picks them. Instantiate them in the RTL. Keep an ordinary buffer from ever
 sitting between a `jw_pclkbuf_1` and the key flops it clocks: mark those nets `dont_touch`
 and leave them out of CTS (`clock_tree_synthesis -clk_nets` on the root clock only), as
-`flow/block.tcl` does; one `jw_pclkbuf_1` per 4 flops keeps the net short and its load inside the Liberty table (8 flops reached its 0.1 pF edge). In ORFS:
+`flow/block.tcl` does; one `jw_pclkbuf_1` per 4 flops keeps the net short and its load
+inside the Liberty table (8 flops reached its 0.1 pF edge). In ORFS:
 `CTS_ARGS` with `-clk_nets clk`, and `flow/orfs/floorplan_pre.tcl` as `PRE_FLOORPLAN_TCL`
 (dont_touch on the nets only; `check_cells.tcl` checks after placement, CTS and at the end
 that every `jw_pdff_1` is still clocked straight from a `jw_pclkbuf_1`).
