@@ -20,9 +20,8 @@ CHAR_BUILD   ?= build/char
 NETLIST_DIR  ?= $(CHAR_BUILD)/netlists
 NETLIST_EXT  ?= $(if $(filter cells cells/,$(NETLIST_DIR)),.cdl,.spice)
 CHAR_CORNERS := typ slow fast
-# ngspice sessions shared by all corners.  Half the cores: on the 8-core CI/dev machine the
-# throughput of parallel ngspice runs peaks at 4 (8 ran 3x slower in all, see char/README.md)
-CHAR_JOBS    ?= $(shell echo $$(( $(NPROC) / 2 > 0 ? $(NPROC) / 2 : 1 )))
+# ngspice sessions shared by all corners (single-threaded each, see char/README.md)
+CHAR_JOBS    ?= $(NPROC)
 comma := ,
 space := $(empty) $(empty)
 CHAR_ARGS    ?=

@@ -43,8 +43,6 @@ import sys
 import threading
 import time
 
-os.environ.setdefault("OMP_NUM_THREADS", "1")   # small circuits: threads do not pay
-
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -1124,7 +1122,7 @@ def main(argv=None):
     ap.add_argument("--cells", default="", help="comma list (default: all)")
     ap.add_argument("--build", default=os.path.join(ROOT, "build", "char"))
     ap.add_argument("--force", action="store_true", help="ignore the cache")
-    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2),
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
                     help="ngspice sessions (worker processes) shared by all corners")
     a = ap.parse_args(argv)
 

@@ -208,8 +208,8 @@ def find_libngspice():
 def prepare_rundir(rundir):
     """Run dir with the kit's .spiceinit (loads the PSP OSDI models)."""
     os.makedirs(rundir, exist_ok=True)
-    shutil.copy(os.path.join(NGSPICE_DIR, ".spiceinit"),
-                os.path.join(rundir, ".spiceinit"))
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write(open(os.path.join(NGSPICE_DIR, ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
     os.environ["PDK"] = PDK          # this machine exports PDK=sky130A
     os.environ["PDK_ROOT"] = PDK_ROOT
 

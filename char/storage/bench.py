@@ -24,7 +24,6 @@ build/char/storage/<cell>/.
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -167,7 +166,8 @@ def run_cell(spec, extract_dir, out_root):
         raise SystemExit(f"missing {netlist}: run `make extract` (or make {netlist})")
     run_dir = os.path.join(out_root, cell)
     os.makedirs(run_dir, exist_ok=True)
-    shutil.copy(os.path.join(NGSPICE_DIR, ".spiceinit"), run_dir)
+    open(os.path.join(run_dir, ".spiceinit"), "w").write(
+        open(os.path.join(NGSPICE_DIR, ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
     ports = list(spec["signals"]) + ["VDD", "VSS"] + \
         sorted({c[2] for c in spec["checks"]})
     with open(os.path.join(HERE, spec["deck"])) as f:

@@ -105,9 +105,9 @@ def ngspice(deck, tag, outs):
         # same time: each runs in a private directory, the first to finish publishes it
         os.makedirs(os.path.dirname(d), exist_ok=True)
         work = tempfile.mkdtemp(prefix=os.path.basename(d) + ".", dir=os.path.dirname(d))
-        shutil.copy(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit"), work)
+        open(os.path.join(work, ".spiceinit"), "w").write(
+            open(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-        env.setdefault("OMP_NUM_THREADS", "1")   # sessions run in parallel already
         text = deck.replace("{DIR}", work)
         for attempt in range(3):
             # a large max step occasionally ends in "timestep too small" right after a latch

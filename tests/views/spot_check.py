@@ -13,7 +13,6 @@ smallest load index).
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 
@@ -160,7 +159,7 @@ def run_point(n, pt, lib, V, section, T):
     lines += [f".tran 0.01n {tstop}n", ".end"]
     d = os.path.join(OUT, f"p{n}_{corner}_{cell}")
     os.makedirs(d, exist_ok=True)
-    shutil.copy(os.path.join(NGDIR, ".spiceinit"), os.path.join(d, ".spiceinit"))
+    open(os.path.join(d, ".spiceinit"), "w").write(open(os.path.join(NGDIR, ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)

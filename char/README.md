@@ -17,7 +17,7 @@ OpenSTA (`sta`), yosys, iverilog.
 make char                                  # 3 corners in parallel, extracted netlists (R, C)
 make char NETLIST_DIR=cells                # pre-layout, hand CDL
 make char CHAR_ARGS="--cells=jw_inv_1 --force"
-make char CHAR_JOBS=4                      # ngspice sessions in all (default nproc/2)
+make char CHAR_JOBS=4                      # ngspice sessions in all (default nproc)
 make views-test
 ```
 
@@ -52,11 +52,13 @@ through; any other device model is an error.
   and a cell's constraint search runs one chain of table points per related
   slew and direction side by side, each point bracketed around its
   predecessor's result in the chain.
-* How many sessions: on this 8-core machine the throughput of parallel
-  jw_pdff_1 transients (runs per second, all sessions together) was 0.29 with
-  1 session, 0.61 with 2, 1.13 with 4, 1.05 with 5, 0.92 with 6 and 0.38 with
-  8 (each run 6x slower than alone). A first run with 3 corners x 3 sessions
-  took 77 min and 584 CPU-min; hence the default of nproc/2 sessions.
+* One thread per session: ngspice built with OpenMP runs 2 threads by
+  default (`num_threads`, not `OMP_NUM_THREADS`), and the second spins. With
+  8 parallel sessions on 8 cores that made every run 6x slower than alone (a
+  3 x 3-session run took 77 min, 584 CPU-min). Every run dir's `.spiceinit`
+  (here, in the tamper, storage, sizing benches and the spot check) is the
+  kit's plus `set num_threads=1`: 1, 4, 6 and 8 parallel jw_pdff_1 runs then
+  take 9.0, 9.1, 9.2 and 9.5 s each, so the default is one session per core.
 * The kit's `.lib cornerMOShv.lib <section>` is written once per run as a flat
   include file (its `.param` lines and `.include`s, `build/char/run/<corner>/
   hv_<section>.lib`): in a long-lived libngspice session the `.lib` form
