@@ -6,16 +6,16 @@ RTL `flow/key_bank.v` with 2 words (VERILOG_TOP_PARAMS). Key bits are explicit `
 
 | item | value |
 |---|---|
-| cells (without fill) | 390 |
-| fill cells | 2925 |
+| cells (without fill) | 375 |
+| fill cells | 2803 |
 | die / core area (um2) | 101505 / 90865 |
-| cell area without fill (um2) | 46963.9 |
-| core utilization | 0.517 |
+| cell area without fill (um2) | 48473.5 |
+| core utilization | 0.533 |
 | rows (jw_hv_site / jw_hv_site_2h) | 80 / 40 |
 | detailed-route DRC violations (ORFS: metric / 5_route_drc.rpt) | 0 / 0 |
 | kit KLayout DRC on ORFS's 6_final.gds (extra rules on, `--no_density`) | 0 violations |
-| ORFS flow wall time (synth to finish, 8 cores, shared machine) | 283 s |
-| kit DRC wall time | 60 s |
+| ORFS flow wall time (synth to finish, 8 cores, shared machine) | 645 s |
+| kit DRC wall time | 149 s |
 
 `--no_density`: a 0.1 mm2 block is below the meaning of the density windows.
 
@@ -23,36 +23,36 @@ RTL `flow/key_bank.v` with 2 words (VERILOG_TOP_PARAMS). Key bits are explicit `
 
 | corner | setup WNS (ns) | hold WNS (ns) |
 |---|---|---|
-| typ | 49.62 | 0.80 |
-| slow | 25.60 | 1.40 |
-| fast | 54.70 | 0.48 |
+| typ | 49.21 | 0.78 |
+| slow | 25.19 | 1.35 |
+| fast | 54.40 | 0.47 |
 
 Corners: typ = jolt_warden_typ_3p30V_25C, slow = slow_3p00V_125C, fast = fast_3p60V_m40C.
 
-Cells: jw_a21oi_1 2, jw_buf_2 102, jw_buf_4 11, jw_dfrbp_1 34, jw_inv_1 35, jw_inv_2 3, jw_mux2_1 96, jw_nand2_1 33, jw_nor2_1 2, jw_pclkbuf_1 8, jw_pdff_1 64
+Cells: jw_a21oi_1 2, jw_and2_1 33, jw_buf_1 101, jw_buf_2 13, jw_buf_4 9, jw_dfrbp_1 34, jw_inv_1 2, jw_inv_2 3, jw_mux2_1 96, jw_nand2_2 1, jw_nor2_1 1, jw_pclkbuf_1 16, jw_pdff_1 64
 
-Fill: jw_fill_1 274, jw_fill_2 190, jw_fill_4 2461
+Fill: jw_fill_1 258, jw_fill_2 178, jw_fill_4 2367
 
 ## jolt-warden checks in the ORFS hooks
 
-- `2_1_floorplan.log`: jolt-warden: 299 instances, all jw_*
-- `2_1_floorplan.log`: jolt-warden: dont_touch on 8 tamper clock nets
+- `2_1_floorplan.log`: jolt-warden: 273 instances, all jw_*
+- `2_1_floorplan.log`: jolt-warden: dont_touch on 16 tamper clock nets
 - `2_3_floorplan_tapcell.log`: jolt-warden: cells are self-tapped, no tap cells inserted
 - `2_4_floorplan_pdn.log`: jolt-warden: strap pitch 164.16 um (widest cell 75.84 um), Metal4 straps at x = 91.68, 255.84 um
 - `2_4_floorplan_pdn.log`: jolt-warden: 4 Metal4 straps, all in cell-free channels (2 channels)
-- `3_5_place_dp.log`: jolt-warden: 377 instances, all jw_*
+- `3_5_place_dp.log`: jolt-warden: 353 instances, all jw_*
 - `3_5_place_dp.log`: double-height check: 98 instances, 0 rail mismatches
 - `3_5_place_dp.log`: jolt-warden: tamper clock nets drive all 64 jw_pdff_1 CLK pins directly
-- `4_1_cts.log`: jolt-warden: 389 instances, all jw_*
+- `4_1_cts.log`: jolt-warden: 375 instances, all jw_*
 - `4_1_cts.log`: double-height check: 98 instances, 0 rail mismatches
 - `4_1_cts.log`: jolt-warden: tamper clock nets drive all 64 jw_pdff_1 CLK pins directly
-- `6_report.log`: jolt-warden: 3315 instances, all jw_*
+- `6_report.log`: jolt-warden: 3178 instances, all jw_*
 - `6_report.log`: double-height check: 98 instances, 0 rail mismatches
 - `6_report.log`: jolt-warden: tamper clock nets drive all 64 jw_pdff_1 CLK pins directly
 - `6_report.log`: jolt-warden: per-corner slack in /work/main/build/orfs/reports/ihp-sg13g2/jw_key_bank/base/jw_corner_slack.txt
 
 ## ORFS stage times (s)
 
-1_1_yosys_canonicalize 0.3; 1_2_yosys 0.9; 1_synth 0.7; 2_1_floorplan 1.1; 2_2_floorplan_macro 0.7; 2_3_floorplan_tapcell 0.7; 2_4_floorplan_pdn 0.7; 3_1_place_gp_skip_io 9.4; 3_2_place_iop 0.7; 3_3_place_gp 12.8; 3_4_place_resized 1.3; 3_5_place_dp 1.3; 4_1_cts 10.0; 5_1_grt 95.7; 5_2_route 107.0; 5_3_fillcell 0.6; 6_1_fill 0.6; 6_1_merge 2.3; 6_report 3.7
+1_1_yosys_canonicalize 0.4; 1_2_yosys 0.8; 1_synth 0.7; 2_1_floorplan 1.0; 2_2_floorplan_macro 0.6; 2_3_floorplan_tapcell 0.7; 2_4_floorplan_pdn 0.6; 3_1_place_gp_skip_io 7.2; 3_2_place_iop 0.6; 3_3_place_gp 4.1; 3_4_place_resized 1.1; 3_5_place_dp 1.2; 4_1_cts 8.9; 5_1_grt 89.0; 5_2_route 443.8; 5_3_fillcell 1.8; 6_1_fill 2.4; 6_1_merge 7.8; 6_report 17.4
 
 Status: clean
