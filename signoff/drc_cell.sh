@@ -19,19 +19,39 @@ run_kit_drc() {
         --path="$gds" --topcell="$top" --run_dir="$run" --no_density \
         --mp="${DRC_MP:-1}" > "$out/$top.drc.log" 2>&1 || true
 }
+# KLayout 0.30 sometimes dies with SIGSEGV in the multi-threaded deep-mode extra-rules deck, seen
+# on blocks under load, in its teardown (db::DeepShapeStore destructor) after the deck has logged
+# "completed" and written its whole report database.  Such a deck's results stand; a deck that
+# crashed before that is rerun once (whole kit run), and if it crashes again the run fails.
+sigsegv_decks() {
+    sed -n 's/.*| *\([A-Za-z0-9_]*\) generated an exception: .*exit status -\{0,1\}11\.$/\1/p' \
+        "$out/$top.drc.log" | sort -u
+}
+finished() {    # the deck logged its completion and its report database is closed
+    local log db
+    log=$(ls "$run"/*_"$1".log 2>/dev/null | head -1); db=$(ls "$run"/*_"$1".lyrdb 2>/dev/null | head -1)
+    [ -n "$log" ] && [ -n "$db" ] && grep -q "completed in" "$log" \
+        && tail -c 64 "$db" | grep -q "</report-database>"
+}
+unfinished_crashes() { for d in $(sigsegv_decks); do finished "$d" || echo "$d"; done; }
 run_kit_drc
-# KLayout 0.30 sometimes dies with SIGSEGV in the multi-threaded deep-mode extra-rules deck
-# (seen on blocks, on a rerun of the same GDS it completes): one full rerun, then any failure
-# below stands.
-if grep -q "returned non-zero exit status -\?11" "$out/$top.drc.log"; then
-    echo "drc_cell: KLayout crashed (SIGSEGV), running the kit DRC once more" >&2
+if [ -n "$(unfinished_crashes)" ]; then
+    echo "drc_cell: KLayout crashed (SIGSEGV) in $(unfinished_crashes | xargs), running the kit DRC once more" >&2
     run_kit_drc
 fi
 t1=$(date +%s.%N)
 # Both decks must have run: main (ihp-sg13g2.drc) and sg13g2_maximal.
 grep -q "Completed running Sg13g2_maximal checks\|sg13g2_maximal" "$out/$top.drc.log" \
     || { echo "drc_cell: extra rules deck did not run, see $out/$top.drc.log" >&2; exit 3; }
-if grep -q "generated an exception\|Traceback\|ERROR.*did not generate" "$out/$top.drc.log"; then
+[ -z "$(unfinished_crashes)" ] \
+    || { echo "drc_cell: KLayout crashed in $(unfinished_crashes | xargs) before finishing, see $out/$top.drc.log" >&2; exit 3; }
+n_exc=$(grep -c "generated an exception" "$out/$top.drc.log" || true)
+n_teardown=$(sigsegv_decks | wc -l)
+for d in $(sigsegv_decks); do
+    echo "drc_cell: $d crashed (SIGSEGV) in KLayout's teardown after completing; its report is whole and counted" >&2
+done
+if [ "$n_exc" -gt "$n_teardown" ] || grep -q "ERROR.*did not generate" "$out/$top.drc.log" \
+    || { [ "$n_teardown" -eq 0 ] && grep -q "Traceback" "$out/$top.drc.log"; }; then
     echo "drc_cell: run_drc.py failed, see $out/$top.drc.log" >&2; exit 3
 fi
 db=$(ls "$run"/*.lyrdb 2>/dev/null | head -1)
