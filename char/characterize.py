@@ -302,6 +302,7 @@ class CellChar:
         self.inputs = C.inputs_from_ports(cell, self.ports)
         self.nsims = 0
         self.ninst = 0
+        self.cpu = 0.0                      # session CPU seconds of this cell's runs
         self.lock = threading.Lock()
         self.H0 = BENCH["half_period"]      # sequential cells: from probe()
         self.reltol = BENCH["reltol"]
@@ -325,7 +326,9 @@ class CellChar:
         t = time.time()
         res = Result(self.vdd)
         if tstop is None:
-            res.add([i["k"] for i in deck.insts], self.pool.submit([deck.lines()]).result())
+            vecs, cpu = self.pool.submit([deck.lines()]).result()
+            res.add([i["k"] for i in deck.insts], vecs)
+            self.cpu += cpu
         else:
             jobs = []
             for ins in deck.insts:
@@ -335,7 +338,10 @@ class CellChar:
                 jobs.append((ins, self.pool.submit([lines, gear], ts * 1e-9)))
             for ins, job in jobs:
                 try:
-                    res.add([ins["k"]], job.result())
+                    vecs, cpu = job.result()
+                    res.add([ins["k"]], vecs)
+                    with self.lock:
+                        self.cpu += cpu
                 except spice.SpiceError as e:
                     if not allow_fail:
                         raise
@@ -1157,9 +1163,10 @@ def main(argv=None):
         r = ch.characterize()
         dt = time.time() - t
         r["netlist"] = os.path.relpath(os.path.join(ndir, c + a.ext), ROOT)
-        r["stats"] = dict(seconds=round(dt, 2), sims=ch.nsims, instances=ch.ninst)
-        log(f"[{corner}] ({n}/{len(todo)}) {c}: done in {dt:.1f} s "
-            f"({ch.nsims} sims, {ch.ninst} cell instances)")
+        r["stats"] = dict(seconds=round(dt, 2), cpu_seconds=round(ch.cpu, 2),
+                          sims=ch.nsims, instances=ch.ninst)
+        log(f"[{corner}] ({n}/{len(todo)}) {c}: done in {dt:.1f} s, {ch.cpu:.0f} s of "
+            f"session time ({ch.nsims} sims, {ch.ninst} cell instances)")
         tmp = cpath + ".tmp"
         with open(tmp, "w") as f:
             json.dump(r, f)

@@ -20,6 +20,7 @@ import os
 import re
 import shutil
 import signal
+import time
 
 import numpy as np
 
@@ -339,14 +340,19 @@ def _worker_init(rundir):
     _session = Session(os.path.join(rundir, f"w{os.getpid()}"))
 
 
+def _wait_for_all(barrier):
+    barrier.wait()
+
+
 def _worker_run(attempts, expect_tstop):
     """Run the first deck of `attempts` that succeeds (the later ones are
     fallbacks, e.g. another integration method); raise the first error if
-    none does."""
+    none does.  Returns (vectors, CPU seconds of the session for it)."""
     first = None
+    cpu = time.process_time()
     for lines in attempts:
         try:
-            return _session.run(lines, expect_tstop)
+            return _session.run(lines, expect_tstop), time.process_time() - cpu
         except SpiceError as e:
             first = first or e
     raise first
@@ -362,9 +368,16 @@ class Pool:
         self.jobs = jobs
         self._ex = cf.ProcessPoolExecutor(jobs, mp_context=mp.get_context("spawn"),
                                           initializer=_worker_init, initargs=(self.rundir,))
+        # start every worker now, from this thread: a worker's parent-death signal follows the
+        # thread that started it, and the bench threads end before the pool does
+        with mp.get_context("spawn").Manager() as manager:
+            barrier = manager.Barrier(jobs)
+            for job in [self._ex.submit(_wait_for_all, barrier) for _ in range(jobs)]:
+                job.result()
 
     def submit(self, attempts, expect_tstop=None):
-        """Future of {vector name: array} for the first deck of `attempts` that runs."""
+        """Future of ({vector name: array}, CPU seconds) for the first deck of
+        `attempts` that runs."""
         return self._ex.submit(_worker_run, attempts, expect_tstop)
 
     def close(self, cancel=False):

@@ -108,4 +108,7 @@ through; any other device model is an error.
   narrowest pulse that still captures/clears.
 * Cache key: sha256 of the netlist file, bench parameters, corner, the
   cell's entry in `cells.py` and the source of `characterize.py`,
-  `spice.py`, `cells.py`.
+  `spice.py` and `cells.py` without its `CELLS` table (adding or editing one
+  cell does not re-run the others).
+* Cost: `reports/char_time.md` (written by `make char`): wall time of the
+  last run, session CPU time and ngspice runs per corner and per cell.
