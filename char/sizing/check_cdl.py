@@ -10,6 +10,8 @@ the ngspice models.  Run dir: build/char/check_cdl (or $1).
 usage: char/sizing/check_cdl.py [rundir]   -> exit 1 on any failure
 """
 import itertools, os, re, subprocess, sys
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spice  # noqa: E402  the kit .spiceinit of a run dir
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -135,8 +137,7 @@ def run(cell, vecs, rundir):
 def main():
     rundir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "char", "check_cdl")
     os.makedirs(rundir, exist_ok=True)
-    open(os.path.join(rundir, ".spiceinit"), "w").write(
-        open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
+    spice.prepare_rundir(rundir)
     bad = 0
     for cell, vecs in list(COMB.items()) + list(SEQ.items()):
         f = run(cell, vecs, rundir)

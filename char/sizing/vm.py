@@ -4,7 +4,7 @@ the unit-inverter sizing scan behind docs/sizing.md.
 usage: char/sizing/vm.py [rundir]   (default build/char/sizing)"""
 import os, re, subprocess, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from check_cdl import ROOT, KIT, MODELS, PDK_ROOT, VDD, read_cdl
+from check_cdl import ROOT, KIT, MODELS, PDK_ROOT, VDD, read_cdl, spice
 
 def sim(rundir, name, body, vin="VIN", out="OUT"):
     sp = "\n".join(["* vm %s" % name, ".lib %s mos_tt" % MODELS, ".temp 27", body,
@@ -26,8 +26,7 @@ def cell(rundir, c, conn, out):
 def main():
     rundir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "char", "sizing")
     os.makedirs(rundir, exist_ok=True)
-    open(os.path.join(rundir, ".spiceinit"), "w").write(
-        open(os.path.join(KIT, "libs.tech/ngspice/.spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
+    spice.prepare_rundir(rundir)
     print("unit scan: nmos w/l, pmos w/l x fingers -> VM")
     for wn, ln, wp, lp, m in [(0.50, 0.45, 0.86, 0.40, 1), (0.40, 0.45, 0.86, 0.40, 1),
                               (0.30, 0.45, 0.86, 0.40, 1), (0.50, 0.45, 0.86, 0.40, 2),

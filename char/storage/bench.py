@@ -29,6 +29,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spice  # noqa: E402  the kit .spiceinit of a run dir
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -166,8 +169,7 @@ def run_cell(spec, extract_dir, out_root):
         raise SystemExit(f"missing {netlist}: run `make extract` (or make {netlist})")
     run_dir = os.path.join(out_root, cell)
     os.makedirs(run_dir, exist_ok=True)
-    open(os.path.join(run_dir, ".spiceinit"), "w").write(
-        open(os.path.join(NGSPICE_DIR, ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
+    spice.prepare_rundir(run_dir)
     ports = list(spec["signals"]) + ["VDD", "VSS"] + \
         sorted({c[2] for c in spec["checks"]})
     with open(os.path.join(HERE, spec["deck"])) as f:

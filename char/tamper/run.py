@@ -19,6 +19,9 @@ Exit status is non-zero on any failed assertion.
 import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, subprocess, sys, tempfile, time
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spice  # noqa: E402  the kit .spiceinit of a run dir
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -105,8 +108,7 @@ def ngspice(deck, tag, outs):
         # same time: each runs in a private directory, the first to finish publishes it
         os.makedirs(os.path.dirname(d), exist_ok=True)
         work = tempfile.mkdtemp(prefix=os.path.basename(d) + ".", dir=os.path.dirname(d))
-        open(os.path.join(work, ".spiceinit"), "w").write(
-            open(os.path.join(KIT, "libs.tech", "ngspice", ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
+        spice.prepare_rundir(work)
         env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
         text = deck.replace("{DIR}", work)
         for attempt in range(3):

@@ -20,6 +20,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import libparse  # noqa: E402
+import spice  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NGDIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
@@ -159,7 +160,7 @@ def run_point(n, pt, lib, V, section, T):
     lines += [f".tran 0.01n {tstop}n", ".end"]
     d = os.path.join(OUT, f"p{n}_{corner}_{cell}")
     os.makedirs(d, exist_ok=True)
-    open(os.path.join(d, ".spiceinit"), "w").write(open(os.path.join(NGDIR, ".spiceinit")).read() + "\n* runs go in parallel: one thread per ngspice (its OpenMP default, 2, spins a second core)\nset num_threads=1\n")
+    spice.prepare_rundir(d)
     with open(os.path.join(d, "deck.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
