@@ -1,0 +1,315 @@
+# jolt-warden specification
+
+What the library promises, and the limits every check holds it to. Each value is stated once,
+here, in a table that `signoff/spec.py` reads; every other file that needs a value reads it from
+this document (Python through `spec.load()`, Make and shell through `signoff/spec.py value KEY`)
+or is compared with it by `make test-spec` (`tests/spec/test_spec.py`). Files cite a limit as
+"specification section N". `reports/unmet.md` is drawn from sections 4, 7, 9, 10 and 11: every
+figure not met, every cell, view, corner and fault not built or not caught yet (`make unmet`).
+
+Format: a table headed `key | value | unit | meaning` holds named values; a value is a number, a
+comma-separated list of numbers, or text. The other tables are lists of rows, one thing a row.
+A row's `status` is `built` (in the library and proven), or `planned` (promised, not built yet).
+
+## 1. Process and devices
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `process` | IHP SG13G2 | | the only process; the kit lives under `$PDK_ROOT/ihp-sg13g2` |
+| `kit_dir` | ihp-sg13g2 | | folder of the kit under `$PDK_ROOT` |
+| `core_devices` | sg13_hv_nmos, sg13_hv_pmos | | every device of a core cell: 3.3 V thick-oxide (ThickGateOx) |
+| `core_models` | cornerMOShv.lib | | ngspice corner library of the core devices |
+| `hv_nmos_l_min` | 0.45 | um | shortest sg13_hv_nmos gate (kit rule Gat.a3) |
+| `hv_pmos_l_min` | 0.40 | um | shortest sg13_hv_pmos gate (kit rule Gat.a4) |
+| `lv_devices` | sg13_lv_nmos, sg13_lv_pmos | | allowed only in level-shifter stages supplied from VDDL |
+| `lv_models` | cornerMOSlv.lib | | ngspice corner library of the lv devices |
+
+## 2. Template
+
+The drawings and the reasons are in `docs/template.md`; the numbers are these. The generator
+derives its template from the kit's rules (`tech/sg13g2_hv.rules`); `make test-spec` compares the
+LEF, the routing tracks and a cell's drawn layers with this table.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `row_height` | 3.78 | um | single row: 9 Metal1 pitches; SITE `jw_hv_site` |
+| `double_row_height` | 7.56 | um | double row (VSS / VDD / VSS rails), SITE `jw_hv_site_2h` |
+| `site` | jw_hv_site | | single-height site name |
+| `site_2h` | jw_hv_site_2h | | double-height site name |
+| `site_width` | 0.96 | um | 2 Metal2 pitches, >= TGO.f so a one-site filler keeps ThickGateOx legal |
+| `rail_width` | 0.30 | um | Metal1 rails centred on the cell's top and bottom edges |
+| `metal1_track_pitch` | 0.42 | um | horizontal Metal1 tracks at y = offset + pitch x j |
+| `metal1_track_offset` | 0.21 | um | |
+| `metal2_track_pitch` | 0.48 | um | vertical Metal2 tracks at x = offset + pitch x k |
+| `metal2_track_offset` | 0.0 | um | |
+| `nwell_bottom` | 1.72 | um | NWell from here up past the VDD rail (merges with the mirrored row) |
+| `psd_bottom` | 1.72 | um | pSD over the pmos band from here ... |
+| `psd_top` | 3.60 | um | ... to here |
+| `rail_keepout` | 0.43 | um | no cell Metal2 or Via1 within this of a rail's centre line |
+| `tap_policy` | every cell carries its own ties | | a P+ tie under VSS and an N+ tie under VDD, full width: no tap insertion |
+| `tie_distance_max` | 20 | um | latch-up: furthest Activ from a tie (kit rule LU.a) |
+
+## 3. Supplies
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `vdd_nominal` | 3.3 | V | core supply |
+| `vdd_min` | 3.0 | V | lowest operating VDD |
+| `vdd_max` | 3.6 | V | highest operating VDD |
+| `vss` | 0.0 | V | ground |
+| `vddl_nominal` | 1.2 | V | second supply, level shifters only |
+| `vddl_min` | 1.08 | V | |
+| `vddl_max` | 1.32 | V | |
+| `rail_nets` | VDD, VSS | | the only nets on the cell rails; VDDL is a pin of its own |
+
+## 4. Corners
+
+Liberty corners, and the points every proof bench runs at. "Typical" is the typ row everywhere:
+the function bench, the storage bench, the tamper current and VB benches and the Liberty all
+run at its temperature. The function bench runs at the corners of `function_corners`; the
+tamper spread runs every cornerMOShv corner of this table at each of `tamper_temperatures`.
+
+| corner | models | VDD [V] | T [C] | status |
+|---|---|---|---|---|
+| typ | mos_tt | 3.30 | 25 | built |
+| slow | mos_ss | 3.00 | 125 | built |
+| fast | mos_ff | 3.60 | -40 | built |
+| sf | mos_sf | 3.30 | 25 | planned |
+| fs | mos_fs | 3.30 | 25 | planned |
+
+Level-shifter corners add the second supply and the lv models to the rows of the same name.
+
+| level-shifter corner | VDDL [V] | lv models | status |
+|---|---|---|---|
+| typ | 1.20 | mos_tt | planned |
+| slow | 1.08 | mos_ss | planned |
+| fast | 1.32 | mos_ff | planned |
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `function_corners` | typ, slow | | corners of the function bench after extraction |
+| `tamper_temperatures` | -40, 25, 125 | C | temperatures of the brown-out threshold spread |
+
+## 5. Liberty conventions
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `time_unit` | 1ns | | Liberty `time_unit` |
+| `voltage_unit` | 1V | | |
+| `current_unit` | 1mA | | |
+| `capacitive_load_unit` | 1pf | | written `capacitive_load_unit (1, pf)` |
+| `leakage_power_unit` | 1pW | | |
+| `pulling_resistance_unit` | 1kohm | | |
+| `delay_threshold` | 50 | % | input and output threshold of every delay, rise and fall |
+| `slew_lower_threshold` | 20 | % | transitions are the 20 % .. 80 % times |
+| `slew_upper_threshold` | 80 | % | |
+| `slew_derate` | 1.0 | | `slew_derate_from_library` |
+| `slew_index` | 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3 | ns | input transition index of every delay and energy table |
+| `load_index` | 0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.1 | pF | output load index of every delay and energy table |
+| `constraint_index` | 0.05, 0.4, 3 | ns | related and constrained pin transitions of setup, hold, recovery, removal |
+| `max_transition` | 3.0 | ns | on every pin and as `default_max_transition`: the last slew index |
+| `max_capacitance_rule` | the last value of the output's load index | | every output's `max_capacitance`; a drive-N cell may scale its load index by N |
+| `internal_power_rule` | supply energy of the transition minus C_load x VDD^2 on a rising output, minus leakage over the window | | the energy an arc counts; a clock edge that changes no output is the clock pin's |
+| `leakage_rule` | per input state (and stored state), cell value the mean | | `leakage_power` groups and `cell_leakage_power` |
+
+## 6. Verification limits
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `function_low` | 0.1 | of VDD | a 0 after extraction is below this fraction of the rail |
+| `function_high` | 0.9 | of VDD | a 1 after extraction is above this fraction of the rail |
+| `check_lib_tolerance` | 10 | % | Liberty value against an independent re-simulation of the extraction |
+| `spot_check_tolerance` | 2 | % | ngspice spot check of table points against the Liberty |
+| `min_access_points` | 2 | | on-grid access points of every signal pin |
+| `drc_violations_max` | 0 | | kit KLayout DRC with the extra rules on, per cell, per abutment part and per block |
+| `views_rebuild` | byte-equal | | LEF, Liberty and Verilog rebuilt from nothing equal `views/` |
+| `kit_copies_max` | 0 | | cells whose Activ, GatPoly and Metal1 equal a kit cell's |
+
+## 7. Tamper figures
+
+The brown-out threshold VB is the highest VDD at which the polymorphic gate turns over; a
+key bit must keep its data above it and destroy itself (Q = Q_N = 1) below it. "Protection
+Against Physical Attacks Through Self-Destructive Polymorphic Latch" sets the principle
+(Section IV, the proposed polymorphic latch); the numbers are the library's.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `vb_min` | 1.65 | V | VB at every corner and temperature of section 4's tamper spread is above this ... |
+| `vb_max` | 3.0 | V | ... and below this |
+| `vb_points` | 15 | | corner x temperature points of the spread (five cornerMOShv corners x three temperatures) |
+| `montecarlo_instances` | 200 | | latch instances with the kit's mismatch models (mos_tt_mismatch) |
+| `montecarlo_destroy_vdd` | 1.65 | V | every instance destroyed at this VDD ... |
+| `montecarlo_retain_vdd` | 3.0 | V | ... and every instance retained at this one |
+| `montecarlo_pass` | 100 | % | share of instances that must destroy and retain |
+| `no_reaction_vdd` | 3.0 | V | no cell reacts while VDD is at or above this (no false trigger) |
+| `ramp_time` | 30 | us | the slow ramp: VDD from 3.3 V down to `dip_level` over this time, and back |
+| `ramp_reaction_max` | 2 | us | destroyed within this of VDD crossing VB on the ramp |
+| `dip_width` | 200 | ns | the dip: VDD to `dip_level` for this long |
+| `dip_level` | 1.0 | V | |
+| `dip_reaction_max` | 100 | ns | destroyed (clock held at 0) within this of VDD crossing VB on the dip |
+| `dip_reaction_aim` | 20 | ns | aim at mos_ss |
+| `recovery_state` | Q=0, Q_N=1 | | every storage cell's state after VDD returns, whatever the old data |
+| `holding_current_max` | 20 | uA | static current of a key bit holding its data, typ corner |
+| `holding_current_aim` | 1 | uA | |
+
+## 8. Test-block sign-off
+
+`flow/key_bank.sdc` and `flow/orfs/constraint.sdc` are written from this table by
+`make sdc` (`flow/write_sdc.py`).
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `clock_port` | clk | | |
+| `clock_period` | 80 | ns | |
+| `clock_uncertainty` | 0.25 | ns | |
+| `clock_transition` | 0.5 | ns | |
+| `io_delay` | 0.2 | of period | input and output delay (the asynchronous reset `rst_n` included) |
+| `input_transition` | 0.5 | ns | |
+| `output_load` | 0.02 | pF | |
+| `derate_late` | 1.05 | | cell and net delays, every corner |
+| `derate_early` | 0.95 | | cell and net delays, every corner |
+| `drt_violations_max` | 0 | | detailed-route violations |
+| `block_drc_max` | 0 | | kit DRC of the block |
+| `block_lvs` | match | | kit LVS of the block |
+| `overflow_max` | 0 | | Metal1 and Metal2 global-route overflow |
+| `pins_without_access_max` | 0 | | |
+| `setup_wns_min` | 0 | ns | setup WNS at every corner |
+| `hold_wns_min` | 0 | ns | hold WNS at every corner |
+| `slew_violations_max` | 0 | | at every corner |
+| `cap_violations_max` | 0 | | at every corner |
+| `cells_in_block` | every library cell | | each cell of the LEF placed and routed in the test block |
+
+Extraction corner paired with each Liberty corner (the kit's OpenRCX rules, under
+`libs.tech/librelane/openrcx`):
+
+| extraction | liberty corner | rules |
+|---|---|---|
+| min | fast | ihp-sg13g2.min.magic.rules |
+| nom | typ | ihp-sg13g2.nom.magic.rules |
+| max | slow | ihp-sg13g2.max.magic.rules |
+
+## 9. Budgets
+
+Measured by benchmarks (`.ci/run` writes `reports/ci_time.md`; `make bench`; `make
+views-check`), never by a timed test.
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `ci_wall_max` | 60 | min | `.ci/run` on a clean clone, 8 cores |
+| `test_cpu_max` | 120 | CPU-min | `make test` on a clean clone |
+| `generation_max` | 1 | s | jwgen, whole library (below this) |
+| `char_cold_max` | 480 | s | cold extraction and characterization of every cell at three corners, 8 cores |
+
+## 10. Cell catalogue
+
+Every cell the library ships or has planned. Functions are Liberty expressions (storage: the
+next state). Planned cells are jw_ versions of every sg13g2_stdcell function the library does
+not have yet, and the cells of the next release.
+
+| cell | function | drive | height | status |
+|---|---|---|---|---|
+| jw_inv_1 | Y = !A | 1 | 1 | built |
+| jw_inv_2 | Y = !A | 2 | 1 | built |
+| jw_inv_4 | Y = !A | 4 | 1 | built |
+| jw_buf_1 | X = A | 1 | 1 | built |
+| jw_buf_2 | X = A | 2 | 1 | built |
+| jw_buf_4 | X = A | 4 | 1 | built |
+| jw_nand2_1 | Y = !(A&B) | 1 | 1 | built |
+| jw_nand2_2 | Y = !(A&B) | 2 | 1 | built |
+| jw_nand3_1 | Y = !(A&B&C) | 1 | 1 | built |
+| jw_nor2_1 | Y = !(A\|B) | 1 | 1 | built |
+| jw_nor2_2 | Y = !(A\|B) | 2 | 1 | built |
+| jw_nor3_1 | Y = !(A\|B\|C) | 1 | 1 | built |
+| jw_and2_1 | X = A&B | 1 | 1 | built |
+| jw_or2_1 | X = A\|B | 1 | 1 | built |
+| jw_xor2_1 | X = A^B | 1 | 1 | built |
+| jw_xnor2_1 | Y = !(A^B) | 1 | 1 | built |
+| jw_a21oi_1 | Y = !((A1&A2)\|B1) | 1 | 1 | built |
+| jw_o21ai_1 | Y = !((A1\|A2)&B1) | 1 | 1 | built |
+| jw_mux2_1 | X = S ? A1 : A0 | 1 | 1 | built |
+| jw_dlhq_1 | Q = D while GATE | 1 | 1 | built |
+| jw_dfrbp_1 | Q = D at CLK rise, 0 while !RESET_B; Q_N = !Q | 1 | 2 | built |
+| jw_tiehi | L_HI = 1 | - | 1 | built |
+| jw_tielo | L_LO = 0 | - | 1 | built |
+| jw_tap | well and substrate ties | - | 1 | built |
+| jw_fill_1 | filler | - | 1 | built |
+| jw_fill_2 | filler | - | 1 | built |
+| jw_fill_4 | filler | - | 1 | built |
+| jw_pnornand_1 | Y = !(A\|B) above VB, polymorphic gate | 1 | 1 | built |
+| jw_pclkbuf_1 | X = A above VB, X = 0 below | 1 | 1 | built |
+| jw_pdlat_1 | Q = D while GATE above VB; Q = Q_N = 1 below | 1 | 1 | built |
+| jw_pdff_1 | Q = D at CLK rise above VB; Q = Q_N = 1 below | 1 | 2 | built |
+| jw_lsbufhv2lv_1 | X = A, A on VDD, X on VDDL | 1 | 1 | planned |
+| jw_lsbuflv2hv_1 | X = A, A on VDDL, X on VDD | 1 | 1 | planned |
+| jw_preg4s_1 | 4-bit polymorphic scan register (area <= 287 um2/bit, <= 1 uA/bit, CLK->Q slow <= 15 ns) | 1 | 2 | planned |
+| jw_a21o_1 | X = (A1&A2)\|B1 | 1 | 1 | planned |
+| jw_a221oi_1 | Y = !((A1&A2)\|(B1&B2)\|C1) | 1 | 1 | planned |
+| jw_a22oi_1 | Y = !((A1&A2)\|(B1&B2)) | 1 | 1 | planned |
+| jw_and3_1 | X = A&B&C | 1 | 1 | planned |
+| jw_and4_1 | X = A&B&C&D | 1 | 1 | planned |
+| jw_or3_1 | X = A\|B\|C | 1 | 1 | planned |
+| jw_or4_1 | X = A\|B\|C\|D | 1 | 1 | planned |
+| jw_nand2b_1 | Y = !(!A_N&B) | 1 | 1 | planned |
+| jw_nand3b_1 | Y = !(!A_N&B&C) | 1 | 1 | planned |
+| jw_nand4_1 | Y = !(A&B&C&D) | 1 | 1 | planned |
+| jw_nor2b_1 | Y = !(A\|!B_N) | 1 | 1 | planned |
+| jw_nor4_1 | Y = !(A\|B\|C\|D) | 1 | 1 | planned |
+| jw_mux4_1 | X = one of A0..A3 by S0, S1 | 1 | 1 | planned |
+| jw_dfrbpq_1 | Q = D at CLK rise, 0 while !RESET_B | 1 | 2 | planned |
+| jw_dlhr_1 | Q = D while GATE, 0 while !RESET_B; Q_N = !Q | 1 | 1 | planned |
+| jw_dlhrq_1 | Q = D while GATE, 0 while !RESET_B | 1 | 1 | planned |
+| jw_dllr_1 | Q = D while !GATE_N, 0 while !RESET_B; Q_N = !Q | 1 | 1 | planned |
+| jw_dllrq_1 | Q = D while !GATE_N, 0 while !RESET_B | 1 | 1 | planned |
+| jw_sdfrbp_1 | scan flop: Q = (SCE ? SCD : D) at CLK rise, 0 while !RESET_B; Q_N = !Q | 1 | 2 | planned |
+| jw_sdfrbpq_1 | scan flop: Q = (SCE ? SCD : D) at CLK rise, 0 while !RESET_B | 1 | 2 | planned |
+| jw_sdfbbp_1 | scan flop with set and reset; Q_N = !Q | 1 | 2 | planned |
+| jw_lgcp_1 | GCLK = CLK & (GATE latched while CLK low) | 1 | 1 | planned |
+| jw_slgcp_1 | GCLK = CLK & ((GATE\|SCE) latched while CLK low) | 1 | 1 | planned |
+| jw_ebufn_2 | Z = A while !TE_B, else high impedance | 2 | 1 | planned |
+| jw_einvn_2 | Z = !A while !TE_B, else high impedance | 2 | 1 | planned |
+| jw_sighold | SH keeps its last level (bus keeper) | - | 1 | planned |
+| jw_dlygate4sd1_1 | X = A, delay cell | 1 | 1 | planned |
+| jw_dlygate4sd2_1 | X = A, longer delay cell | 1 | 1 | planned |
+| jw_dlygate4sd3_1 | X = A, longest delay cell | 1 | 1 | planned |
+| jw_decap_4 | decoupling capacitance | - | 1 | planned |
+| jw_antennanp | antenna diode, pin A | - | 1 | planned |
+
+| view | what | status |
+|---|---|---|
+| GDS | every built cell, `build/jolt_warden.gds` (generated, never committed) | built |
+| LEF | `views/lef/jolt_warden.lef`, SITEs and MACROs | built |
+| Liberty | `views/lib/`, one file per built corner of section 4 | built |
+| Verilog | `views/verilog/jolt_warden.v`, models with specify | built |
+| CDL | `cells/<cell>.cdl`, hand-written | built |
+| datasheets | `make datasheets`, one page per cell | built |
+| LEF antenna data | ANTENNAGATEAREA / ANTENNADIFFAREA on every pin | planned |
+| LibreLane library | the library laid out the way LibreLane looks for one | planned |
+
+| key | value | unit | meaning |
+|---|---|---|---|
+| `fo4_ratio_max` | 2.66 | | FO4 delay of jw_inv_1 over sg13g2_inv_1's, typical Liberty (below this) |
+
+## 11. Fault catalogue
+
+Every kind of damage CI plants, and the check that must catch it. Kinds a-h run through the
+entry points in `make faults` (`tests/cases/faults.txt`, result `reports/faults.md`); the others
+are self-checks inside the make target named, which fails when its damage passes.
+
+| fault | damage | planted by | caught by | status |
+|---|---|---|---|---|
+| a | a Metal1 or GatPoly space under the rule | make faults | check-cell: drc | built |
+| b | the only contact of a gate removed | make faults | check-cell: lvs, function | built |
+| c | two pin labels exchanged; an inner wire cut | make faults | check-cell: pins / lvs, function | built |
+| d | a LEF pin moved by one site | make faults | check-lef | built |
+| e | a Liberty delay halved | make faults | check-lib | built |
+| f | the gate of a tamper cell's diode-connected nmos left floating | make faults | check-tamper: brownout | built |
+| g | data and clock labels of a storage cell exchanged | make faults | check-tamper: brownout; check-cell: pins | built |
+| h | a cell's Metal1 tracks blocked so it cannot route | make faults | jwgen | built |
+| pin-swap | two input labels of an extracted netlist exchanged | make function | function-selftest | built |
+| halved-delay | a delay of the typical Liberty halved | make check-lib-all | check-lib-selftest | built |
+| cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
+| canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
+| rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
+| route-log | a detailed-route violation, an overflow, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
+| spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 | make test-spec | tests/spec/test_spec.py | built |
+| unmet-catalogue | a planned cell marked built | make test-spec | signoff/unmet.py | built |
