@@ -155,17 +155,23 @@ $(VIEWS_CHECK)/lib.stamp: $(CELLS:%=$(VIEWS_CHECK)/netlists/%.spice)
 $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 	$(CHAR_PYTHON) char/verilog.py --out $@ --lib $(VIEWS_CHECK)/lib/jolt_warden_typ_3p30V_25C.lib
 
-test: test-gen test-rules test-canon check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep tamper-iddq brownout views-test datasheets views-check block faults originality
+test: test-gen test-rules test-canon test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep tamper-iddq brownout views-test datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
 
-# ---- the one list of figures not met yet, and releases ----------------------------------
-# reports/unmet.md is read from the other reports, so it is written after them.
-.PHONY: unmet release
+# ---- the one list of what is not met yet, and releases ----------------------------------
+# reports/unmet.md is drawn from docs/specification.md and read from the other reports, so it
+# is written after them; a catalogue that contradicts the library stops it (exit 2).
+.PHONY: unmet release test-unmet
 unmet:
 	$(PYTHON) signoff/unmet.py
 
-# make release VERSION=v0.1: tags HEAD, only while reports/unmet.md's list is empty (the
-# figures are re-read from the committed reports) and the work tree is clean.
+# Damaged copies of the specification (tests/cases/unmet_damage.txt) must stop signoff/unmet.py
+# with their catalogue error; `--check` refuses while the list holds a row.
+test-unmet: build/library.stamp
+	$(PYTHON) signoff/test_unmet.py
+
+# make release VERSION=v0.1: tags HEAD, only while the list is empty (drawn again from the
+# specification and the committed reports) and the work tree is clean.
 release:
 	@[ -n "$(VERSION)" ] || { echo "release: give VERSION=v<major>.<minor>" >&2; exit 2; }
 	@[[ "$(VERSION)" == v* ]] || { echo "release: VERSION must start with v" >&2; exit 2; }

@@ -198,7 +198,7 @@ def corner_of(row, path):
     tag = "%s_%sV_%sC" % (row["corner"], ("%.2f" % vdd).replace(".", "p"),
                           ("m%d" % -temp) if temp < 0 else "%d" % temp)
     return dict(name=row["corner"], model=row["models"], vdd=vdd, temp=temp,
-                status=row["status"], tag=tag, section=row["_section"])
+                status=row["status"], tag=tag, section=row["_section"], line=row["_line"])
 
 
 def load(path=None):

@@ -312,4 +312,4 @@ are self-checks inside the make target named, which fails when its damage passes
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
 | route-log | a detailed-route violation, an overflow, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
 | spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 | make test-spec | tests/spec/test_spec.py | built |
-| unmet-catalogue | a planned cell marked built | make test-spec | signoff/unmet.py | built |
+| unmet-catalogue | a planned cell marked built, a built one marked planned, a corner off its Liberty file | make test-unmet | signoff/unmet.py | built |

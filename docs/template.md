@@ -1,22 +1,25 @@
 # Cell template
 
 All jolt-warden cells are 3.3 V thick-oxide (ThickGateOx) cells drawn by `jwgen` from
-symbolic cells on one template. Numbers are derived in `gen/src/template.rs` from
-`tech/sg13g2_hv.rules` (kit DRC values); the pitches come from the kit's tech LEF.
+symbolic cells on one template. The template's numbers are stated in
+`docs/specification.md` section 2 (and checked against the LEF, the tracks and a drawn cell by
+`make test-spec`); this page keeps the drawing and the reasons. The generator derives them in
+`gen/src/template.rs` from `tech/sg13g2_hv.rules` (kit DRC values); the pitches come from the
+kit's tech LEF.
 
-| item | value | why |
+| item | specification (section 2) | why |
 |---|---|---|
-| row height | 3.78 um | 9 x 0.42 um (Metal1 pitch) |
-| double-height row | 7.56 um, SITE `jw_hv_site_2h` | VSS / VDD / VSS rails |
-| site width (`jw_hv_site`) | 0.96 um | 2 x 0.48 um (Metal2 pitch); also >= TGO.f 0.86 um, so a 1-site filler keeps ThickGateOx legal |
-| Metal1 rails | 0.30 um wide, centred on the cell's top and bottom edge | VSS at y=0, VDD at y=3.78 (and VSS at 7.56 for double height) |
-| Metal1 tracks | y = 0.21 + 0.42 j, tracks 1..7 used inside a cell | track 0 and 8 lie under the rails |
-| Metal2 tracks | x = 0.48 k | cell columns: source/drain and gates alternate on them |
-| gate pitch | 0.96 um (contacted), long gates widen a column by 0.96 um steps | Cnt.f, Gat.d, Act.c |
+| row height | `row_height` | 9 Metal1 pitches |
+| double-height row | `double_row_height`, SITE `site_2h` | VSS / VDD / VSS rails |
+| site width (SITE `site`) | `site_width` | 2 Metal2 pitches; also >= TGO.f 0.86 um, so a 1-site filler keeps ThickGateOx legal |
+| Metal1 rails | `rail_width`, centred on the cell's top and bottom edge | VSS at the bottom, VDD at the top (and VSS again on top of a double-height cell) |
+| Metal1 tracks | `metal1_track_offset` + `metal1_track_pitch` x j, tracks 1..7 used inside a cell | track 0 and 8 lie under the rails |
+| Metal2 tracks | `metal2_track_offset` + `metal2_track_pitch` x k | cell columns: source/drain and gates alternate on them |
+| gate pitch | one site (contacted), long gates widen a column by one site | Cnt.f, Gat.d, Act.c |
 | nmos band | Activ from y=0.58, w <= 0.52 um | pSD.j1 0.40 from the substrate-tie pSD |
-| NWell | from y=1.72 up to 0.62 um past the well tie (overhangs the rail edge, merges with the mirrored row) | NW.d1 / NW.c1 / NW.e1 = 0.62 (strict hv values, no DigiBnd) |
+| NWell | from `nwell_bottom` up to 0.62 um past the well tie (overhangs the rail edge, merges with the mirrored row) | NW.d1 / NW.c1 / NW.e1 = 0.62 (strict hv values, no DigiBnd) |
 | pmos band | Activ up to y=3.20, w <= 0.86 um | pSD.i1 0.40 inside pSD, pSD.d1 0.03 from the well tie |
-| pSD | y 1.72 .. 3.60 over the pmos band, and +-0.18 um around the substrate tie | |
+| pSD | `psd_bottom` .. `psd_top` over the pmos band, and +-0.18 um around the substrate tie | |
 | ThickGateOx | whole cell width, y -0.42 .. 4.20 | TGO.a 0.27 past every Activ (ties included), TGO.c 0.34 past gates |
 | gate contacts | on tracks 3 and 4 (y 1.47, 1.89) | between the bands, Cnt.e |
 | source/drain straps | Metal1 over tracks 1-2 (nmos) and 6-7 (pmos) | |
@@ -52,9 +55,10 @@ same layers of the neighbour row. `make abut` checks every pair of cells in R0/M
 mirrored rows, and the double-height cells beside and between single-height cells.
 
 ## Tap policy (latch-up)
+The policy is `tap_policy` of specification section 2; how the cells meet it:
 Every cell carries its own ties: a P+ substrate tie strip under VSS and an N+ well tie strip
 under VDD, full width, contacted every 0.48 um. Every Activ is therefore within 3 um of
-both ties, far inside LU.a / LU.b (20 um), and each cell is latch-up clean on its own
+both ties, far inside `tie_distance_max` (kit rule LU.a), and each cell is latch-up clean on its own
 (the kit DRC runs the LU rules on every lone cell). `jw_tap` adds larger ties inside the
 device bands; a block needs no tap insertion, and may place `jw_tap` where it wants extra
 substrate/well contact (e.g. beside analog-sensitive tamper cells).
@@ -73,7 +77,7 @@ where the nets want to cross.
 
 ## Rule: nothing over a rail but Metal1
 
-No cell has Metal2 or Via1 within **0.43 um** of a rail's centre line (half the 0.44 um Metal1
+No cell has Metal2 or Via1 within `rail_keepout` (specification section 2) of a rail's centre line (half the 0.44 um Metal1
 followpin of the ORFS ihp-sg13g2 platform's `pdn.tcl`, plus M2.b 0.21 um). A block's power
 grid drops via stacks from its TopMetal1 straps onto the followpins at any x, with Metal2 of the
 followpin's height; cell Metal2 there would short to it or break M2.b. The generator checks
@@ -84,5 +88,5 @@ cells meet it by construction (Metal2 only on tracks 1..7).
 ## Pin access
 Signal pins are Metal1. An access point is a Metal1 grid node of the pin with no cell Metal2
 on its column one track above or below (room for a block Via1 and Metal2). The generator
-grows a pin along free grid nodes until it has at least two, and fails the cell otherwise;
-counts are in `reports/pin_access.csv`.
+grows a pin along free grid nodes until it has `min_access_points` (specification section 6),
+and fails the cell otherwise; counts are in `reports/pin_access.csv`.
