@@ -4,8 +4,8 @@
     char/datasheet.py --out build/datasheets --layouts DIR [--plots DIR]
     char/datasheet.py --compare-kit reports/compare_kit.md
 
-Everything is read from the committed views and reports: views/lib/*.lib (the three
-corners), views/lef/jolt_warden.lef, reports/threshold_spread.md and reports/brownout.md for
+Everything is read from the committed views and reports: views/lib/*.lib (the built
+corners of docs/specification.md, section 4), views/lef/jolt_warden.lef, reports/threshold_spread.md and reports/brownout.md for
 the tamper cells; layout pictures come from char/render_layout.py, brown-out plots from
 `make brownout` (build/tamper/plots).  Writes build/datasheets/<cell>.html, index.html and
 reports/datasheets.md.  Typical point: input slew 0.2 ns, load 10 fF.
@@ -21,13 +21,17 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
+sys.path.append(os.path.join(ROOT, "signoff"))
 import cells as C  # noqa: E402
 import libparse  # noqa: E402
 from liberty import lef_sizes  # noqa: E402
+import spec  # noqa: E402  signoff/spec.py, the reader of docs/specification.md
 
-CORNERS = [("typ", "jolt_warden_typ_3p30V_25C.lib", "mos_tt 3.30 V 25 C"),
-           ("slow", "jolt_warden_slow_3p00V_125C.lib", "mos_ss 3.00 V 125 C"),
-           ("fast", "jolt_warden_fast_3p60V_m40C.lib", "mos_ff 3.60 V -40 C")]
+S = spec.load()
+# (corner, Liberty file, conditions): the built corners of the specification (section 4)
+CORNERS = [(c["name"], f"jolt_warden_{c['tag']}.lib", f"{c['model']} {c['vdd']:.2f} V {c['temp']:g} C")
+           for c in S.corners("built")]
+TYP = S.corner("typ")
 TYP_SLEW, TYP_LOAD = 0.2, 0.010       # ns, pF
 TAMPER = ("jw_pnornand_1", "jw_pclkbuf_1", "jw_pdlat_1", "jw_pdff_1")
 KIT_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -251,8 +255,9 @@ def tamper_section(cell, vb, plots):
         vals = list(vb.values())
         s.append(f"<p>Brown-out threshold VB (extracted jw_pnornand_1, A=1 B=0, output at "
                  f"VDD/2 on a DC sweep): {min(vals):.3f} .. {max(vals):.3f} V, spread "
-                 f"{max(vals) - min(vals):.3f} V. Data kept for VDD &#8805; 3.0 V; Q = Q_N = 1 "
-                 f"(latch, flop) or X = 0 (clock buffer) for VDD &#8804; 1.65 V.</p>")
+                 f"{max(vals) - min(vals):.3f} V. Data kept for VDD &#8805; "
+                 f"{S.number('vb_max'):g} V; Q = Q_N = 1 (latch, flop) or X = 0 (clock buffer) "
+                 f"for VDD &#8804; {S.number('vb_min'):g} V ({S.section('vb_min')}).</p>")
         s.append(html_table(["corner"] + [f"{t} C" for t in temps], rows))
     rows = brownout_rows(cell)
     if rows:
@@ -263,7 +268,7 @@ def tamper_section(cell, vb, plots):
     pics = [f for f in sorted(os.listdir(plots)) if f.endswith(".png")] if plots and \
         os.path.isdir(plots) else []
     if cell in ("jw_pdlat_1", "jw_pdff_1", "jw_pclkbuf_1") and pics:
-        pick = [f for f in pics if "mos_tt_27" in f]
+        pick = [f for f in pics if f"{TYP['model']}_{TYP['temp']:g}." in f]
         for f in pick:
             s.append(f"<p>{html.escape(f)}</p><img src='{os.path.join(plots, f)}'>")
     elif cell != "jw_pnornand_1":

@@ -1,6 +1,6 @@
 # jw_key_bank: netlist to routed, filled block (OpenROAD).
 # Env: OUT (run dir), LIBS (Liberty files, one OpenROAD corner each), SYN_NETLIST, JW_ROOT,
-#      CLOCK_PERIOD, CORE_UTIL, THREADS, JW_LEF.
+#      CORE_UTIL, THREADS, JW_LEF.
 source [file dirname [info script]]/common.tcl
 set out $::env(OUT)
 set_thread_count $::env(THREADS)

@@ -4,6 +4,8 @@ Usage: block_report.py <block_dir> <clock_period_ns> <typ_liberty>"""
 import os, re, sys, collections
 
 d, period, lib_typ = sys.argv[1], float(sys.argv[2]), sys.argv[3]
+if not os.path.isfile(lib_typ):
+    sys.exit("block_report: no Liberty '%s' (views/lib holds one per corner: make char)" % lib_typ)
 def rd(p, default=""):
     p = os.path.join(d, p)
     return open(p).read() if os.path.exists(p) else default
@@ -89,12 +91,9 @@ o.append("Sign-off notes: kit DRC `run_drc.py` with the extra rules (sg13g2_maxi
          "unfinished after 9 min of comparing), verdict read from the log (\"Netlists match\") plus the top "
          "cell present in the extracted netlist. SPEF: OpenROAD's global-route estimate with "
          "the tech LEF RC (no OpenRCX rules file in the kit for this OpenROAD).\n")
-if "tmp_typ" in lib_typ:
-    o.append("**Liberty: stand-in** (`flow/tmp_liberty.py`, areas from the LEF, "
-             "uncharacterized linear timing): the timing numbers below are placeholders "
-             "until `views/lib/` exists.\n")
-else:
-    o.append("Liberty for synthesis and placement: `%s`.\n" % lib_typ)
+o.append("Liberty for synthesis and placement: `%s`; timing at every corner's `views/lib/` "
+         "file. Constraints: `flow/key_bank.sdc`, written by `make sdc` from "
+         "docs/specification.md section 8.\n" % lib_typ)
 o.append("| item | value |\n|---|---|")
 o.append("| cells (without fill) | %s |" % fp.get("cells", "?"))
 o.append("| fill cells | %s |" % fp.get("fill", "?"))
@@ -105,7 +104,7 @@ o.append("| core utilization | %s |" % fp.get("utilization", "?"))
 o.append("| detailed-route DRC violations | %s |" % fp.get("drt_violations", "?"))
 o.append("| kit KLayout DRC (extra rules on, density off, block GDS) | %s violations |" % drc)
 o.append("| kit KLayout LVS (block GDS vs routed netlist) | %s |" % lvs)
-o.append("| clock period | %.2f ns |" % period)
+o.append("| clock period (specification section 8) | %.2f ns |" % period)
 if wall is not None:
     o.append("| `make block` wall time | %.0f s |" % wall)
 o.append("")

@@ -7,28 +7,37 @@
 JWF_DIR      := build/flow
 JWF_BLOCK    := $(JWF_DIR)/block
 JWF_THREADS  ?= $(shell nproc)
-# 80 ns: the slow-corner (post-layout) jw_pdff_1 has clk->Q 30.4 ns and setup 23.1 ns
-JWF_PERIOD   ?= 80.0
+# The clock period is the specification's (section 8, clock_period), the one flow/key_bank.sdc
+# sets (make sdc): yosys's abc target and reports/block.md read it here, when a recipe runs.
+JWF_PERIOD    = $(shell $(PYTHON) signoff/spec.py value clock_period)
 JWF_UTIL     ?= 0.50
 JWF_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 JWF_MAP      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 JWF_LEF      := $(JWF_DIR)/jolt_warden.lef
 JWF_GDS      := $(JWF_DIR)/jolt_warden.gds
-# Liberty: the characterized views when present, else a stand-in (flow/tmp_liberty.py).
-JWF_LIB_TYP  := $(firstword $(wildcard views/lib/jolt_warden_typ_3p30V_25C.lib) $(JWF_DIR)/tmp_typ.lib)
-JWF_LIBS_STA := $(or $(wildcard views/lib/jolt_warden_*.lib),$(JWF_DIR)/tmp_typ.lib)
+# Liberty: the characterized views/lib, one file per built corner of the specification's
+# section 4 (make test-spec holds views/lib to exactly those); typ for synthesis and placement,
+# all of them for timing.  jwf-liberty stops the flow with a clear error when one is missing.
+JWF_LIB_TYP  := $(wildcard views/lib/jolt_warden_typ_*.lib)
+JWF_LIBS_STA := $(wildcard views/lib/jolt_warden_*.lib)
 FLOW_HOME    ?= /opt/orfs/flow
 # the power grid of every block: the ORFS ihp-sg13g2 platform's own script, unchanged
 PLATFORM_PDN := $(FLOW_HOME)/platforms/ihp-sg13g2/pdn.tcl
 JWF_ENV      := PDK_ROOT=$(PDK_ROOT) JW_ROOT=$(CURDIR) JW_LEF=$(CURDIR)/$(JWF_LEF) TMPDIR=/tmp \
                 PLATFORM_PDN=$(PLATFORM_PDN)
 
-.PHONY: place-test block block-drc block-lvs block-sta
+.PHONY: place-test block block-drc block-lvs block-sta jwf-liberty
 
-$(JWF_DIR)/tmp_typ.lib: flow/tmp_liberty.py build/library.stamp
-	@mkdir -p $(@D)
-	python3 flow/tmp_liberty.py $(LIBRARY_LEF) $@
-	@echo "flow: using the stand-in Liberty $@ (views/lib not there yet)"
+# views/lib must hold the Liberty of every built corner of the specification (section 4), and
+# nothing else: a missing file is an error here, not an obscure one in yosys or OpenROAD.
+JWF_LIBS_WANT = $(PYTHON) -c 'import sys; sys.path.insert(0, "signoff"); import spec; \
+    print(" ".join(sorted("views/lib/jolt_warden_%s.lib" % c["tag"] for c in spec.load().corners("built"))))'
+jwf-liberty:
+	@want="$$($(JWF_LIBS_WANT))" || exit 1; \
+	for f in $$want; do [ -f $$f ] || { echo "flow: $$f is missing: the flow reads the" \
+	    "characterized Liberty of every built corner (make char writes views/lib/)" >&2; exit 1; }; done; \
+	[ "$$want" = "$(sort $(JWF_LIBS_STA))" ] || { echo "flow: views/lib holds $(sort $(JWF_LIBS_STA))," \
+	    "the specification's built corners are $$want (make test-spec)" >&2; exit 1; }
 
 # Snapshot of the library (LEF + GDS taken together), so that a library regenerated while
 # the block runs cannot mix an old abstract with a new layout.
@@ -38,7 +47,7 @@ $(JWF_LEF): $(LIBRARY_LEF) build/library.stamp
 	cp $< $@
 
 # ---- place-test ----------------------------------------------------------------------
-place-test: $(JWF_LEF) $(JWF_LIB_TYP)
+place-test: $(JWF_LEF) $(JWF_LIB_TYP) | jwf-liberty
 	@mkdir -p $(JWF_DIR)/place_test
 	$(JWF_ENV) OUT=$(JWF_DIR)/place_test LIB=$(JWF_LIB_TYP) REPORT=reports/place_test.md \
 	    openroad -no_init -exit flow/place_test.tcl > $(JWF_DIR)/place_test/place_test.log 2>&1 \
@@ -46,15 +55,15 @@ place-test: $(JWF_LEF) $(JWF_LIB_TYP)
 	@grep -E "double-height check|rail check|place-test" $(JWF_DIR)/place_test/place_test.log
 
 # ---- block -----------------------------------------------------------------------------
-$(JWF_BLOCK)/synth.v: flow/key_bank.v flow/synth.tcl $(JWF_LIB_TYP)
+$(JWF_BLOCK)/synth.v: flow/key_bank.v flow/synth.tcl $(JWF_LIB_TYP) | jwf-liberty
 	@mkdir -p $(@D)
 	@date +%s > $(JWF_BLOCK)/start.secs
 	$(JWF_ENV) LIB=$(CURDIR)/$(JWF_LIB_TYP) SYN_OUT=$@ CLOCK_PERIOD_PS=$$(python3 -c "print(int($(JWF_PERIOD)*1000))") \
 	    yosys -q -l $(JWF_BLOCK)/synth.log -c flow/synth.tcl
 
 $(JWF_BLOCK)/jw_key_bank.def: $(JWF_BLOCK)/synth.v flow/block.tcl flow/common.tcl flow/key_bank.sdc \
-                              $(PLATFORM_PDN) tech/tracks.tcl $(JWF_LEF) $(JWF_LIBS_STA)
-	$(JWF_ENV) OUT=$(JWF_BLOCK) LIBS="$(JWF_LIBS_STA)" SYN_NETLIST=$< CLOCK_PERIOD=$(JWF_PERIOD) \
+                              $(PLATFORM_PDN) tech/tracks.tcl $(JWF_LEF) $(JWF_LIBS_STA) | jwf-liberty
+	$(JWF_ENV) OUT=$(JWF_BLOCK) LIBS="$(JWF_LIBS_STA)" SYN_NETLIST=$< \
 	    CORE_UTIL=$(JWF_UTIL) THREADS=$(JWF_THREADS) \
 	    openroad -no_init -exit flow/block.tcl > $(JWF_BLOCK)/openroad.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/openroad.log; exit 1; }
@@ -110,9 +119,9 @@ $(JWF_BLOCK)/lvs.ok: $(JWF_BLOCK)/jw_key_bank.gds $(JWF_BLOCK)/jw_key_bank.cdl
 	@touch $@
 
 block-sta: $(JWF_BLOCK)/sta.txt
-$(JWF_BLOCK)/sta.txt: $(JWF_BLOCK)/jw_key_bank.def flow/sta.tcl $(JWF_LIBS_STA)
+$(JWF_BLOCK)/sta.txt: $(JWF_BLOCK)/jw_key_bank.def flow/sta.tcl flow/key_bank.sdc $(JWF_LIBS_STA) | jwf-liberty
 	$(JWF_ENV) STA_LIBS="$(JWF_LIBS_STA)" NETLIST=$(JWF_BLOCK)/jw_key_bank.v \
-	    SPEF=$(JWF_BLOCK)/jw_key_bank.spef CLOCK_PERIOD=$(JWF_PERIOD) STA_OUT=$@.tmp \
+	    SPEF=$(JWF_BLOCK)/jw_key_bank.spef STA_OUT=$@.tmp \
 	    sta -no_init -exit flow/sta.tcl > $(JWF_BLOCK)/sta.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/sta.log; exit 1; }
 	@cat $@.tmp
@@ -143,7 +152,7 @@ ORFS_MAKE    := env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -f $(FLOW_HOME)/Mak
                 JW_VIEWS=$(ORFS_VIEWS) NUM_CORES=$(ORFS_CORES) FLOW_HOME=$(FLOW_HOME)
 
 .PHONY: orfs-block orfs-block-flow orfs-block-drc orfs-block-lvs
-orfs-block-flow: build/library.stamp
+orfs-block-flow: build/library.stamp | jwf-liberty
 	rm -rf $(ORFS_WORK) && mkdir -p $(ORFS_VIEWS)
 	cp build/jolt_warden.gds $(LIBRARY_LEF) views/lib/jolt_warden_*.lib $(ORFS_VIEWS)/
 	@date +%s > $(ORFS_WORK)/start.secs
@@ -164,9 +173,11 @@ orfs-block-lvs:
 	flow/lvs_block.sh $(ORFS_RUN)/6_final.gds $(ORFS_WORK)/jw_key_bank.cdl jw_key_bank $(ORFS_WORK)/lvs
 
 # The report is written whether or not the kit DRC and LVS passed (it shows what failed); the
-# target then fails on a failed DRC or LVS or on report.py's own checks.
+# target then fails on a failed DRC or LVS or on report.py's own checks.  (The report is on a
+# line of its own, without $(MAKE): `make -n orfs-block` runs lines with $(MAKE) in them.)
 orfs-block:
 	$(MAKE) orfs-block-flow
 	@rc=0; $(MAKE) orfs-block-drc || rc=$$?; $(MAKE) orfs-block-lvs || rc=$$?; \
-	python3 flow/orfs/report.py $(ORFS_WORK) > reports/orfs_block.md; cat reports/orfs_block.md; \
-	python3 flow/orfs/report.py --check $(ORFS_WORK); exit $$rc
+	mkdir -p $(ORFS_WORK); echo $$rc > $(ORFS_WORK)/signoff.rc
+	python3 flow/orfs/report.py $(ORFS_WORK) > reports/orfs_block.md; cat reports/orfs_block.md
+	@python3 flow/orfs/report.py --check $(ORFS_WORK); exit $$(cat $(ORFS_WORK)/signoff.rc)

@@ -1,6 +1,6 @@
 # OpenSTA (sta -no_init -exit flow/sta.tcl): the routed jw_key_bank at every Liberty corner
 # (one OpenSTA corner per Liberty file).
-# Env: STA_LIBS (space-separated Liberty files), NETLIST, SPEF, JW_ROOT, CLOCK_PERIOD, STA_OUT.
+# Env: STA_LIBS (space-separated Liberty files), NETLIST, SPEF, JW_ROOT, STA_OUT (the clock period is the SDC's).
 set corners {}
 foreach lib $::env(STA_LIBS) { lappend corners [file rootname [file tail $lib]] }
 define_corners {*}$corners

@@ -1,6 +1,7 @@
-# signoff/check.mk -- entry points that check a file given on the command line (issue 10,
-# part 3), so that any copy, a damaged one included, can be checked.  Each exits 0 only when
-# everything holds and names what failed otherwise.
+# signoff/check.mk -- entry points that check a file given on the command line, so that any
+# copy, a damaged one included, can be checked (the fault catalogue of specification section
+# 11 goes through them).  Each exits 0 only when everything holds and names what failed
+# otherwise.
 #   make check-cell CELL=<name> GDS=<path> [OUT=dir]    DRC, LVS, pin names, extraction, function
 #   make check-lef LEF=<path>                           the LEF against build/gds
 #   make check-tamper CELL=<tamper cell> NETLIST=<spice> [OUT=dir]   brown-out and function

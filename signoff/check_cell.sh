@@ -44,7 +44,7 @@ fi
 step extract "$here/extract_cell.sh" "$gds" "$cell" "$out/extract"
 if [ -s "$out/extract/$cell.spice" ]; then
     step function python3 "$root/tests/function/function.py" --cell "$cell" \
-        --netlist "$out/extract/$cell.spice" --corner tt --out "$out/function"
+        --netlist "$out/extract/$cell.spice" --corner typ --out "$out/function"
 else
     echo "  FAIL  function: no extracted netlist to simulate"; failed+=(function)
 fi

@@ -3,7 +3,9 @@
 
 Each cell gets a transient with piecewise-linear inputs: one step per vector
 (STEP ns), outputs sampled just before the end of the step and compared with
-the expected logic value (high > 0.9*VDD, low < 0.1*VDD).  The CDL M-lines
+the expected logic value (high > function_high x VDD, low < function_low x VDD,
+specification section 6), at the typ corner of the specification (section 4:
+model, VDD and temperature of its row).  The CDL M-lines
 are turned into X-instances because the kit's hv devices are subcircuits in
 the ngspice models.  Run dir: build/char/check_cdl (or $1).
 
@@ -11,13 +13,19 @@ usage: char/sizing/check_cdl.py [rundir]   -> exit 1 on any failure
 """
 import itertools, os, re, subprocess, sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff"))
 import spice  # noqa: E402  the kit .spiceinit of a run dir
+import spec  # noqa: E402  signoff/spec.py, the reader of docs/specification.md
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech/ngspice/models/cornerMOShv.lib")
-VDD, STEP, TR = 3.3, 20e-9, 0.1e-9
+S = spec.load()
+TYP = S.corner("typ")
+MODEL, VDD, TEMP = TYP["model"], TYP["vdd"], TYP["temp"]    # specification section 4
+HI, LO = S.number("function_high"), S.number("function_low")  # of VDD, section 6
+STEP, TR = 20e-9, 0.1e-9
 LOAD = "10f"
 
 def tt(fn, names):
@@ -102,7 +110,7 @@ def run(cell, vecs, rundir):
     ports, sub = read_cdl(cell)
     ins = list(vecs[0][0].keys())
     outs = list(vecs[0][1].keys())
-    L = ["* check %s" % cell, ".lib %s mos_tt" % MODELS, sub,
+    L = ["* check %s" % cell, ".lib %s %s" % (MODELS, MODEL), ".temp %g" % TEMP, sub,
          "X0 " + " ".join(p for p in ports) + " " + cell,
          "VDD VDD 0 %g" % VDD, "VSS VSS 0 0"]
     for i in ins:
@@ -129,7 +137,7 @@ def run(cell, vecs, rundir):
             v = got.get("s_%s_%d" % (o.lower(), k))
             if e is None:
                 continue
-            ok = v is not None and (v > 0.9 * VDD if e else v < 0.1 * VDD)
+            ok = v is not None and (v > HI * VDD if e else v < LO * VDD)
             if not ok:
                 fails.append("step %d in %s: %s=%s expected %d" % (k, vi, o, v, e))
     return fails

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
-"""Switching points (DC, mos_tt, 27 C, VDD=3.3 V) of the hand CDL netlists and
-the unit-inverter sizing scan behind docs/sizing.md.
+"""Switching points (DC, at the typ corner of docs/specification.md, section 4: mos_tt,
+25 C, VDD = 3.3 V) of the hand CDL netlists and the unit-inverter sizing scan behind
+docs/sizing.md.
 usage: char/sizing/vm.py [rundir]   (default build/char/sizing)"""
 import os, re, subprocess, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from check_cdl import ROOT, KIT, MODELS, PDK_ROOT, VDD, read_cdl, spice
+from check_cdl import ROOT, KIT, MODELS, MODEL, PDK_ROOT, TEMP, VDD, read_cdl, spice
 
 def sim(rundir, name, body, vin="VIN", out="OUT"):
-    sp = "\n".join(["* vm %s" % name, ".lib %s mos_tt" % MODELS, ".temp 27", body,
+    sp = "\n".join(["* vm %s" % name, ".lib %s %s" % (MODELS, MODEL), ".temp %g" % TEMP, body,
                     "VDD VDD 0 %g" % VDD, "VSS VSS 0 0", "%s IN 0 0" % vin,
                     ".control", "dc %s 0 %g 0.001" % (vin, VDD),
                     "meas dc vm find v(IN) when v(%s)=v(IN)" % out, "quit", ".endc", ".end", ""])

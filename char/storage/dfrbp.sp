@@ -1,8 +1,9 @@
 * jw_dfrbp_1 storage bench on the Magic-extracted (R+C) netlist.
 * Placeholders {...} are filled by char/storage/bench.py (stimulus from its schedule).
-* 3.3 V, mos_tt, 27 C; inputs are PWL with {SLEW} edges; 5 fF on Q and Q_N.
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.temp 27
+* {VDD} V, {MODEL}, {TEMP} C (the typ corner of docs/specification.md, section 4); inputs are
+* PWL with {SLEW} edges; 5 fF on Q and Q_N.
+.lib {MODELS}/cornerMOShv.lib {MODEL}
+.temp {TEMP}
 .include {NETLIST}
 .option reltol=1e-4 abstol=1e-12 vntol=1e-6 method=gear
 vdd VDD 0 {VDD}

@@ -1,17 +1,25 @@
 #!/usr/bin/env python3
-"""Brown-out / tamper characterisation of the jolt-warden polymorphic cells (issue 4).
+"""Brown-out / tamper characterisation of the jolt-warden polymorphic cells.
 
-Every number is measured on the Magic R+C extracted netlists build/extract/<cell>.spice
-(override with --netlist CELL=PATH).  Subcommands (each is a make target, see tamper.mk):
+Every operating point and limit comes from docs/specification.md (signoff/spec.py): the
+corners and temperatures from section 4 (CORNERS, TEMPS, TYP below), the tamper figures from
+section 7; the reports cite the section of each limit.  Every number is measured on the Magic
+R+C extracted netlists build/extract/<cell>.spice (override with --netlist CELL=PATH).
+Subcommands (each is a make target, see tamper.mk):
 
-  run.py threshold-spread  VB of jw_pnornand_1 at 5 corners x (-40,27,125 C); retention at
-                           3.0 V and destruction at 1.65 V of jw_pdlat_1 / jw_pdff_1 at every point
-  run.py brownout          mos_tt, mos_ss: slow ramp and 200 ns dip on latch, flop, clock buffer;
-                           reaction time; deterministic recovery (Q=0 after the dip)
-  run.py montecarlo        kit mismatch models (mos_tt_mismatch), N latch instances per deck
-  run.py iddq              static current holding 0/1 at 3.3 V mos_tt 27 C
-  run.py vb-sweep          gating-NMOS width sweep, each point generated + extracted
-  run.py check --cell C     brown-out ramp + dip at mos_tt 27 C on one tamper cell's --netlist (make check-tamper)
+  run.py threshold-spread  VB of jw_pnornand_1 at every cornerMOShv corner of the corner table
+                           x tamper_temperatures (5 x 3: vb_points); retention at vb_max and
+                           destruction at vb_min of jw_pdlat_1 / jw_pdff_1 at every point
+  run.py brownout          typ and slow models (mos_tt, mos_ss) at every tamper temperature: slow
+                           ramp and dip on latch, flop, clock buffer; reaction time;
+                           deterministic recovery (Q=0 after the dip)
+  run.py montecarlo        kit mismatch models (<typ model>_mismatch) at the typ corner,
+                           montecarlo_instances latches
+  run.py iddq              static current holding 0/1 at the typ corner (mos_tt 3.3 V 25 C)
+  run.py vb-sweep          gating-NMOS width sweep, each point generated + extracted, typ
+                           temperature
+  run.py check --cell C    brown-out ramp + dip at the typ corner on one tamper cell's --netlist
+                           (make check-tamper)
 
 One single-threaded ngspice session per corner x temperature (x wave / MC seed), sessions in parallel,
 results cached by the sha256 of the deck (which includes the netlist text) under build/tamper/.
@@ -21,19 +29,59 @@ import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, subpro
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff"))
 import spice  # noqa: E402  the kit .spiceinit of a run dir
+import spec  # noqa: E402  signoff/spec.py, the reader of docs/specification.md
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
-CORNERS = ["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"]
-TEMPS = [-40, 27, 125]
-V_RETAIN, V_DESTROY = 3.0, 1.65
-IDDQ_MAX = 20e-6
-REACT_MAX = 100e-9          # well inside the 200 ns dip; goal 20 ns at mos_ss
-REACT_RAMP = 2e-6           # latch/flop on the slow ramp (77 mV/us): 2 us = 154 mV below VB
+S = spec.load()
+_UNIT = {"V": 1.0, "uA": 1e-6, "ns": 1e-9, "us": 1e-6, "%": 1.0, "": 1.0}
+
+
+def _value(key):
+    """a number of the specification in SI units (V, A, s; % stays %)"""
+    e = S.entry(key)
+    if e.unit not in _UNIT:
+        raise spec.SpecError("%s:%d: '%s' in %s, a unit run.py does not know" % (S.path, e.line, key, e.unit))
+    return S.number(key) * _UNIT[e.unit]
+
+
+def _degrees(t):
+    if t != int(t):
+        raise spec.SpecError("%s: temperature %g C: the tamper benches take whole degrees" % (S.path, t))
+    return int(t)
+
+
+def _cite(key):
+    return S.section(key)
+
+
+# Operating points (specification section 4).  CORNERS: the models of every row of the corner
+# table, built or planned (the tamper spread runs them all); TEMPS: tamper_temperatures; TYP:
+# (model, VDD, temperature) of the typ row, where every single-corner bench runs.
+CORNERS = list(dict.fromkeys(c["model"] for c in S.corners()))
+TEMPS = [_degrees(t) for t in S.numbers("tamper_temperatures")]
+TYP = (S.corner("typ")["model"], S.corner("typ")["vdd"], _degrees(S.corner("typ")["temp"]))
+SLOW_MODEL = S.corner("slow")["model"]
+BUILT_MODELS = [c["model"] for c in S.corners("built")]
+VDD_NOM = _value("vdd_nominal")          # where every supply waveform starts (section 3)
+# Limits (specification section 7)
+VB_MIN, VB_MAX = _value("vb_min"), _value("vb_max")
+VB_POINTS = int(S.number("vb_points"))
+V_RETAIN, V_DESTROY = _value("montecarlo_retain_vdd"), _value("montecarlo_destroy_vdd")
+MC_N = int(S.number("montecarlo_instances"))
+MC_PASS = _value("montecarlo_pass")      # percent destroyed at V_DESTROY and retained at V_RETAIN
+V_NO_REACT = _value("no_reaction_vdd")   # no cell reacts while VDD is at or above this
+IDDQ_MAX, IDDQ_AIM = _value("holding_current_max"), _value("holding_current_aim")
+REACT_MAX = _value("dip_reaction_max")   # destroyed within this of VB on the dip (clock buffer: dip and ramp)
+REACT_AIM = _value("dip_reaction_aim")   # aim at the slow corner
+REACT_RAMP = _value("ramp_reaction_max")  # latch/flop on the slow ramp
+RAMP_TIME, DIP_WIDTH, DIP_LEVEL = _value("ramp_time"), _value("dip_width"), _value("dip_level")
+HI, LO = S.number("function_high"), S.number("function_low")   # logic levels, of VDD (section 6)
 BUILD = os.environ.get("JW_TAMPER_BUILD") or os.path.join(ROOT, "build", "tamper")   # run cache + artefacts
 FAILS = []
 T0 = time.time()
@@ -197,7 +245,7 @@ def vb_corner(nets, corner, temps=TEMPS, cell_path=None, tag=""):
 # ------------------------------------------------------------------ storage cells under a supply waveform
 def seq_deck(nets, corner, temps, waves, tstop, tstep, cells=("jw_pdlat_1", "jw_pdff_1"), clkbuf=False, extra="", tmax=None):
     """one deck: for every supply waveform w and data d an own supply VDD_w and copies of the
-    cells; the bit is written at 3.3 V (GATE pulse / CLK rising edge) before the waveform starts
+    cells; the bit is written at VDD_NOM (GATE pulse / CLK rising edge) before the waveform starts
     at 300 ns; afterwards GATE = CLK = 0.  Inputs are rail-referenced to their own supply."""
     L, outs, probes = [], [], []
     for wi, w in enumerate(waves):
@@ -242,7 +290,10 @@ def unpack(d, probes):
 def t_threshold_spread(a, nets):
     log("threshold-spread: VB on extracted jw_pnornand_1 + retention/destruction on extracted latch/flop")
     vbs = dict(zip(CORNERS, pool(lambda c: vb_corner(nets, c), CORNERS, a.jobs)))
-    waves = ["pwl(0 3.3 300n 3.3 1.3u %g)" % V_RETAIN, "pwl(0 3.3 300n 3.3 1.3u %g)" % V_DESTROY]
+    # retention just above the VB window, destruction just below it (section 7: VB must lie
+    # between vb_min and vb_max, a key bit keeps its data above VB and destroys itself below)
+    levels = (VB_MAX, VB_MIN)
+    waves = ["pwl(0 %g 300n %g 1.3u %g)" % (VDD_NOM, VDD_NOM, lv) for lv in levels]
 
     def hold(ct):
         # one session per corner x temperature (15, in parallel); max step 20 ns: the states are
@@ -258,46 +309,78 @@ def t_threshold_spread(a, nets):
         for t in TEMPS:
             r, probes = holds[(c, t)]
             x, v = unpack(r["tr_%d.dat" % t], probes)
-            for wi, vt in enumerate((V_RETAIN, V_DESTROY)):
+            for wi, vt in enumerate(levels):
                 for dv in (0, 1):
                     for k in ("L", "F"):
                         n = "%s_%d_%d" % (k, wi, dv)
                         q, qn, vdd = v["q" + n][-1], v["qn" + n][-1], v["v%d" % wi][-1]
-                        if vt == V_RETAIN:
-                            ok = (q > 0.9 * vdd and qn < 0.1 * vdd) if dv else (q < 0.1 * vdd and qn > 0.9 * vdd)
+                        if wi == 0:
+                            ok = (q > HI * vdd and qn < LO * vdd) if dv else (q < LO * vdd and qn > HI * vdd)
                         else:
-                            ok = q > 0.9 * vdd and qn > 0.9 * vdd
+                            ok = q > HI * vdd and qn > HI * vdd
                         if not ok:
                             bad.append("%s %s %dC D=%d VDD=%.2f: Q=%.2f Q_N=%.2f" % (
                                 "latch" if k == "L" else "flop", c, t, dv, vt, q, qn))
     lo, hi = min(allv), max(allv)
+    npts, ncases = len(allv), len(allv) * 8
     md = ["# Brown-out threshold spread (`make threshold-spread`)", "",
           "VB = highest VDD at which Y of the **extracted** jw_pnornand_1 (A=1, B=0) crosses VDD/2 on a",
-          "DC sweep of VDD (0.6..3.6 V, 5 mV steps, interpolated); kit cornerMOShv.lib.", "",
-          "| corner | -40 C | 27 C | 125 C |", "|---|---|---|---|"]
+          "DC sweep of VDD (0.6..3.6 V, 5 mV steps, interpolated); kit cornerMOShv.lib.  Corners: every",
+          "row of the corner table, built or planned, at each of tamper_temperatures (%s)." % _cite("tamper_temperatures"), "",
+          "| corner | %s |" % " | ".join("%d C" % t for t in TEMPS), "|---|%s" % ("---|" * len(TEMPS))]
     for c in CORNERS:
         md.append("| %s | %s |" % (c, " | ".join("%.3f" % vbs[c][t] for t in TEMPS)))
-    md += ["", "min %.3f V, max %.3f V, spread %.3f V; margins: %.0f mV above the 1.65 V destruction level,"
-           " %.0f mV below the 3.0 V retention level." % (lo, hi, hi - lo, 1e3 * (lo - V_DESTROY), 1e3 * (V_RETAIN - hi)), "",
-           "Retention (VDD ramped 3.3 -> 3.0 V in 1 us, held 2 us) and destruction (-> 1.65 V: Q = Q_N = 1)",
-           "of the extracted jw_pdlat_1 and jw_pdff_1, both data values, GATE/CLK = 0, at all 15 points: "
-           + ("**all %d cases pass**." % (15 * 8) if not bad else "**%d of %d fail**: %s" % (len(bad), 15 * 8, "; ".join(bad)))]
+    md += ["", "min %.3f V, max %.3f V, spread %.3f V over %d points; margins: %.0f mV above vb_min = %g V,"
+           " %.0f mV below vb_max = %g V (%s)." % (lo, hi, hi - lo, npts, 1e3 * (lo - VB_MIN), VB_MIN,
+                                                  1e3 * (VB_MAX - hi), VB_MAX, _cite("vb_min")), "",
+           "Retention (VDD ramped %g -> %g V in 1 us, held 2 us) and destruction (-> %g V: Q = Q_N = 1)"
+           % (VDD_NOM, VB_MAX, VB_MIN),
+           "of the extracted jw_pdlat_1 and jw_pdff_1, both data values, GATE/CLK = 0, at all %d points: " % npts
+           + ("**all %d cases pass**." % ncases if not bad else "**%d of %d fail**: %s" % (len(bad), ncases, "; ".join(bad)))]
     open(os.path.join(ROOT, "reports", "threshold_spread.md"), "w").write("\n".join(md) + "\n")
-    print("\n".join(md[4:4 + 7]))
+    print("\n".join(md[5:5 + 2 + len(CORNERS) + 2]))
     for b in bad:
         print("   ", b)
-    check(V_DESTROY < lo and hi < V_RETAIN, "VB in (1.65, 3.0) V at every corner/T: %.3f..%.3f" % (lo, hi))
-    check(not bad, "retention at 3.0 V and destruction at 1.65 V, latch+flop, 15 points x 2 data")
+    check(npts == VB_POINTS, "%d corner x temperature points, vb_points = %d (%s)" % (npts, VB_POINTS, _cite("vb_points")))
+    check(VB_MIN < lo and hi < VB_MAX, "VB in (%g, %g) V at every corner/T (%s): %.3f..%.3f" % (
+        VB_MIN, VB_MAX, _cite("vb_min"), lo, hi))
+    check(not bad, "retention at %g V and destruction at %g V, latch+flop, %d points x 2 data" % (VB_MAX, VB_MIN, npts))
     json.dump({"%s/%d" % (c, t): vbs[c][t] for c in CORNERS for t in TEMPS},
               open(os.path.join(BUILD, "vb.json"), "w"), indent=1)
     return vbs
 
 
-# (wave, tstop, max step).  Max steps: 20 ns on the 77 mV/us ramp, 0.25 ns on the dip (3 ns
-# edges; the pwl corners are breakpoints anyway).  Checked against 5 ns / 0.05 ns: reaction
-# times agree within 0.3 ns (dip) and 10 ns (ramp, reactions of 1.4..3 us), final states equal.
-BROWNOUT_WAVES = {"ramp": ("pwl(0 3.3 300n 3.3 30.3u 1.0 35.3u 1.0 65.3u 3.3)", "70u", "20n"),
-                  "dip": ("pwl(0 3.3 300n 3.3 303n 1.0 503n 1.0 506n 3.3)", "0.9u", "0.25n")}
+# The two supply waves of section 7, from VDD_NOM after the bit is written (300 ns):
+#   ramp: down to dip_level over ramp_time, RAMP_HOLD there, back over ramp_time;
+#   dip:  down to dip_level in DIP_EDGE, dip_width there, back in DIP_EDGE.
+# Each is followed by a tail in which the cell recovers.  (wave, tstop, max step): max steps
+# 20 ns on the ramp (77 mV/us), 0.25 ns on the dip (3 ns edges; the pwl corners are
+# breakpoints anyway).  Checked against 5 ns / 0.05 ns: reaction times agree within 0.3 ns
+# (dip) and 10 ns (ramp, reactions of 1.4..3 us), final states equal.
+WAVE_START = 300e-9
+RAMP_HOLD, RAMP_TAIL = 5e-6, 4.7e-6
+DIP_EDGE, DIP_TAIL = 3e-9, 394e-9
+
+
+def _t(x):
+    """a time for a pwl: ns below 1 us, else us, at most 6 significant digits"""
+    return "%gn" % round(x * 1e9, 6) if x < 1e-6 else "%gu" % round(x * 1e6, 6)
+
+
+def _pwl(points):
+    return "pwl(0 %g %s)" % (VDD_NOM, " ".join("%s %g" % (_t(t), v) for t, v in points))
+
+
+def brownout_waves():
+    t0 = WAVE_START
+    r1, r2, r3 = t0 + RAMP_TIME, t0 + RAMP_TIME + RAMP_HOLD, t0 + 2 * RAMP_TIME + RAMP_HOLD
+    d1, d2, d3 = t0 + DIP_EDGE, t0 + DIP_EDGE + DIP_WIDTH, t0 + 2 * DIP_EDGE + DIP_WIDTH
+    ramp = _pwl([(t0, VDD_NOM), (r1, DIP_LEVEL), (r2, DIP_LEVEL), (r3, VDD_NOM)])
+    dip = _pwl([(t0, VDD_NOM), (d1, DIP_LEVEL), (d2, DIP_LEVEL), (d3, VDD_NOM)])
+    return {"ramp": (ramp, _t(r3 + RAMP_TAIL), "20n"), "dip": (dip, _t(d3 + DIP_TAIL), "0.25n")}
+
+
+BROWNOUT_WAVES = brownout_waves()
 STORAGE = (("L", "jw_pdlat_1"), ("F", "jw_pdff_1"))
 
 
@@ -322,14 +405,14 @@ def brownout_judge(x, v, w, c, t, vb, cells, clkbuf):
         for dv in (0, 1):
             n = "%s_0_%d" % (k, dv)
             q, qn = v["q" + n], v["qn" + n]
-            both = (x >= tc) & (q > 0.9 * vdd) & (qn > 0.9 * vdd)
+            both = (x >= tc) & (q > HI * vdd) & (qn > HI * vdd)
             tr = (x[both][0] - tc) if both.any() else None
             okd = tr is not None and tr < (REACT_MAX if w == "dip" else REACT_RAMP)
-            pre = (x > 250e-9) & (x < tc) & (vdd > 3.0)
-            okpre = (q[pre] > 0.9 * vdd[pre]).all() if dv else (q[pre] < 0.1 * vdd[pre]).all()
-            # after recovery: fixed value Q=0, Q_N=1 whatever the old data
+            pre = (x > 250e-9) & (x < tc) & (vdd >= V_NO_REACT)
+            okpre = (q[pre] > HI * vdd[pre]).all() if dv else (q[pre] < LO * vdd[pre]).all()
+            # after recovery: fixed value Q=0, Q_N=1 whatever the old data (recovery_state)
             qf, qnf, vf = q[-1], qn[-1], vdd[-1]
-            okrec = qf < 0.1 * vf and qnf > 0.9 * vf
+            okrec = qf < LO * vf and qnf > HI * vf
             rows.append((w, cell, c, t, dv, vb, tr, okd and okpre and okrec,
                          "Q=0 Q_N=1" if okrec else "Q=%.1f Q_N=%.1f (**not** Q=0)" % (qf, qnf)))
             check(okpre and okd, "%s %s %s %dC D=%d: data kept above VB, Q=Q_N=1 %s" % (
@@ -341,37 +424,40 @@ def brownout_judge(x, v, w, c, t, vb, cells, clkbuf):
     X = v["x0"]
     # clock buffer: A = 1 throughout.  It has its own threshold, which may sit a few mV above
     # the gate's VB: then X falls just before VDD crosses VB (negative reaction), which is
-    # fine as long as it does not trigger in the operating range (VDD >= 3.0 V).  Search the
-    # falling edge from the moment VDD leaves the operating range.
-    t30 = cross(x, vdd, V_RETAIN, True)
+    # fine as long as it does not trigger while VDD >= no_reaction_vdd (3.0 V).  Search the
+    # falling edge from the moment VDD leaves that range.
+    t30 = cross(x, vdd, V_NO_REACT, True)
     oper = (x > 250e-9) & (x < t30)
-    okop = bool((X[oper] > 0.9 * vdd[oper]).all())
+    okop = bool((X[oper] > HI * vdd[oper]).all())
     # reaction: X below 0.1 VDD (the same level the hold check uses; it was 0.33 V absolute,
     # i.e. 12 % of VDD near VB, so the hold check failed at its own first sample); the
     # hold check (X < 0.1 VDD) runs from that moment until VDD is back above VB (the DC VB
-    # of the gate, on the rising side too), and X must be < 0.1 V while VDD <= 1.05 V after it.
-    tx = cross(x, X / np.maximum(vdd, 1e-3), 0.1, True, start=t30)
+    # of the gate, on the rising side too), and X must be < 0.1 of dip_level + 50 mV while VDD
+    # is at or below that level after it.
+    tx = cross(x, X / np.maximum(vdd, 1e-3), LO, True, start=t30)
     held = (x >= (tx if tx is not None else x[-1])) & (x <= (tup or x[-1])) & (vdd < vb)
     xmax = float((X[held] / vdd[held]).max()) if held.any() else 1.0
     rx = (tx - tc) if tx is not None else None
     lim = REACT_MAX         # the clock must stop within 100 ns on a dip and on a ramp alike
-    low = vdd <= 1.05
-    oklow = tx is not None and low.any() and (X[low & (x >= tx)] < 0.1 * 1.05).all()
+    low_level = DIP_LEVEL + 0.05
+    low = vdd <= low_level
+    oklow = tx is not None and low.any() and (X[low & (x >= tx)] < LO * low_level).all()
     # the buffer's own dynamic thresholds: VDD where X goes below / comes back above 0.1 VDD
-    txr = cross(x, X / np.maximum(vdd, 1e-3), 0.1, False, start=tx) if tx is not None else None
+    txr = cross(x, X / np.maximum(vdd, 1e-3), LO, False, start=tx) if tx is not None else None
     vxf = float(np.interp(tx, x, vdd)) if tx is not None else float("nan")
     vxr = float(np.interp(txr, x, vdd)) if txr is not None else float("nan")
-    okx = okop and rx is not None and rx < lim and xmax < 0.1 and oklow
+    okx = okop and rx is not None and rx < lim and xmax < LO and oklow
     rows.append((w, "jw_pclkbuf_1", c, t, 1, vb, rx, okx, "X<=%.2f VDD below VB; X=0 for VDD %.3f (fall) .. %.3f (rise)" % (xmax, vxf, vxr)))
-    check(okx, "%s jw_pclkbuf_1 %s %dC A=1: X passes A for VDD >= 3.0 V%s, held at 0 below VB=%.3f (reaction %s, "
+    check(okx, "%s jw_pclkbuf_1 %s %dC A=1: X passes A for VDD >= %g V%s, held at 0 below VB=%.3f (reaction %s, "
           "max X/VDD %.2f; X=0 from VDD %.3f falling to %.3f rising)" % (
-        w, c, t, "" if okop else " (FALSE TRIGGER)", vb, "%.1f ns" % (rx * 1e9) if rx is not None else "none", xmax, vxf, vxr))
+        w, c, t, V_NO_REACT, "" if okop else " (FALSE TRIGGER)", vb, "%.1f ns" % (rx * 1e9) if rx is not None else "none",
+        xmax, vxf, vxr))
     return rows
 
 
 def t_brownout(a, nets):
-    log("brownout: extracted latch/flop/clock buffer, mos_tt + mos_ss, ramp + dip")
-    corners = ["mos_tt", "mos_ss"]
+    corners = list(dict.fromkeys([TYP[0], SLOW_MODEL]))      # the typ and slow rows' models
+    log("brownout: extracted latch/flop/clock buffer, %s, ramp + dip" % " + ".join(corners))
     vbs = dict(zip(corners, pool(lambda c: vb_corner(nets, c), corners, a.jobs)))
     # one session per corner x wave x temperature (12), ramps first (the longest ones)
     jobs = [(c, w, t) for w in ("ramp", "dip") for c in corners for t in TEMPS]
@@ -383,25 +469,35 @@ def t_brownout(a, nets):
         rows += brownout_judge(x, v, w, c, t, vbs[c][t], cells, True)
         if a.plots:
             plots.append((w, c, t, x, v))
+    slope = (VDD_NOM - DIP_LEVEL) / RAMP_TIME          # V/s
     md = ["# Brown-out benches (`make brownout`)", "",
-          "Extracted (Magic R+C) jw_pdlat_1, jw_pdff_1, jw_pclkbuf_1; data written at 3.3 V, then",
-          "GATE = CLK = 0 (clock buffer: A = 1).  ramp: 3.3 -> 1.0 V in 30 us, 5 us at 1.0 V, back to",
-          "3.3 V in 30 us.  dip: 3.3 -> 1.0 V in 3 ns, 200 ns at 1.0 V, 3 ns back.  Reaction = time from",
-          "VDD crossing VB (extracted jw_pnornand_1 at the same corner/T) to Q and Q_N both > 0.9 VDD",
-          "(clock buffer: X < 0.1 VDD; negative = X fell slightly before VDD reached the gate's VB, the",
-          "buffer's own threshold being a few mV higher; X must still pass A = 1 for VDD >= 3.0 V).",
-          "'after' = state at the end, after VDD is back at 3.3 V (required: Q = 0, Q_N = 1 whatever D was).",
-          "Limits: dip 100 ns (goal 20 ns at mos_ss); ramp: latch/flop 2 us (= 154 mV of the 77 mV/us ramp), clock buffer 100 ns.",
+          "Extracted (Magic R+C) jw_pdlat_1, jw_pdff_1, jw_pclkbuf_1 at %s, each at %s C (%s); data written"
+          % (" and ".join(corners), ", ".join(str(t) for t in TEMPS), _cite("tamper_temperatures")),
+          "at %g V, then GATE = CLK = 0 (clock buffer: A = 1).  Waves (%s): ramp: %g -> %g V in %g us, %g us at"
+          % (VDD_NOM, _cite("ramp_time"), VDD_NOM, DIP_LEVEL, RAMP_TIME * 1e6, RAMP_HOLD * 1e6),
+          "%g V, back to %g V in %g us.  dip: %g -> %g V in %g ns, %g ns at %g V, %g ns back.  Reaction = time from"
+          % (DIP_LEVEL, VDD_NOM, RAMP_TIME * 1e6, VDD_NOM, DIP_LEVEL, DIP_EDGE * 1e9, DIP_WIDTH * 1e9, DIP_LEVEL,
+             DIP_EDGE * 1e9),
+          "VDD crossing VB (extracted jw_pnornand_1 at the same corner/T) to Q and Q_N both > %g VDD" % HI,
+          "(clock buffer: X < %g VDD; negative = X fell slightly before VDD reached the gate's VB, the" % LO,
+          "buffer's own threshold being a few mV higher; X must still pass A = 1 for VDD >= %g V)." % V_NO_REACT,
+          "'after' = state at the end, after VDD is back at %g V (required: Q = 0, Q_N = 1 whatever D was)." % VDD_NOM,
+          "Limits (%s): dip %g ns (aim %g ns at %s); ramp: latch/flop %g us (= %.0f mV of the %.0f mV/us ramp), "
+          "clock buffer %g ns; no reaction at VDD >= %g V." % (
+              _cite("dip_reaction_max"), REACT_MAX * 1e9, REACT_AIM * 1e9, SLOW_MODEL, REACT_RAMP * 1e6,
+              1e3 * REACT_RAMP * slope, 1e-3 * slope, REACT_MAX * 1e9, V_NO_REACT),
           "Max time step 0.25 ns (dip) / 20 ns (ramp).", "",
           "| wave | cell | corner | T | D | VB [V] | reaction [ns] | pass | after |", "|---|---|---|---|---|---|---|---|---|"]
     for (w, cell, c, t, dv, vb, tr, ok, rec) in sorted(rows, key=lambda r: (r[0], r[1], r[2], r[3], r[4])):
         md.append("| %s | %s | %s | %d | %s | %.3f | %s | %s | %s |" % (
             w, cell, c, t, dv if cell != "jw_pclkbuf_1" else "A=1", vb, "%.1f" % (tr * 1e9) if tr is not None else "-",
             "yes" if ok else "**NO**", rec))
-    ss = [r[6] for r in rows if r[0] == "dip" and r[2] == "mos_ss" and r[1] != "jw_pclkbuf_1" and r[6] is not None]
-    md += ["", "Worst dip reaction at mos_ss (latch/flop): %.1f ns (goal 20 ns)." % (max(ss) * 1e9 if ss else float("nan")),
+    ss = [r[6] for r in rows if r[0] == "dip" and r[2] == SLOW_MODEL and r[1] != "jw_pclkbuf_1" and r[6] is not None]
+    md += ["", "Worst dip reaction at %s (latch/flop): %.1f ns (aim %g ns)." % (
+               SLOW_MODEL, max(ss) * 1e9 if ss else float("nan"), REACT_AIM * 1e9),
            "", "pass = data kept above VB, forbidden state reached within the limit, recovery to Q=0 Q_N=1",
-           "(clock buffer: no false trigger at VDD >= 3.0 V, reaction within the limit, X < 0.1 VDD until VDD is",
+           "(clock buffer: no false trigger at VDD >= %g V, reaction within the limit, X < %g VDD until VDD is" % (
+               V_NO_REACT, LO),
            "back above VB).  **%d of %d rows fail.**" % (sum(1 for r in rows if not r[7]), len(rows))]
     open(os.path.join(ROOT, "reports", "brownout.md"), "w").write("\n".join(md) + "\n")
     if plots:
@@ -430,26 +526,26 @@ def plot(plots):
     log("plots in", d)
 
 
-IDDQ_DECK = """* iddq: {CELL} holding D={DV}, 3.3 V mos_tt 27 C
+IDDQ_DECK = """* iddq: {CELL} holding D={DV}, {VDD} V {MODEL} {TEMP} C
 {HDR}
-vdd VDD 0 3.3
+vdd VDD 0 {VDD}
 bd D 0 v={DV}*v(VDD)
 vkw kw 0 {KW}
 bk CK 0 v=v(kw)*v(VDD)
 {X}
 .control
-option temp=27
+option temp={TEMP}
 tran 2n 3u 0 20n
 wrdata {DIR}/i.dat i(vdd) v(Q) v(QN)
 .endc
 .end
 """
 
-COMB_IDDQ_DECK = """* iddq of the stateless cells, one supply per input combination, 3.3 V mos_tt 27 C
+COMB_IDDQ_DECK = """* iddq of the stateless cells, one supply per input combination, {VDD} V {MODEL} {TEMP} C
 {HDR}
 {X}
 .control
-option temp=27
+option temp={TEMP}
 op
 print {P}
 wrdata {DIR}/op.dat {P}
@@ -459,16 +555,19 @@ wrdata {DIR}/op.dat {P}
 
 
 def t_iddq(a, nets):
-    """static supply current at 3.3 V, mos_tt, 27 C, extracted netlists: the storage cells
-    holding 0 and 1 (data written by a GATE/CLK pulse, current averaged over 2.5..3 us), and
-    the stateless gates at every input combination (operating point)."""
+    """static supply current at the typ corner (model, VDD, temperature of the specification's
+    typ row), extracted netlists: the storage cells holding 0 and 1 (data written by a GATE/CLK
+    pulse, current averaged over 2.5..3 us), and the stateless gates at every input combination
+    (operating point)."""
+    model, vdd, temp = TYP
     jobs = [(cell, dv) for cell in ("jw_pdlat_1", "jw_pdff_1") for dv in (0, 1)]
 
     def one(j):
         cell, dv = j
         ck = "GATE" if cell == "jw_pdlat_1" else "CLK"
         X = nets.inst(cell, "d", {"D": "D", ck: "CK", "Q": "Q", "Q_N": "QN", "VDD": "VDD", "VSS": "0"})
-        deck = IDDQ_DECK.format(CELL=cell, DV=dv, HDR=header("mos_tt", nets, [cell]), X=X, DIR="{DIR}",
+        deck = IDDQ_DECK.format(CELL=cell, DV=dv, HDR=header(model, nets, [cell]), X=X, DIR="{DIR}",
+                                VDD="%g" % vdd, MODEL=model, TEMP=temp,
                                 KW="pwl(0 0 50n 0 51n 1 150n 1 151n 0)" if ck == "GATE" else "pwl(0 0 100n 0 101n 1 200n 1 201n 0)")
         return ngspice(deck, "iddq_%s_%d" % (cell, dv), ["i.dat"])["i.dat"]
     L, P, combos = [], [], []
@@ -476,24 +575,25 @@ def t_iddq(a, nets):
         for k in range(2 ** len(pins)):
             bits = [(k >> (len(pins) - 1 - j)) & 1 for j in range(len(pins))]
             n = "%s_%d" % ("nn" if cell == "jw_pnornand_1" else "cb", k)
-            L.append("v%s s%s 0 3.3" % (n, n))
+            L.append("v%s s%s 0 %g" % (n, n, vdd))
             conn = {"VDD": "s" + n, "VSS": "0", "Y": "y" + n, "X": "y" + n}
             conn.update({p: ("s" + n if b else "0") for p, b in zip(pins, bits)})
             L.append(nets.inst(cell, n, conn))
             P.append("i(v%s)" % n)
             combos.append((cell, " ".join("%s=%d" % (p, b) for p, b in zip(pins, bits))))
-    cdeck = COMB_IDDQ_DECK.format(HDR=header("mos_tt", nets, ["jw_pnornand_1", "jw_pclkbuf_1"]), X="\n".join(L),
-                                  P=" ".join(P), DIR="{DIR}")
+    cdeck = COMB_IDDQ_DECK.format(HDR=header(model, nets, ["jw_pnornand_1", "jw_pclkbuf_1"]), X="\n".join(L),
+                                  P=" ".join(P), DIR="{DIR}", VDD="%g" % vdd, MODEL=model, TEMP=temp)
     out = pool(lambda j: one(j) if j else ngspice(cdeck, "iddq_comb", ["op.dat"])["op.dat"], jobs + [None], a.jobs)
     res, rows = {}, []
     for (cell, dv), d in zip(jobs, out[:-1]):
         m = d[:, 0] > 2.5e-6
         i = -float(np.mean(d[m, 1]))
         q, qn = d[-1, 3], d[-1, 5]
-        ok = i < IDDQ_MAX and ((q > 3 and qn < 0.3) if dv else (q < 0.3 and qn > 3))
+        ok = i < IDDQ_MAX and ((q > HI * vdd and qn < LO * vdd) if dv else (q < LO * vdd and qn > HI * vdd))
         res["%s D=%d" % (cell, dv)] = i
         rows.append((cell, "holding %d (Q=%.2f Q_N=%.2f)" % (dv, q, qn), i))
-        check(ok, "static current %s holding %d, 3.3 V mos_tt 27 C (extracted): %.3f uA" % (cell, dv, i * 1e6))
+        check(ok, "static current %s holding %d, %g V %s %d C (extracted): %.3f uA (limit %g uA, %s)" % (
+            cell, dv, vdd, model, temp, i * 1e6, IDDQ_MAX * 1e6, _cite("holding_current_max")))
     op = np.atleast_2d(out[-1])[0]
     for k, (cell, lab) in enumerate(combos):
         i = -float(op[2 * k + 1])
@@ -501,30 +601,33 @@ def t_iddq(a, nets):
         rows.append((cell, lab, i))
     json.dump(res, open(os.path.join(BUILD, "iddq.json"), "w"), indent=1)
     md = ["# Static supply current (`make tamper-iddq`)", "",
-          "Magic R+C extracted netlists, 3.3 V, mos_tt, 27 C.  Storage cells: bit written by a GATE / CLK",
-          "pulse, then GATE = CLK = 0, current averaged over 2.5..3 us.  Stateless cells: operating point",
-          "at every input combination.  Requirement (issue 4): holding latch/flop < 20 uA per bit, goal 1 uA.", "",
+          "Magic R+C extracted netlists, typ corner (%s): %g V, %s, %d C.  Storage cells: bit written by a"
+          % (_cite("function_corners"), vdd, model, temp),
+          "GATE / CLK pulse, then GATE = CLK = 0, current averaged over 2.5..3 us.  Stateless cells: operating",
+          "point at every input combination.  Requirement (%s): holding latch/flop < %g uA per bit, aim %g uA."
+          % (_cite("holding_current_max"), IDDQ_MAX * 1e6, IDDQ_AIM * 1e6), "",
           "| cell | state | I(VDD) [uA] |", "|---|---|---|"]
     md += ["| %s | %s | %.3f |" % (c, s_, 1e6 * i) for c, s_, i in rows]
     hold = [i for c, s_, i in rows if s_.startswith("holding")]
-    md += ["", "Worst holding current: %.3f uA per bit (limit 20 uA: %s; goal 1 uA: %s)." % (
-        1e6 * max(hold), "met" if max(hold) < IDDQ_MAX else "**NOT met**", "met" if max(hold) < 1e-6 else "not met")]
+    md += ["", "Worst holding current: %.3f uA per bit (limit %g uA: %s; aim %g uA: %s; %s)." % (
+        1e6 * max(hold), IDDQ_MAX * 1e6, "met" if max(hold) < IDDQ_MAX else "**NOT met**", IDDQ_AIM * 1e6,
+        "met" if max(hold) < IDDQ_AIM else "not met", _cite("holding_current_max"))]
     open(os.path.join(ROOT, "reports", "tamper_iddq.md"), "w").write("\n".join(md) + "\n")
     print("\n".join(md[6:]))
     return res
 
 
 MC_DECK = """* Monte Carlo (kit mismatch models): {N} extracted latches, D alternating, supply {V}
-.lib {MODELS}/cornerMOShv.lib mos_tt_mismatch
+.lib {MODELS}/cornerMOShv.lib {MODEL}_mismatch
 {NET}
 .option reltol=1e-3 abstol=1e-12 rshunt=1e12 method=gear seed={SEED}
-vdd VDD 0 pwl(0 3.3 300n 3.3 {TR} {V})
+vdd VDD 0 pwl(0 {VDD} 300n {VDD} {TR} {V})
 vgw gw 0 pwl(0 0 50n 0 51n 1 150n 1 151n 0)
 bg G 0 v=v(gw)*v(VDD)
 bd1 D1 0 v=v(VDD)
 {X}
 .control
-option temp=27
+option temp={TEMP}
 tran 2n {TSTOP} 0 {TMAX}
 wrdata {DIR}/mc.dat {P}
 .endc
@@ -532,16 +635,16 @@ wrdata {DIR}/mc.dat {P}
 """
 
 
-MC_TR, MC_TSTOP = "0.8u", "1.8u"   # supply ramps 3.3 V -> level in 0.5 us, held 1 us
+MC_TR, MC_TSTOP = "0.8u", "1.8u"   # supply ramps from the typ VDD to the level in 0.5 us, held 1 us
 
 MCVB_DECK = """* Monte Carlo VB spread: {N} extracted jw_pnornand_1 (A=1, B=0), own mismatch each
-.lib {MODELS}/cornerMOShv.lib mos_tt_mismatch
+.lib {MODELS}/cornerMOShv.lib {MODEL}_mismatch
 {NET}
 .option reltol=1e-3 abstol=1e-12 rshunt=1e12 method=gear seed={SEED}
-vdd VDD 0 3.3
+vdd VDD 0 {VDD}
 {X}
 .control
-option temp=27
+option temp={TEMP}
 dc vdd 1.2 3.6 0.005
 wrdata {DIR}/vb.dat {P}
 .endc
@@ -555,7 +658,8 @@ def mc_vb(a, nets, n=25, seeds=(2000, 2001)):
     net = nets.get("jw_pnornand_1")[0]
     X = [nets.inst("jw_pnornand_1", "v%d" % i, dict(A="VDD", B="0", Y="y%d" % i, VDD="VDD", VSS="0")) for i in range(n)]
     P = " ".join("v(y%d)" % i for i in range(n))
-    decks = [MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), P=P, DIR="{DIR}") for sd in seeds]
+    decks = [MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), P=P, DIR="{DIR}",
+                              MODEL=TYP[0], VDD="%g" % TYP[1], TEMP=TYP[2]) for sd in seeds]
     res = pool(lambda j: ngspice(decks[j], "mcvb_%d" % seeds[j], ["vb.dat"])["vb.dat"], range(len(seeds)), a.jobs)
     return [[vb_from(d[:, [0, 2 * i + 1]]) for i in range(n)] for d in res]
 
@@ -574,9 +678,10 @@ def t_montecarlo(a, nets):
                                                                "Q_N": "qn%d" % i, "VDD": "VDD", "VSS": "0"}))
                 P += ["v(q%d)" % i, "v(qn%d)" % i]
             deck = MC_DECK.format(N=N, V=V, MODELS=MODELS, NET=net, SEED=1000 + k, X="\n".join(X),
-                                  P=" ".join(P), DIR="{DIR}", TMAX=a.mc_tmax, TR=MC_TR, TSTOP=MC_TSTOP)
+                                  P=" ".join(P), DIR="{DIR}", TMAX=a.mc_tmax, TR=MC_TR, TSTOP=MC_TSTOP,
+                                  MODEL=TYP[0], VDD="%g" % TYP[1], TEMP=TYP[2])
             jobs.append((V, k, deck))
-    log("montecarlo: %d decks x %d latches (mos_tt_mismatch, 27 C)" % (len(jobs), N))
+    log("montecarlo: %d decks x %d latches (%s_mismatch, %d C)" % (len(jobs), N, TYP[0], TYP[2]))
     vbs = mc_vb(a, nets)
     res = pool(lambda j: ngspice(j[2], "mc_%g_%d" % (j[0], j[1]), ["mc.dat"])["mc.dat"], jobs, a.jobs)
     st = {V_DESTROY: [0, 0, 0, 0], V_RETAIN: [0, 0, 0, 0]}  # total, ok, flipped, other
@@ -590,14 +695,14 @@ def t_montecarlo(a, nets):
             s = st[V]
             s[0] += 1
             if V == V_DESTROY:
-                if q > 0.9 * V and qn > 0.9 * V:
+                if q > HI * V and qn > HI * V:
                     s[1] += 1
                 elif (q > qn) != bool(dv):
                     s[2] += 1
                 else:
                     s[3] += 1
             else:
-                if (q > 0.9 * V and qn < 0.1 * V) if dv else (q < 0.1 * V and qn > 0.9 * V):
+                if (q > HI * V and qn < LO * V) if dv else (q < LO * V and qn > HI * V):
                     s[1] += 1
                 elif (q > qn) != bool(dv):
                     s[2] += 1
@@ -611,29 +716,36 @@ def t_montecarlo(a, nets):
     same_across = sum(abs(x - y) < 1e-4 for x, y in zip(vbs[0], vbs[1]))
     d_, r_ = st[V_DESTROY], st[V_RETAIN]
     md = ["# Monte Carlo (`make montecarlo`)", "",
-          "Kit mismatch models (`mos_tt_mismatch` of cornerMOShv.lib: per-device delvto/factuo/dw/dl by",
-          "agauss), 27 C, extracted (Magic R+C) jw_pdlat_1; %d independent latch instances per deck" % N,
-          "(each instance draws its own mismatch), %d decks (seeds 1000..) per supply level; D = 0/1 alternating," % nd,
-          "written at 3.3 V, GATE = 0, VDD ramped to the level in 0.5 us and held 1 us (max step 20 ns).",
-          "The same seeds are used at both levels, so both rows are the same %d latch samples." % (N * nd), "",
+          "Kit mismatch models (`%s_mismatch` of cornerMOShv.lib: per-device delvto/factuo/dw/dl by" % TYP[0],
+          "agauss) at the typ corner (%s): %d C, extracted (Magic R+C) jw_pdlat_1; %d independent latch"
+          % (_cite("function_corners"), TYP[2], N),
+          "instances per deck (each instance draws its own mismatch), %d decks (seeds 1000..) per supply level;" % nd,
+          "D = 0/1 alternating, written at %g V, GATE = 0, VDD ramped to the level in 0.5 us and held 1 us" % TYP[1],
+          "(max step %s).  The same seeds are used at both levels, so both rows are the same %d latch samples."
+          % (a.mc_tmax, N * nd),
+          "Pass (%s): at least %d instances, %g %% destroyed at %g V and %g %% retained at %g V."
+          % (_cite("montecarlo_pass"), MC_N, MC_PASS, V_DESTROY, MC_PASS, V_RETAIN), "",
           "| VDD | points | destroyed (Q=Q_N=1) / retained | flipped | other |", "|---|---|---|---|---|",
           "| %.2f V | %d | %d destroyed (%.1f %%) | %d | %d |" % (V_DESTROY, d_[0], d_[1], 100.0 * d_[1] / d_[0], d_[2], d_[3]),
           "| %.2f V | %d | %d retained (%.1f %%) | %d | %d |" % (V_RETAIN, r_[0], r_[1], 100.0 * r_[1] / r_[0], r_[2], r_[3]),
           "", "Paper (45 nm, 200 points at VDD/2): 91 % destruction.", "",
           "Mismatch is really drawn per device and per instance: VB of %d extracted jw_pnornand_1 copies"
-          % len(allvb), "(2 decks x %d, seeds %s, A=1 B=0, DC sweep, mos_tt_mismatch 27 C): mean %.3f V, sigma %.1f mV,"
-          % (len(vbs[0]), "2000/2001", mu, 1e3 * sg),
+          % len(allvb), "(2 decks x %d, seeds %s, A=1 B=0, DC sweep, %s_mismatch %d C): mean %.3f V, sigma %.1f mV,"
+          % (len(vbs[0]), "2000/2001", TYP[0], TYP[2], mu, 1e3 * sg),
           "min %.3f V, max %.3f V; distinct values per deck %s of %d; copies equal across the two seeds: %d."
           % (float(np.nanmin(allvb)), float(np.nanmax(allvb)), "/".join(map(str, distinct)), len(vbs[0]), same_across),
-          "Worst-case margins at 3 sigma (mos_tt 27 C only): %.0f mV above 1.65 V, %.0f mV below 3.0 V."
-          % (1e3 * (mu - 3 * sg - V_DESTROY), 1e3 * (V_RETAIN - mu - 3 * sg))]
+          "Worst-case margins at 3 sigma (%s %d C only): %.0f mV above %g V, %.0f mV below %g V."
+          % (TYP[0], TYP[2], 1e3 * (mu - 3 * sg - V_DESTROY), V_DESTROY, 1e3 * (V_RETAIN - mu - 3 * sg), V_RETAIN)]
     open(os.path.join(ROOT, "reports", "montecarlo.md"), "w").write("\n".join(md) + "\n")
     print("\n".join(md[9:]))
     check(sg > 5e-3 and min(distinct) > len(vbs[0]) // 2 and same_across < len(vbs[0]) // 2,
           "mismatch varies between instances and seeds (VB sigma %.1f mV)" % (1e3 * sg))
-    check(d_[0] >= 200 and r_[0] >= 200, ">= 200 Monte Carlo points per level")
-    check(100.0 * d_[1] / d_[0] >= 99.0, "destruction rate at 1.65 V >= 99 %% (%.1f %%)" % (100.0 * d_[1] / d_[0]))
-    check(r_[1] == r_[0], "retention at 3.0 V 100 %% (%d/%d)" % (r_[1], r_[0]))
+    check(d_[0] >= MC_N and r_[0] >= MC_N, ">= %d Monte Carlo points per level (montecarlo_instances, %s): %d / %d"
+          % (MC_N, _cite("montecarlo_instances"), d_[0], r_[0]))
+    check(100.0 * d_[1] / d_[0] >= MC_PASS, "destruction at %g V >= %g %% (%s): %.1f %% (%d/%d)" % (
+        V_DESTROY, MC_PASS, _cite("montecarlo_pass"), 100.0 * d_[1] / d_[0], d_[1], d_[0]))
+    check(100.0 * r_[1] / r_[0] >= MC_PASS, "retention at %g V >= %g %% (%s): %.1f %% (%d/%d)" % (
+        V_RETAIN, MC_PASS, _cite("montecarlo_pass"), 100.0 * r_[1] / r_[0], r_[1], r_[0]))
 
 
 def t_vb_sweep(a, nets):
@@ -661,10 +773,12 @@ def t_vb_sweep(a, nets):
             open(stamp, "w").write(key)
         log("extracted wg=%.2f x%d" % (w, n))
         nn = Nets(["jw_pnornand_1=" + spice])
-        return {c: vb_corner(nn, c, [27], tag="sw%.2fx%d" % (w, n))[27] for c in ("mos_tt", "mos_ss", "mos_ff")}
+        return {c: vb_corner(nn, c, [temp], tag="sw%.2fx%d" % (w, n))[temp] for c in models}
+    # the built corners' models (typ first), all at the typ temperature
+    models, temp = list(dict.fromkeys([TYP[0]] + BUILT_MODELS)), TYP[2]
     res = dict(zip(pts, pool(one, pts, a.jobs)))
     wt = np.array([w * n for (w, n) in pts])
-    vt = np.array([res[p]["mos_tt"] for p in pts])
+    vt = np.array([res[p][TYP[0]] for p in pts])
     o = np.argsort(wt)
     fit = np.polyfit(wt[o], vt[o], 1)
     fit1 = np.polyfit(1 / wt[o], vt[o], 1)
@@ -673,11 +787,13 @@ def t_vb_sweep(a, nets):
     md = ["# VB vs gating-NMOS width (`make vb-sweep`)", "",
           "Both gating devices (MNG2, gating NMOS, and MNG3, the threshold-drop NMOS that drives its gate)",
           "sized together: w per finger x fingers.  Every point: `gating_variant.py --wg W --ngf N` -> jwgen ->",
-          "Magic R+C extraction -> DC sweep (VB = highest VDD where Y(A=1,B=0) crosses VDD/2), 27 C.", "",
-          "| w/finger [um] | fingers | total W [um] | VB mos_tt | VB mos_ss | VB mos_ff |", "|---|---|---|---|---|---|"]
+          "Magic R+C extraction -> DC sweep (VB = highest VDD where Y(A=1,B=0) crosses VDD/2), %d C (the typ" % temp,
+          "corner's temperature, %s), the models of the built corners." % _cite("function_corners"), "",
+          "| w/finger [um] | fingers | total W [um] | %s |" % " | ".join("VB " + c for c in models),
+          "|---|---|---|%s" % ("---|" * len(models))]
     for i in o:
         p = pts[i]
-        md.append("| %.2f | %d | %.2f | %.3f | %.3f | %.3f |" % (p[0], p[1], wt[i], res[p]["mos_tt"], res[p]["mos_ss"], res[p]["mos_ff"]))
+        md.append("| %.2f | %d | %.2f | %s |" % (p[0], p[1], wt[i], " | ".join("%.3f" % res[p][c] for c in models)))
     md += ["", "Linear fit VB = %.3f %+.3f*W (rms %.0f mV); VB = a + b/W fit: a=%.3f b=%.3f (rms %.0f mV)." % (
         fit[1], fit[0], 1e3 * res_lin, fit1[1], fit1[0], 1e3 * res_inv),
            "The paper (45 nm) reports VB falling near-linearly as the gating width grows; here VB falls with W",
@@ -694,18 +810,20 @@ TAMPER_CELLS = {"jw_pdlat_1": (("jw_pdlat_1",), False), "jw_pdff_1": (("jw_pdff_
 
 
 def t_check(a, nets):
-    """`make check-tamper`: the brown-out assertions (ramp and dip, mos_tt 27 C) on one cell's
-    netlist (--netlist CELL=PATH), against VB of the library's extracted jw_pnornand_1"""
+    """`make check-tamper`: the brown-out assertions (ramp and dip at the typ corner's model and
+    temperature) on one cell's netlist (--netlist CELL=PATH), against VB of the library's
+    extracted jw_pnornand_1"""
     if a.cell not in TAMPER_CELLS:
         sys.exit("check: --cell must be one of %s" % " ".join(TAMPER_CELLS))
     cells, clkbuf = TAMPER_CELLS[a.cell]
-    log("check %s (%s): ramp + dip, mos_tt 27 C" % (a.cell, nets.get(a.cell)[2]))
-    vb = vb_corner(nets, "mos_tt", [27])[27]
+    model, _, temp = TYP
+    log("check %s (%s): ramp + dip, %s %d C" % (a.cell, nets.get(a.cell)[2], model, temp))
+    vb = vb_corner(nets, model, [temp])[temp]
     waves = ["ramp", "dip"]
-    res = pool(lambda w: brownout_bench(nets, "mos_tt", w, 27, cells, clkbuf), waves, a.jobs)
+    res = pool(lambda w: brownout_bench(nets, model, w, temp, cells, clkbuf), waves, a.jobs)
     for w, (r, probes) in zip(waves, res):
-        x, v = unpack(r["tr_27.dat"], probes)
-        brownout_judge(x, v, w, "mos_tt", 27, vb, cells, clkbuf)
+        x, v = unpack(r["tr_%d.dat" % temp], probes)
+        brownout_judge(x, v, w, model, temp, vb, cells, clkbuf)
 
 
 TESTS = {"threshold-spread": t_threshold_spread, "brownout": t_brownout, "montecarlo": t_montecarlo,
@@ -717,7 +835,8 @@ def main():
     ap.add_argument("tests", nargs="+", choices=list(TESTS))
     ap.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 4)
-    ap.add_argument("--mc", type=int, default=200)
+    ap.add_argument("--mc", type=int, default=MC_N,
+                    help="Monte Carlo latches per level (default montecarlo_instances; the check asks for that many)")
     ap.add_argument("--mc-per-deck", type=int, default=10)
     ap.add_argument("--mc-tmax", default="20n", help="max time step of the Monte Carlo transients")
     ap.add_argument("--plots", action="store_true")

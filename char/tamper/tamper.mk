@@ -1,4 +1,6 @@
-# char/tamper/tamper.mk -- brown-out / tamper proofs of issue 4 (included by the top Makefile).
+# char/tamper/tamper.mk -- brown-out / tamper proofs (included by the top Makefile).
+# Operating points and limits: docs/specification.md, sections 4 (corners, tamper
+# temperatures, the typ corner: mos_tt 3.3 V 25 C) and 7 (tamper figures), read by run.py.
 # Every bench runs on the Magic R+C extracted netlists build/extract/<cell>.spice.
 # Simulations are cached by deck hash under build/tamper/; reports go to reports/.
 TAMPER_RUN := python3 char/tamper/run.py
@@ -7,19 +9,23 @@ TAMPER_EXT := $(foreach c,jw_pnornand_1 jw_pclkbuf_1 jw_pdlat_1 jw_pdff_1,build/
 .PHONY: vb-sweep brownout threshold-spread montecarlo tamper-iddq tamper
 tamper: threshold-spread brownout montecarlo vb-sweep tamper-iddq
 
+# VB at every corner of the corner table x tamper_temperatures; retention and destruction
 threshold-spread: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice build/extract/jw_pdff_1.spice
 	$(TAMPER_RUN) threshold-spread
 
+# slow ramp and dip, typ and slow models at every tamper temperature
 brownout: $(TAMPER_EXT)
 	$(TAMPER_RUN) brownout --plots
 
+# montecarlo_instances latches with the typ model's mismatch section, typ corner
 montecarlo: build/extract/jw_pdlat_1.spice
 	$(TAMPER_RUN) montecarlo
 
+# holding current at the typ corner
 tamper-iddq: $(TAMPER_EXT)
 	$(TAMPER_RUN) iddq
 
 # each point: gating_variant.py of the hand-written jw_pnornand_1 -> jwgen -> Magic extraction
-# -> DC (build/vb_sweep/)
+# -> DC at the typ temperature (build/vb_sweep/)
 vb-sweep: build/library.stamp
 	$(TAMPER_RUN) vb-sweep

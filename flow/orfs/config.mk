@@ -23,12 +23,19 @@ export DESIGN_NICKNAME  = jw_key_bank
 export VERILOG_FILES    = $(JW)/flow/key_bank.v
 # reduced bank: 2 words x 32 bits (64 jw_pdff_1, 8 jw_pclkbuf_1)
 export VERILOG_TOP_PARAMS = WORDS 2 AW 1
+# written by `make sdc` from docs/specification.md section 8 (flow/write_sdc.py)
 export SDC_FILE         = $(JW_ORFS)/constraint.sdc
 
 export ADDITIONAL_LEFS      = $(JW_LEF_FILE)
 export ADDITIONAL_TYP_LIBS  = $(JW_LIB_DIR)/jolt_warden_typ_3p30V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(wildcard $(JW_LIB_DIR)/jolt_warden_slow_*.lib)
 export ADDITIONAL_FAST_LIBS = $(wildcard $(JW_LIB_DIR)/jolt_warden_fast_*.lib)
+# the characterized Liberty of every corner must be there (no stand-in)
+JW_LIBS_MISSING := $(if $(wildcard $(ADDITIONAL_TYP_LIBS)),,typ) \
+                   $(if $(ADDITIONAL_SLOW_LIBS),,slow) $(if $(ADDITIONAL_FAST_LIBS),,fast)
+ifneq ($(strip $(JW_LIBS_MISSING)),)
+  $(error jolt-warden: no Liberty of corner(s) $(strip $(JW_LIBS_MISSING)) in $(JW_LIB_DIR))
+endif
 export ADDITIONAL_GDS       = $(JW_GDS_FILE)
 # timing at all three characterized corners (TYP/SLOW/FAST_LIB_FILES of the platform)
 export CORNERS = typ slow fast

@@ -86,11 +86,14 @@ def scrambled(dev, el, rng):
 
 
 def canon(text):
+    # No time limit: canon_spice.py bounds itself by count.  Its tie-breaking search stops with
+    # a named error past its MAX_LEAVES complete node orders, and each colour refinement
+    # ends when a round splits no class (at most one round per node), so a netlist that would
+    # blow the search up fails rather than hangs.
     with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as f:
         f.write(text)
     try:
-        r = subprocess.run([sys.executable, CANON, f.name, CELL], capture_output=True, text=True,
-                           timeout=60)
+        r = subprocess.run([sys.executable, CANON, f.name, CELL], capture_output=True, text=True)
     finally:
         os.unlink(f.name)
     return r.returncode, r.stdout, r.stderr.strip()

@@ -1,4 +1,6 @@
-# tests/faults/faults.mk -- proofs that the checks can fail (issue 10, parts 4 and 5).
+# tests/faults/faults.mk -- proofs that the checks can fail (the fault catalogue,
+# specification section 11) and that no cell copies a kit cell (kit_copies_max, specification
+# section 6).
 #   make faults        damaged copies (tests/cases/faults.txt) through the entry points of
 #                      signoff/check.mk and jwgen: every damage caught, every control passes
 #   make originality   no cell's Activ/GatPoly/Metal1 equals a kit sg13g2_stdcell cell; a kit

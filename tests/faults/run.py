@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""make faults: every damage in tests/cases/faults.txt is caught, every undamaged copy passes.
+"""make faults: every damage in tests/cases/faults.txt is caught, every undamaged copy passes
+(the fault catalogue, specification section 11, kinds a-h).
 
 For each catalogue line a damaged copy is made in build/faults/<id>/ from the real build and
 fed to its entry point (make check-cell / check-lef / check-lib / check-tamper, or jwgen);
@@ -7,8 +8,12 @@ the entry point must exit non-zero and name every check listed under "caught by"
 (entry point, cell) an undamaged copy goes the same way (build/faults/control-<entry>-<cell>/)
 and must pass, so that a damaged copy does not fail for another reason.
 
-Cases run in parallel (--jobs, default 3) and are cached: a case is rerun only when its input
-file (the damaged or undamaged copy), its catalogue line or the checking code changed.
+Cases run in parallel (--jobs, default 3), each in run folders of its own: build/faults/<id>/
+and the OUT=<that folder>/... given to its entry point (the brown-out decks of check-tamper go
+to char/tamper/run.py's cache, where each ngspice run has a private folder until it is
+published).  Cases are cached: one is rerun only when its input file (the damaged or undamaged
+copy), its catalogue line or the checking code changed.
+`run.py ID...` runs only the cases named (controls are named control-<entry>-<cell>).
 Writes reports/faults.md; exit 1 if any damage got through or any control failed.
 """
 import argparse
@@ -36,7 +41,8 @@ CHECKER = ["signoff/*.sh", "signoff/*.py", "signoff/*.tcl", "signoff/check.mk", 
            "char/tamper/check_tamper.sh", "char/spice.py", "char/libparse.py", "tests/function/*.py",
            "tests/faults/*.py", "cells/*.cdl", "views/verilog/jolt_warden.v", "build/gds/jw_inv_1.gds",
            "build/extract/jw_pnornand_1.spice", "tech/sg13g2_hv.rules", "gen/target/release/jwgen",
-           "Makefile", "char/*.mk", "tests/faults/faults.mk"]
+           "Makefile", "char/*.mk", "tests/faults/faults.mk", "tests/function/function.mk",
+           "tests/views/test_sta_read.sh", "tests/views/power_netlist.py", "docs/specification.md"]
 ENTRY = {"cell": "check-cell", "lef": "check-lef", "lib": "check-lib", "tamper": "check-tamper", "jwgen": "jwgen"}
 T0 = time.time()
 
@@ -194,7 +200,11 @@ def entry_point(c, path):
         errs = [l for l in out.splitlines() if re.match(r"\S+:\d+: ", l)]
         return rc == 0, ["lef"] if rc else [], (errs[0] if errs else out.strip().splitlines()[-1])
     if c.entry == "lib":
-        rc, out = run(["make", "--no-print-directory", "check-lib", "LIB=" + path])
+        # the Liberty copies all carry the typical file's name: each case's ngspice runs go to
+        # its own folder (OUT), not to one named after the file (and test_sta_read.sh takes
+        # a new folder for every call)
+        rc, out = run(["make", "--no-print-directory", "check-lib", "LIB=" + path,
+                       "OUT=" + os.path.join(c.dir, "check_lib")])
         fails = [l.strip() for l in out.splitlines() if re.search(r"FAIL|differs|error", l, re.I)]
         return rc == 0, ["lib"] if rc else [], (fails[0] if fails else out.strip().splitlines()[-1])
     gen = os.path.join(c.dir, "gen")                         # jwgen
@@ -273,6 +283,10 @@ def main():
     cases, controls = catalogue()
     todo = controls + cases
     if a.ids:
+        unknown = sorted(set(a.ids) - {c.id for c in todo})
+        if unknown:
+            sys.exit("faults: no case %s in %s (nor a control-<entry>-<cell> of one)" % (
+                " ".join(unknown), os.path.relpath(CATALOGUE, ROOT)))
         todo = [c for c in todo if c.id in a.ids]
     digest = checker_digest()
     log("faults: %d damaged copies, %d undamaged controls, %d jobs" % (len(cases), len(controls), a.jobs))

@@ -5,14 +5,21 @@
 
 For every cell with delay arcs, one arc is re-simulated at one interior point of its tables
 and every delay and transition table of that arc (cell_rise, cell_fall, rise_transition,
-fall_transition) must agree with the file within TOL.  This bench is separate from the
+fall_transition) must agree with the file within TOL (check_lib_tolerance, specification
+section 6).  This bench is separate from the
 characterizer (char/characterize.py): its own decks, stimulus and measurement (waveforms read
 back and crossed here), batch ngspice on the Magic R+C extraction <netlist-dir>/<cell>.spice.
 
 What the Liberty file itself sets: supply and temperature (its default operating conditions),
-the kit model section (from the operating conditions' name: typ -> mos_tt, slow -> mos_ss,
-fast -> mos_ff; it must agree with a "(mos_xx)" in the library comment when there is one),
-the delay and slew thresholds, slew_derate_from_library and the table indices.
+the kit model section (from the operating conditions' name, a built corner of the
+specification's section 4: typ -> mos_tt, slow -> mos_ss, fast -> mos_ff; it must agree with a
+"(mos_xx)" in the library comment when there is one, and the file's supply and temperature
+with that corner's row), the delay and slew thresholds, slew_derate_from_library and the table
+indices.
+
+Run folders: every ngspice run goes to <out>/<cell>; --out (default build/check_lib/runs/<the
+--lib path, / as _>) is locked for the whole run, so a second check of the same folder waits
+instead of sharing it.  A transient is bounded by a count of time points (sim.point_cap).
 
 Arc: the first output's clock arc (rising_edge: CLK->Q, GATE->Q) for storage cells, else the
 last related pin of the first output.  Point: the k-th cell (in file order) takes slew index
@@ -29,6 +36,7 @@ Exit 1 naming cell, arc, table, point and both values on any disagreement.
 
 import argparse
 import concurrent.futures as cf
+import fcntl
 import itertools
 import os
 import re
@@ -41,9 +49,12 @@ sys.path.insert(0, HERE)
 import sim  # noqa: E402
 from sim import ROOT, SimError  # noqa: E402
 import libparse  # noqa: E402  (char/, on the path through sim)
+import spec  # noqa: E402  (signoff/spec.py, on the path through sim)
 
-TOL = 0.10
-SECTIONS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff"}
+S = spec.load()
+TOL = S.number("check_lib_tolerance") / 100
+BUILT = {c["name"]: c for c in S.corners("built")}
+SECTIONS = {name: c["model"] for name, c in BUILT.items()}
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 LEAD = 2.0                    # ns before the first edge
 DATA_SLEW = 0.1               # ns, data pin of a storage cell (it settles long before the clock)
@@ -72,6 +83,11 @@ class Library:
         if corner not in SECTIONS:
             raise LibError(f"{path}: operating conditions '{name}' name no corner of {SECTIONS}")
         self.section = SECTIONS[corner]
+        row = BUILT[corner]
+        if abs(self.vdd - row["vdd"]) > 1e-9 or abs(self.temp - row["temp"]) > 1e-9:
+            raise LibError(f"{path}: operating conditions '{name}' are {self.vdd:g} V "
+                           f"{self.temp:g} C, the {corner} corner of the specification (section "
+                           f"{row['section']}) is {row['vdd']:g} V {row['temp']:g} C")
         said = re.findall(r"\((mos_\w+)\)", a.get("comment", ""))
         if said and said[0] != self.section:
             raise LibError(f"{path}: comment says {said[0]}, operating conditions '{name}' "
@@ -288,7 +304,7 @@ def check_cell(lib, cell, k, netlist_dir, out_dir):
     deck += [f".tran {lib.ramp(slew, True) / 50:.4g}n {tstop:.6g}n 0 {win / 200:.4g}n{uic}",
              ".control", "set wr_singlescale", "run",
              "wrdata out.txt " + " ".join(f"v({p})" for p in probes), ".endc"]
-    sim.run(rundir, deck)
+    sim.run(rundir, deck, max_points=sim.point_cap(tstop, win / 200))
     t, cols = sim.read_wrdata(os.path.join(rundir, "out.txt"), probes)
     got = {}
     for n, node, t50, in_r, out_r in events:
@@ -313,7 +329,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib", required=True)
     ap.add_argument("--netlist-dir", default=os.path.join(ROOT, "build", "extract"))
-    ap.add_argument("--out", help="run dirs (default build/check_lib/<lib name>)")
+    ap.add_argument("--out", help="folder of the ngspice runs, one sub-folder per cell, locked "
+                    "while this runs (default build/check_lib/runs/<--lib path, / as _>)")
     ap.add_argument("--jobs", type=int, default=3)
     ap.add_argument("--cells", help="comma-separated subset (points stay those of the full run)")
     a = ap.parse_args()
@@ -322,8 +339,7 @@ def main():
     except (LibError, OSError) as e:
         print(f"check_lib: FAIL {e}")
         return 1
-    out_dir = os.path.abspath(a.out or os.path.join(
-        ROOT, "build", "check_lib", os.path.basename(a.lib).rsplit(".", 1)[0]))
+    out_dir = os.path.abspath(a.out or default_out(a.lib))
     todo = [(k, c) for k, c in enumerate(c for c in lib.lib.sub("cell") if pick_arc(lib, c))]
     if a.cells:
         want = set(a.cells.split(","))
@@ -333,7 +349,9 @@ def main():
             return 1
         todo = [(k, c) for k, c in todo if c.args[0] in want]
     print(f"check_lib: {a.lib}: {lib.section} {lib.vdd:g} V {lib.temp:g} C, "
-          f"{len(todo)} cells with delay arcs, tolerance {100 * TOL:g} %", flush=True)
+          f"{len(todo)} cells with delay arcs, tolerance {100 * TOL:g} % "
+          f"({S.section('check_lib_tolerance')}), runs in {out_dir}", flush=True)
+    lock = claim(out_dir)
     bad = 0
     with cf.ThreadPoolExecutor(a.jobs) as ex:
         futs = {ex.submit(check_cell, lib, c, k, a.netlist_dir, out_dir): c.args[0]
@@ -349,8 +367,32 @@ def main():
     if not todo:
         print(f"check_lib: FAIL {a.lib}: no cell with delay arcs")
         return 1
+    lock.close()
     print(f"check_lib: {'OK' if not bad else 'FAIL'} {a.lib} ({bad} disagreement(s))")
     return 1 if bad else 0
+
+
+def default_out(lib_path):
+    """build/check_lib/runs/<the Liberty file's path under the work tree, / as _>: a folder
+    of its own for every file checked (damaged copies of one file share its name)."""
+    path = os.path.abspath(lib_path)
+    rel = os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+    return os.path.join(ROOT, "build", "check_lib", "runs",
+                        rel.rsplit(".", 1)[0].replace(os.sep, "_"))
+
+
+def claim(out_dir):
+    """Hold <out_dir>/.lock (flock) until the returned file is closed: no two check_lib runs
+    write into one folder at the same time; the second waits for the first."""
+    os.makedirs(out_dir, exist_ok=True)
+    f = open(os.path.join(out_dir, ".lock"), "w")
+    try:
+        fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        print(f"check_lib: {out_dir} is in use by another check_lib run; waiting for it",
+              flush=True)
+        fcntl.flock(f, fcntl.LOCK_EX)
+    return f
 
 
 if __name__ == "__main__":

@@ -1,22 +1,30 @@
-# tests/function/function.mk -- post-layout proofs of issue 10, parts 1 and 2 (included by the
-# top Makefile, which defines CELLS, EXTRACT and the $(EXTRACT)/%.spice rule).
+# tests/function/function.mk -- post-layout proofs of function and Liberty (included by the
+# top Makefile, which defines CELLS, EXTRACT and the $(EXTRACT)/%.spice rule).  Corners and
+# limits come from docs/specification.md (signoff/spec.py).
 #
-#   make function          every cell's Magic R+C extraction against its Verilog model at
-#                          mos_tt 3.3 V 27 C and mos_ss 3.0 V 125 C (device-less cells: rails
-#                          and leakage), cells and corners in parallel, cached per run by the
-#                          hash of netlist, model and bench; then reports/function.md; then
-#                          the pin-swap self-check (two damaged netlists must fail)
-#   make check-lib LIB=<file>
+#   make function          every cell's Magic R+C extraction against its Verilog model at the
+#                          specification's function_corners (section 4: typ = mos_tt 3.3 V
+#                          25 C, slow = mos_ss 3.0 V 125 C; device-less cells: rails and
+#                          leakage), cells and corners in parallel, cached per run by the hash
+#                          of netlist, model, bench and specification; then reports/function.md;
+#                          then the pin-swap self-check (two damaged netlists must fail)
+#   make check-lib LIB=<file> [OUT=<dir>]
 #                          one interior table point of one arc per cell re-simulated on the
-#                          extraction by tests/function/check_lib.py (within 10 %), and
-#                          OpenSTA reads LIB without a warning
-#   make check-lib-all     check-lib on the three committed corners (views/lib/*.lib)
+#                          extraction by tests/function/check_lib.py (within check_lib_tolerance,
+#                          specification section 6), and OpenSTA reads LIB without a warning;
+#                          ngspice runs in OUT, by default a folder of its own for every LIB
+#                          path (build/check_lib/runs/<LIB path, / as _>)
+#   make check-lib-all     check-lib on the committed corners (views/lib/*.lib)
 #
 # One cell and corner alone, any netlist:
-#   python3 tests/function/function.py --cell <name> --netlist <spice> --corner tt|ss [--out DIR]
+#   python3 tests/function/function.py --cell <name> --netlist <spice> --corner typ|slow [--out DIR]
 
 FUNCTION_OUT     := build/function
-FUNCTION_CORNERS := tt ss
+FUNCTION_CORNERS := $(shell $(PYTHON) signoff/spec.py value function_corners | tr -d ,)
+ifeq ($(strip $(FUNCTION_CORNERS)),)
+$(error docs/specification.md: no function_corners (signoff/spec.py value function_corners))
+endif
+SPEC_FILES       := docs/specification.md signoff/spec.py
 FUNCTION_RUNS    := $(foreach k,$(FUNCTION_CORNERS),$(CELLS:%=function-run/$(k)/%))
 COMMITTED_LIBS   := $(wildcard views/lib/*.lib)
 
@@ -36,7 +44,7 @@ function-runs: $(FUNCTION_RUNS)
 
 # cached by the hash of the netlist, the Verilog models and the bench code
 FUNCTION_BENCH := tests/function/function.py tests/function/sim.py char/spice.py char/cells.py \
-    views/verilog/jolt_warden.v
+    views/verilog/jolt_warden.v $(SPEC_FILES)
 define FUNCTION_RUN
 function-run/$(1)/$(2): $(EXTRACT)/$(2).spice
 	@signoff/cached.sh $(FUNCTION_OUT)/$(1)/$(2)/ok $(EXTRACT)/$(2).spice $(FUNCTION_BENCH) -- \
@@ -53,7 +61,7 @@ function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, 
 	    read cell a b <<< "$${s//:/ }"; \
 	    bad=$(FUNCTION_OUT)/selftest/$${cell}_$${a}_$${b}.spice; \
 	    $(PYTHON) tests/function/swap_pins.py $(EXTRACT)/$$cell.spice $$cell $$a $$b $$bad; \
-	    if $(PYTHON) tests/function/function.py --cell $$cell --netlist $$bad --corner tt \
+	    if $(PYTHON) tests/function/function.py --cell $$cell --netlist $$bad --corner typ \
 	        --out $(FUNCTION_OUT)/selftest/$${cell}_$${a}_$${b} > $$bad.log; then \
 	        echo "function-selftest: FAIL, $$cell with $$a/$$b swapped passed"; exit 1; fi; \
 	    grep -q ": vector " $$bad.log || { \
@@ -62,18 +70,22 @@ function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, 
 	    echo "function-selftest: $$cell with $$a/$$b swapped is caught: $$(head -1 $$bad.log)"; \
 	done
 
-# ---- Liberty against the extracted cells (part 2) ----------------------------
+# ---- Liberty against the extracted cells --------------------------------------
 CHECK_LIB_JOBS ?= 2
 CHECK_LIB_OUT  := build/check_lib
 CHECK_LIB_CODE := tests/function/check_lib.py tests/function/sim.py char/spice.py char/libparse.py \
-    tests/views/test_sta_read.sh tests/views/power_netlist.py
+    tests/views/test_sta_read.sh tests/views/power_netlist.py $(SPEC_FILES)
+# The ngspice runs of one check-lib: a folder per LIB path, so that check-lib-all (three corners
+# and the self-check at once) and make faults (several damaged copies named like the typical
+# file, in folders of their own) never share one; check_lib.py also locks it while it runs.
+CHECK_LIB_RUN   = $(or $(OUT),$(CHECK_LIB_OUT)/runs/$(subst /,_,$(patsubst $(CURDIR)/%,%,$(basename $(abspath $(LIB))))))
 
 check-lib: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice)
-	@[ -n "$(LIB)" ] || { echo "usage: make check-lib LIB=<file.lib>" >&2; exit 2; }
+	@[ -n "$(LIB)" ] || { echo "usage: make check-lib LIB=<file.lib> [OUT=<run dir>]" >&2; exit 2; }
 	@[ -f "$(LIB)" ] || { echo "check-lib: $(LIB): no such file" >&2; exit 2; }
 	@rc=0; \
 	$(PYTHON) tests/function/check_lib.py --lib $(LIB) --jobs $(CHECK_LIB_JOBS) \
-	    --out $(CHECK_LIB_OUT)/$(basename $(notdir $(LIB))) || rc=1; \
+	    --out $(CHECK_LIB_RUN) || rc=1; \
 	sh tests/views/test_sta_read.sh $(LIB) || rc=1; \
 	echo "check-lib: $$([ $$rc -eq 0 ] && echo OK || echo FAIL) $(LIB)"; exit $$rc
 
@@ -89,14 +101,14 @@ check-lib-selftest: $(EXTRACT)/jw_nand2_1.spice
 	@lib=views/lib/jolt_warden_typ_3p30V_25C.lib; bad=$(CHECK_LIB_OUT)/selftest/halved.lib; \
 	$(PYTHON) tests/function/halve_delay.py $$lib jw_nand2_1 $$bad; \
 	if $(PYTHON) tests/function/check_lib.py --lib $$bad --cells jw_nand2_1 \
-	    --out $(CHECK_LIB_OUT)/selftest > $$bad.log; then \
+	    --out $(CHECK_LIB_OUT)/selftest/run > $$bad.log; then \
 	    echo "check-lib-selftest: FAIL, a halved delay passed"; exit 1; fi; \
 	grep -q "^FAIL jw_nand2_1 .* cell_rise" $$bad.log || { \
 	    echo "check-lib-selftest: FAIL, the halved delay was not the failure:"; cat $$bad.log; exit 1; }; \
 	echo "check-lib-selftest: caught: $$(grep '^FAIL' $$bad.log)"
 
-# ---- hand CDL truth tables (char/sizing/check_cdl.py, mos_tt), cached by the CDL files -------
+# ---- hand CDL truth tables (char/sizing/check_cdl.py, typ corner), cached by the CDL files ---
 .PHONY: check-cdl
 check-cdl:
 	@signoff/cached.sh build/char/check_cdl.ok $(sort $(wildcard cells/*.cdl)) char/sizing/check_cdl.py \
-	    char/spice.py -- $(PYTHON) char/sizing/check_cdl.py build/char/check_cdl
+	    char/spice.py $(SPEC_FILES) -- $(PYTHON) char/sizing/check_cdl.py build/char/check_cdl

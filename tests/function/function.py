@@ -1,16 +1,19 @@
 #!/usr/bin/env python3
 """Logic function of one cell's netlist against its Verilog model, at one corner.
 
-    function.py --cell <name> --netlist <spice> --corner tt|ss [--out DIR]
+    function.py --cell <name> --netlist <spice> --corner typ|slow [--out DIR]
 
 The Verilog model (views/verilog/jolt_warden.v) is the reference: the stimulus (a vector list,
 one vector per step) is run through the model in iverilog, which prints the outputs at every
 sampling time, and through ngspice on the netlist (PWL sources).  Exit 0 only if every output
 checked by the model (0 or 1; X while a storage cell holds no defined state yet is not
-checked) is within 10 % / 90 % of the rail at every sample; otherwise exit 1 naming the vector,
-output, time and level.
+checked) is below function_low / above function_high of the rail (specification section 6:
+10 % / 90 %) at every sample; otherwise exit 1 naming the vector, output, time and level.
 
-Stimulus (corners: tt = mos_tt 3.3 V 27 C, ss = mos_ss 3.0 V 125 C):
+Corners: the rows of the specification's `function_corners` (section 4: typ = mos_tt 3.3 V
+25 C, slow = mos_ss 3.0 V 125 C), model, supply and temperature read from its corner table.
+
+Stimulus:
 * combinational cells: every input combination, in Gray-code order (one input changes per
   vector, so each arc is exercised once each way);
 * latches and flops: the fixed sequences below, one input changes per vector: capture 0 and
@@ -26,8 +29,9 @@ below LEAK_MAX.
 
 The cell's ports are connected by NAME (the .subckt line of the netlist): a netlist whose
 input labels are swapped drives the wrong transistors and fails.  Result: <out>/result.json
-(`make function` caches each run by the sha256 of the netlist, the Verilog models and the
-bench code through signoff/cached.sh).
+(`make function` caches each run by the sha256 of the netlist, the Verilog models, the bench
+code and the specification through signoff/cached.sh).  A transient is bounded by a count of
+time points (tests/function/sim.py), never by seconds.
 """
 
 import argparse
@@ -45,10 +49,14 @@ sys.path.insert(0, HERE)
 import sim  # noqa: E402
 from sim import ROOT, SimError  # noqa: E402
 import cells  # noqa: E402  (char/cells.py, on the path through sim)
+import spec  # noqa: E402  (signoff/spec.py, on the path through sim)
 
+S = spec.load()
 VERILOG = os.path.join(ROOT, "views", "verilog", "jolt_warden.v")
-CORNERS = {"tt": ("mos_tt", 3.3, 27.0), "ss": ("mos_ss", 3.0, 125.0)}
-LOW, HIGH = 0.1, 0.9            # fraction of the supply
+# name -> (model section, VDD, temperature): the specification's function_corners (section 4)
+CORNERS = {n: (S.corner(n)["model"], S.corner(n)["vdd"], S.corner(n)["temp"])
+           for n in S.words("function_corners")}
+LOW, HIGH = S.number("function_low"), S.number("function_high")   # of VDD, section 6
 LOAD_C = "10f"                  # on every output
 TIE_LOAD_R = 100e3              # tie output to the opposite rail (33 uA at 3.3 V)
 LEAK_MAX = 1e-9                 # A, fill / tap cells
@@ -207,11 +215,11 @@ def run_spice(cell, netlist, corner, inputs, outputs, vecs, expected, step, rund
         if cells.CELLS[cell]["kind"] == "tie":
             rail = "0" if expected[0][p] == "1" else nodes["VDD"]
             deck.append(f"R_{p} {nodes[p]} {rail} {TIE_LOAD_R:g}")
-    tstop = len(vecs) * step
-    deck += [f".tran {step / 200:g}n {tstop:g}n 0 {min(step / 50, 1.0):g}n",
+    tstop, maxstep = len(vecs) * step, min(step / 50, 1.0)
+    deck += [f".tran {step / 200:g}n {tstop:g}n 0 {maxstep:g}n",
              ".control", "set wr_singlescale", "run",
              "wrdata out.txt " + " ".join(f"v({nodes[p]})" for p in outputs), ".endc"]
-    sim.run(rundir, deck)
+    sim.run(rundir, deck, max_points=sim.point_cap(tstop, maxstep))
     t, cols = sim.read_wrdata(os.path.join(rundir, "out.txt"), outputs)
     if t[-1] < tstop * 1e-9 * (1 - 1e-6):
         raise CheckError(f"{cell} {corner}: transient ended at {t[-1]:g} s < {tstop:g} ns")
@@ -331,7 +339,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True)
-    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--corner", required=True, choices=sorted(CORNERS),
+                    help="a corner of the specification's function_corners")
     ap.add_argument("--out", help="result dir (default build/function/adhoc/<cell>_<corner>)")
     a = ap.parse_args()
     out = os.path.abspath(a.out or os.path.join(ROOT, "build", "function", "adhoc",
@@ -344,7 +353,7 @@ def main():
     t0, c0 = time.time(), time.process_time() + sum(os.times()[2:4])
     try:
         res = check(a.cell, a.netlist, a.corner, out)
-    except (CheckError, SimError, subprocess.TimeoutExpired) as e:
+    except (CheckError, SimError) as e:
         res = dict(vectors=0, checked=0, margin=None, margin_unit=None, fails=[str(e)],
                    settle_ns=None)
     res.update(cell=a.cell, corner=a.corner, netlist=os.path.abspath(a.netlist),

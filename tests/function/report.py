@@ -45,13 +45,16 @@ def main():
     print("# Function after extraction (make function)\n")
     print("Each cell's Magic R+C extraction (`build/extract/<cell>.spice`) in ngspice against its "
           "Verilog model (`views/verilog/jolt_warden.v`) in iverilog on the same vector list "
-          f"(`tests/function/function.py`). An output passes when it is within "
-          f"{function.LOW * 100:g} % / {function.HIGH * 100:g} % of the rail at its sample, "
+          f"(`tests/function/function.py`), at the specification's function corners "
+          f"({', '.join('%s = %s %g V %g C' % ((k,) + v) for k, v in function.CORNERS.items())}; "
+          f"{function.S.section('function_corners')}). An output passes when it is below "
+          f"{function.LOW * 100:g} % / above {function.HIGH * 100:g} % of the rail at its sample "
+          f"({function.S.section('function_low')}), "
           f"taken the stated settling time after its input change; outputs carry "
           f"{function.LOAD_C}F, tie outputs also {function.TIE_LOAD_R / 1e3:g} kOhm to the "
           f"opposite rail. Fill and tap cells: every node on a rail, the rails apart, DC current "
           f"below {function.LEAK_MAX * 1e9:g} nA. Margin: the worst sample's distance from its "
-          f"10 % / 90 % limit. Storage cells: the samples before the first capture or reset, "
+          f"{function.LOW * 100:g} % / {function.HIGH * 100:g} % limit. Storage cells: the samples before the first capture or reset, "
           f"where the model's output is x, are not checked. The polymorphic cells (jw_p*) are "
           f"checked with their above-VB function; brown-out is `make brownout`.\n")
     print("| cell | corner | result | vectors | settle | worst margin | failure |")

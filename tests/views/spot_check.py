@@ -3,7 +3,11 @@
 a separate ngspice run (batch ngspice binary, one instance of the cell's Magic R+C
 extraction build/extract/<cell>.spice, the kit's
 `.lib cornerMOShv.lib <section>`, measurements with .meas) and compared
-with the values read from views/lib/*.lib.  Pass: every point within 2 %.
+with the values read from views/lib/*.lib.  Pass: every point within spot_check_tolerance
+(specification section 6).  Corners: the built rows of the specification's corner table
+(section 4); the Liberty file of a corner is views/lib/jolt_warden_<tag>.lib, its model
+section the row's.  A run is bounded by a count of time points (`stop after N`, N from
+tests/function/sim.py's point_cap), never by seconds.
 
 Stimulus conventions follow the Liberty header: linear input ramps whose
 20-80 % time is the table slew, delay 50 %-50 %, transition 20-80 %, load
@@ -19,18 +23,21 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "char"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "function"))
 import libparse  # noqa: E402
 import spice  # noqa: E402
+import sim  # noqa: E402  point_cap; puts signoff/ on the path
+import spec  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 NGDIR = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "ngspice")
 OUT = os.path.join(ROOT, "build", "tests", "views", "spot")
 NETLISTS = os.path.join(ROOT, "build", "extract")
-TOL = 0.02
-
-LIBS = {"typ": ("jolt_warden_typ_3p30V_25C.lib", "mos_tt"),
-        "slow": ("jolt_warden_slow_3p00V_125C.lib", "mos_ss"),
-        "fast": ("jolt_warden_fast_3p60V_m40C.lib", "mos_ff")}
+S = spec.load()
+TOL = S.number("spot_check_tolerance") / 100
+# corner -> (Liberty file, model section), the built corners of the specification
+LIBS = {c["name"]: (f"jolt_warden_{c['tag']}.lib", c["model"]) for c in S.corners("built")}
+TSTEP = 0.01                  # ns, .tran step; ngspice's max step is the same (tstep < tstop/50)
 
 # corner, cell, related pin, output, table, slew index, load index, side inputs
 POINTS = [
@@ -157,7 +164,9 @@ def run_point(n, pt, lib, V, section, T):
         else:
             lines.append(f".meas tran res TRIG v({on}) VAL={a} {oedge} "
                          f"TARG v({on}) VAL={b} {oedge}")
-    lines += [f".tran 0.01n {tstop}n", ".end"]
+    cap = sim.point_cap(tstop, TSTEP)
+    lines += [f".tran {TSTEP:g}n {tstop}n", ".control", f"stop after {cap}", "run", "quit",
+              ".endc", ".end"]
     d = os.path.join(OUT, f"p{n}_{corner}_{cell}")
     os.makedirs(d, exist_ok=True)
     spice.prepare_rundir(d)
@@ -165,7 +174,11 @@ def run_point(n, pt, lib, V, section, T):
         f.write("\n".join(lines) + "\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True)
+    if "condition met: stop" in r.stdout + r.stderr:
+        return val, None, slew, load, (f"stopped at the cap of {cap} time points "
+                                       f"({sim.POINTS_PER_MAX_STEP} x tstop / max step + "
+                                       f"{sim.POINTS_EXTRA}) before {tstop} ns ({d}/deck.sp)")
     m = re.search(r"^res\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)
     if not m:
         return val, None, slew, load, r.stdout[-1500:] + r.stderr[-1500:]
@@ -195,7 +208,7 @@ def main():
         print(f"{'ok  ' if ok else 'FAIL'} {tag}: lib {val:.5g} ns, spice {sim:.5g} ns "
               f"({100 * e:.2f} %)")
     print(f"spot_check: {'OK' if not bad else 'FAIL'} ({len(POINTS) - bad}/{len(POINTS)} "
-          f"within {100 * TOL:g} %)")
+          f"within {100 * TOL:g} %, {S.section('spot_check_tolerance')})")
     return 1 if bad else 0
 
 

@@ -8,6 +8,10 @@ outputs (combinational: all input vectors; sequential: a random sequence of
 data / clock / clear events) and writes a testbench that checks the Verilog
 models; iverilog + vvp run it.  Also compiles the models with
 USE_POWER_PINS.  Exit 1 on any mismatch.
+
+Each call works in a folder of its own under build/tests/views/verilog_truth/ (testbench and
+compiled models), removed when the test passes and named when it fails, so that two calls
+never share a file.
 """
 
 import glob
@@ -15,8 +19,10 @@ import itertools
 import os
 import random
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
@@ -26,7 +32,7 @@ import libparse  # noqa: E402
 VLOG = os.path.join(ROOT, "views", "verilog", "jolt_warden.v")
 LIBDIR = os.path.join(ROOT, "views", "lib")
 TYP = os.path.join(LIBDIR, "jolt_warden_typ_3p30V_25C.lib")
-BUILD = os.path.join(ROOT, "build", "tests", "views")
+BUILD = os.path.join(ROOT, "build", "tests", "views", "verilog_truth")
 # ns between input changes: above the slowest typical delay and check limit of the models
 # (the polymorphic storage cells: about 10 ns clock->Q)
 STEP = 40
@@ -161,10 +167,11 @@ def main():
     tb.append("  end")
     tb.append("endmodule")
     os.makedirs(BUILD, exist_ok=True)
-    tbp = os.path.join(BUILD, "tb_truth.v")
+    run = tempfile.mkdtemp(prefix="run.", dir=BUILD)
+    tbp = os.path.join(run, "tb_truth.v")
     with open(tbp, "w") as f:
         f.write("\n".join(tb) + "\n")
-    exe = os.path.join(BUILD, "tb_truth.vvp")
+    exe = os.path.join(run, "tb_truth.vvp")
     r = subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", exe, VLOG, tbp],
                        capture_output=True, text=True)
     msgs = [l for l in r.stderr.splitlines() if "Timing checks are not supported" not in l]
@@ -179,13 +186,14 @@ def main():
         if not m or int(m.group(2)) != 0 or int(m.group(1)) == 0:
             errors.append("testbench did not pass")
     r = subprocess.run(["iverilog", "-g2005", "-gspecify", "-DUSE_POWER_PINS", "-o",
-                        os.path.join(BUILD, "pp.vvp"), VLOG], capture_output=True, text=True)
+                        os.path.join(run, "pp.vvp"), VLOG], capture_output=True, text=True)
     if r.returncode != 0:
         errors.append("iverilog USE_POWER_PINS: " + r.stderr)
     if errors:
         print("\n".join(errors))
-        print("test_verilog_truth: FAIL")
+        print(f"test_verilog_truth: FAIL (files in {run})")
         return 1
+    shutil.rmtree(run)
     print(f"test_verilog_truth: OK ({len(cells)} cells, {nchecks} checks)")
     return 0
 

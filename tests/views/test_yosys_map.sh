@@ -4,13 +4,16 @@
 # tie cells); no generic cell may remain and no dont_use cell may be used.
 # The mapped netlist is then simulated with views/verilog/jolt_warden.v
 # against the RTL (iverilog, random stimulus).
+# Each call works in a folder of its own under build/tests/views/yosys_map/, removed when
+# the test passes and named when it fails, so that two calls never share a file.
 set -u
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-OUT=$ROOT/build/tests/views/yosys
 LIB=$ROOT/views/lib/jolt_warden_typ_3p30V_25C.lib
-mkdir -p "$OUT"
 export TMPDIR=/tmp          # abc hangs with a long TMPDIR
 [ -f "$LIB" ] || { echo "missing $LIB"; exit 1; }
+mkdir -p "$ROOT/build/tests/views/yosys_map" || exit 1
+OUT=$(mktemp -d "$ROOT/build/tests/views/yosys_map/run.XXXXXX") || exit 1
+fail() { echo "test_yosys_map: FAIL ($1; files in $OUT)"; exit 1; }
 cat > "$OUT/map.ys" <<YS
 read_verilog $ROOT/tests/cases/map_design.v
 synth -top jw_map_test -flatten
@@ -29,7 +32,7 @@ select -assert-min 1 t:jw_tielo
 write_verilog -noattr $OUT/mapped.v
 YS
 if ! yosys -q -l "$OUT/map.log" -s "$OUT/map.ys" > /dev/null 2>&1; then
-    tail -30 "$OUT/map.log"; echo "test_yosys_map: FAIL (yosys)"; exit 1
+    tail -30 "$OUT/map.log"; fail yosys
 fi
 sed -n '/^[0-9]*\. Printing statistics/,/Chip area/p' "$OUT/map.log" | grep -E 'jw_|Chip area'
 
@@ -65,9 +68,10 @@ endmodule
 TB
 if ! iverilog -g2005 -o "$OUT/tb_map.vvp" "$ROOT/views/verilog/jolt_warden.v" \
         "$ROOT/tests/cases/map_design.v" "$OUT/mapped_gl.v" "$OUT/tb_map.v" 2> "$OUT/iverilog.log"; then
-    cat "$OUT/iverilog.log"; echo "test_yosys_map: FAIL (iverilog)"; exit 1
+    cat "$OUT/iverilog.log"; fail iverilog
 fi
 res=$(vvp -n "$OUT/tb_map.vvp" | grep '^mismatches')
 echo "$res"
-[ "$res" = "mismatches 0" ] || { echo "test_yosys_map: FAIL (simulation)"; exit 1; }
+[ "$res" = "mismatches 0" ] || fail simulation
+rm -rf "$OUT"
 echo "test_yosys_map: OK"

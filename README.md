@@ -10,6 +10,13 @@ diffusion, routes Metal1/Metal2 on the block's track grid and writes GDS (gds21)
 (lef21). Rule values come from `tech/sg13g2_hv.rules`, generated from the kit's DRC values.
 Template: `docs/template.md`.
 
+**What the library promises: `docs/specification.md`.** Process, template, supplies, corners,
+Liberty conventions, verification limits, tamper figures, test-block sign-off, budgets, the cell
+catalogue and the fault catalogue, each value stated once in a table that `signoff/spec.py`
+reads. Benches and checks read their limits from it; `make test-spec` compares the SDC files,
+the Liberty files, the LEF and the benches' operating points with it; `reports/unmet.md` is
+drawn from it.
+
 ## Set-up
 
 Needs the IHP SG13G2 kit at `$PDK_ROOT` (default `/opt/pdk`), klayout, magic, ngspice,
@@ -18,7 +25,9 @@ openroad, cargo, and `/opt/eda/bin/python` for the kit's `run_drc.py` / `run_lvs
 ```
 make          # build the library (GDS, LEF), its sign-off (kit DRC, kit LVS, abutment), the
               # Liberty/Verilog views from the extracted cells, datasheets and reports
-make test     # generator tests, rules-file check, .cell against hand CDL (check-cell-cdl),
+make test     # generator tests, rules-file check, the specification against the views, SDC and
+              # benches (test-spec), the unmet list's catalogue (test-unmet),
+              # .cell against hand CDL (check-cell-cdl),
               # sign-off, function after extraction (tt, ss),
               # Liberty re-simulation (check-lib), CDL truth tables, tamper proofs, view checks, block,
               # fault catalogue (make faults), originality against the kit cells, canonical
@@ -31,8 +40,8 @@ make check-tamper CELL=<jw_pdlat_1|jw_pdff_1|jw_pclkbuf_1> NETLIST=<spice>   # b
 ```
 
 `.ci/run` checks the tools above, installs what a machine lacks, runs `make test` and prints
-`reports/unmet.md`, the one list of figures not met yet (`make release` refuses while it holds
-a row). Under `.ci/run` every recipe line is timed (`signoff/timed_shell.sh`): lines of 30 s or
+`reports/unmet.md`, the one list of what the specification promises and the library does not
+have yet, each row naming its section (`make release` refuses while it holds a row). Under `.ci/run` every recipe line is timed (`signoff/timed_shell.sh`): lines of 30 s or
 more print their time as they finish, and `reports/ci_time.md` gets wall and CPU per stage.
 
 ### Packages the project installs, and from where

@@ -1,4 +1,9 @@
-# Brown-out / tamper-responsive cells (issue 4)
+# Brown-out / tamper-responsive cells
+
+What the cells must do, and every limit quoted below, is in `docs/specification.md`: the
+corners and temperatures in specification section 4 (typical is the typ row, mos_tt 3.3 V
+25 C, for every bench), the tamper figures in specification section 7.  `char/tamper/run.py`
+reads both from there.
 
 Cells: `jw_pnornand_1`, `jw_pclkbuf_1`, `jw_pdlat_1`, `jw_pdff_1` (hand CDL + `.cell`).
 Like every other cell, each is written by hand twice: the symbolic cell `cells/<cell>.cell`
@@ -8,9 +13,9 @@ Like every other cell, each is written by hand twice: the symbolic cell `cells/<
 (`tests/cases/cell_vs_cdl_damage.txt`). `make vb-sweep` derives its gating-width variants from
 the hand files (`char/tamper/gating_variant.py`, under build/vb_sweep/). The sizing of the
 four cells, and why, is in "Sizing" below.
-Characterisation: `python3 char/tamper/run.py [--tests vb,truth,iddq,hold,dip,clkbuf]
-[--netlist CELL=PATH]`, exits non-zero on any failed assertion; run artefacts go
-to `build/tamper/`.
+Characterisation: `python3 char/tamper/run.py [--jobs N] [--netlist CELL=PATH] <test>...`
+(tests: threshold-spread, brownout, montecarlo, iddq, vb-sweep, check), exits non-zero on any
+failed assertion; run artefacts go to `build/tamper/`.
 
 Make targets (char/tamper/tamper.mk): `threshold-spread`, `brownout`, `montecarlo`,
 `vb-sweep`, `tamper-iddq`; all run `char/tamper/run.py <test>` on the Magic R+C
@@ -110,44 +115,49 @@ All numbers below come from the make targets on the Magic R+C extracted netlists
 ### Threshold VB (`make threshold-spread`, reports/threshold_spread.md): PASS
 
 VB = highest VDD at which Y of the extracted jw_pnornand_1 (A=1, B=0) crosses VDD/2 on a DC
-sweep of VDD (5 mV steps, interpolated).
+sweep of VDD (5 mV steps, interpolated); every cornerMOShv corner of the corner table at each
+of the tamper temperatures (specification section 4).
 
-| corner | -40 C | 27 C | 125 C |
+| corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| mos_tt | 2.472 | 2.367 | 2.182 |
-| mos_ss | 2.627 | 2.452 | 2.232 |
-| mos_ff | 2.353 | 2.277 | 2.157 |
-| mos_sf | 2.568 | 2.448 | 2.253 |
-| mos_fs | 2.377 | 2.278 | 2.107 |
+| mos_tt | 2.472 | 2.368 | 2.182 |
+| mos_ss | 2.627 | 2.457 | 2.232 |
+| mos_ff | 2.353 | 2.278 | 2.157 |
+| mos_sf | 2.568 | 2.452 | 2.253 |
+| mos_fs | 2.377 | 2.282 | 2.107 |
 
-**Chosen threshold: VB = 2.37 V (mos_tt 27 C)**, range 2.107..2.627 V (spread 520 mV) over 5
-corners x 3 temperatures: margins **457 mV** above the 1.65 V destruction level and **373 mV**
-below the 3.0 V retention level.  Reason: centred in the 1.65..3.0 V window so that corners,
-temperature and mismatch (sigma 49 mV, below) all fit with margin on both sides.  Latch and flop,
-both data values, retain at 3.0 V and reach Q = Q_N = 1 at 1.65 V at all 15 points (120 cases).
+**Chosen threshold: VB = 2.37 V (mos_tt 25 C)**, range 2.107..2.627 V (spread 520 mV) over 5
+corners x 3 temperatures: margins **457 mV** above the 1.65 V destruction level (vb_min) and
+**373 mV** below the 3.0 V retention level (vb_max; window of specification section 7).
+Reason: centred in the window so that corners, temperature and mismatch (sigma 50 mV, below)
+all fit with margin on both sides.  Latch and flop, both data values, retain at 3.0 V and reach
+Q = Q_N = 1 at 1.65 V at all 15 points (vb_points; 120 cases).
 
 VB vs gating width (`make vb-sweep`, reports/vb_sweep.md, every point generated + extracted):
-VB(mos_tt, 27 C) falls from 2.367 V (W = 0.30 um, shipped) to 1.967 V (W = 1.04 um); it follows
-VB = 1.82 + 0.169/W (rms 10 mV) better than a straight line (rms 33 mV), unlike the near-linear
+VB(mos_tt, 25 C) falls from 2.368 V (W = 0.30 um, shipped) to 1.972 V (W = 1.04 um); it follows
+VB = 1.83 + 0.168/W (rms 11 mV) better than a straight line (rms 32 mV), unlike the near-linear
 45 nm relation of the paper.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
 sweep, which is what centres it in the window; wider gating would move VB towards 1.65 V.
 
 ### Brown-out benches (`make brownout`, reports/brownout.md): PASS (60 of 60 rows; in `make test`)
 
-Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ramp
-(3.3 -> 1.0 V in 30 us, 5 us, back in 30 us) and 200 ns dip to 1.0 V (3 ns edges).
+Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/25/125 C (tamper temperatures,
+specification section 4); slow ramp (3.3 -> 1.0 V in 30 us, 5 us, back in 30 us) and 200 ns dip
+to 1.0 V (3 ns edges): ramp_time, dip_width, dip_level of specification section 7.
 
 * Entering the forbidden state: **passes everywhere.**  Dip reaction (VDD crossing VB -> Q and Q_N
-  > 0.9 VDD): latch 8.3..15.4 ns at mos_tt, 11.5..20.7 ns at mos_ss; flop 7.0..10.9 ns (tt),
-  9.2..13.7 ns (ss).  **Worst at mos_ss: 20.7 ns** (latch, 125 C; goal 20 ns, limit 100 ns, dip
-  200 ns).  Ramp (77 mV/us): latch 0.34..1.16 us, flop 0.03..0.65 us after VB (limit 2 us); the
-  flop's slave coupling finger (MPCsx) took its mos_ss -40 C ramp reaction from 2.6 us to 0.65 us.
+  > 0.9 VDD): latch 8.3..15.4 ns at mos_tt, 11.5..20.7 ns at mos_ss; flop 7.0..10.7 ns (tt),
+  9.2..13.5 ns (ss).  **Worst at mos_ss: 20.7 ns** (latch, 125 C; aim 20 ns, limit 100 ns, dip
+  200 ns: dip_reaction_aim, dip_reaction_max, specification section 7).  Ramp (77 mV/us): latch
+  0.32..1.16 us, flop 0.0004..0.47 us after VB (limit 2 us, ramp_reaction_max); the flop's slave
+  coupling finger (MPCsx) took its mos_ss -40 C ramp reaction from 2.6 us to 0.47 us.
   Data kept above VB in all cases (no false trigger); every row recovers to Q = 0, Q_N = 1.
-* Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.6 ns (tt) / 40.8..42.7 ns (ss) after VDD
+* Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.6 ns (tt) / 40.8..42.8 ns (ss) after VDD
   crosses VB (was 34..63 ns); X stays 0 until VDD is back at 3.3 V (at -40 C the release comes
   several us after the end of the dip: the kicked g recovers through the pA divider).  Ramp:
   X stops 47..140 mV *above* VB on the way down (before the storage cells trip) and is released
-  at 2.69..2.98 V on the way up, above VB everywhere.  No false trigger at VDD >= 3.0 V anywhere.
+  at 2.69..2.97 V on the way up, above VB everywhere.  No false trigger at VDD >= 3.0 V
+  (no_reaction_vdd, specification section 7) anywhere.
 * **Finding 2 (circuit), fixed in revision 3: the clock buffer released X below VB on the slow
   rising ramp** (old cell: up to 220 mV below VB, mos_ss -40 C: VB 2.627, release 2.406 V; cause: on
   a rising ramp the coupling capacitor MPC pushes ~1 nA into g, ~100x the divider current at -40 C,
@@ -157,17 +167,21 @@ Extracted latch, flop, clock buffer; mos_tt and mos_ss at -40/27/125 C; slow ram
 
 ### Monte Carlo (`make montecarlo`, reports/montecarlo.md): PASS
 
-mos_tt_mismatch (per-device agauss delvto/factuo/dw/dl), 27 C, extracted latch, 200 instances
+mos_tt_mismatch (per-device agauss delvto/factuo/dw/dl), 25 C, extracted latch, 200 instances
 (10 per deck, 20 seeds), D alternating: **200/200 destroyed at 1.65 V (100 %), 200/200 retained at
-3.0 V (100 %), 0 flips** (paper: 91 % destruction).  Mismatch really differs per instance and per
-seed: VB of 50 extracted jw_pnornand_1 copies under the same models has mean 2.376 V, sigma 49 mV,
-range 2.238..2.498 V, no copy equal across seeds; 3-sigma margins 577 mV (1.65 V) and 476 mV (3.0 V).
+3.0 V (100 %), 0 flips** (paper: 91 % destruction); required: montecarlo_instances = 200, all of
+them destroyed and retained (montecarlo_pass = 100 %, specification section 7).  Mismatch really
+differs per instance and per seed: VB of 50 extracted jw_pnornand_1 copies under the same models
+has mean 2.379 V, sigma 50 mV, range 2.243..2.502 V, no copy equal across seeds; 3-sigma margins
+580 mV (1.65 V) and 471 mV (3.0 V).
 
-### Static supply current (`make tamper-iddq`, reports/tamper_iddq.md): PASS (< 20 uA), goal 1 uA not met
+### Static supply current (`make tamper-iddq`, reports/tamper_iddq.md): PASS (< 20 uA), aim 1 uA not met
 
-3.3 V, mos_tt, 27 C, extracted: jw_pdlat_1 2.365 uA holding 0 or 1; jw_pdff_1 2.455 / 2.454 uA;
-jw_pnornand_1 0.090 uA (A = B) / 2.364 uA (A != B); jw_pclkbuf_1 2.365 uA for A = 0 and A = 1
-(revision 3: the sense stage draws its header current whatever A; was 0.090 / 2.364 uA).
+Limit and aim: holding_current_max and holding_current_aim, specification section 7.
+3.3 V, mos_tt, 25 C (the typ corner), extracted: jw_pdlat_1 2.377 uA holding 0 or 1; jw_pdff_1
+2.464 / 2.465 uA; jw_pnornand_1 0.087 uA (A = B) / 2.377 uA (A != B); jw_pclkbuf_1 2.377 uA for
+A = 0 and A = 1 (revision 3: the sense stage draws its header current whatever A; was 0.090 /
+2.364 uA at 27 C).
 These are the values for the Liberty leakage of the four cells.
 
 ### Area (views/lef/jolt_warden.lef)
@@ -181,14 +195,18 @@ These are the values for the Liberty leakage of the four cells.
 
 ### Trade-off (pre-layout VB from the CDL, Iddq/area as noted)
 
-| variant | VB tt27 | VB range corners x T | Iddq latch | latch width (LEF) |
+| variant | VB mos_tt | VB range corners x T | Iddq latch | latch width (LEF) |
 |---|---|---|---|---|
 | rev 1: 3 short drops, shared 1-pmos header (l=3.46) | 2.25 | 1.72..2.98 | 4.57 uA | 48.96 um |
 | 3 long drops, strong leak (4 fingers) | 2.90 | 2.46..3.20 (fails 3.0) | - | - |
 | 2 long drops, lg=0.45, 1-pmos header | 2.26 | 1.92..2.51 | ~4.6 uA (split headers) | - |
 | 2 long drops, 3-pmos header, lg=0.8 | 2.29 | 2.03..2.46 | 2.4 uA | - |
-| **2 long drops, 3-pmos header, lg=1.0 (chosen; extracted)** | 2.37 | 2.11..2.63 | **2.37 uA** | 76.80 um |
+| **2 long drops, 3-pmos header, lg=1.0 (chosen; extracted)** | 2.37 | 2.11..2.63 | **2.38 uA** | 76.80 um |
 | 2 long drops, 2 leak fingers, lg=1.0 | 2.29 | 1.97..2.47 | ~2.4 uA | smaller (-8 columns) |
+
+The rows before the chosen one were measured pre-layout at 27 C, before the specification set
+typical to 25 C; the 2 K step moves VB by 1..5 mV (extracted chosen cell: 2.367 V at 27 C, 2.368 V
+at 25 C), below the table's resolution.  The chosen row is the extracted cell at 25 C.
 
 Static current ~ 9 uA / (nph+1) (series long pmos in the fighting stage); 1 uA needs ~8
 series header devices per stage (area), and a weaker pull-up lowers VB and slows the
@@ -216,11 +234,11 @@ Checked against the small steps: dip reactions agree within 0.3 ns (0.25 vs 0.05
 reactions within 10 ns of 1.4..3 us (20 vs 5 ns), final states identical.  A transient that ends in
 "timestep too small" (seen once with 20 ns on the flop) is rerun automatically with the max step / 4.
 No required check was dropped: 5 corners x 3 temperatures, tt + ss ramp + dip (3 temperatures
-each), 200 MC points per level.  `--plots` needs matplotlib (installed from PyPI for this run;
+each), 200 MC points per level (the counts of specification sections 4 and 7).  `--plots` needs matplotlib (installed from PyPI for this run;
 the project's Python requirements should list it).
 
 ## Open problems
-* Clock buffer (rev 3): release margin to 3.0 V is thin (2.985 V mos_ff 125 C slow, 2.972 V mos_ss -40 C
+* Clock buffer (rev 3): release margin to 3.0 V is thin (2.985 V mos_ff 125 C slow, 2.973 V mos_ss -40 C
   ramp); area +52 % (8 extra long-device columns); after a dip at -40 C the clock restarts several us
   after VDD is back.  Dip reaction 41..43 ns at mos_ss.
 * The same wiring capacitance that slowed the flop's slave (fixed with MPCsx) makes the extracted
@@ -230,5 +248,5 @@ the project's Python requirements should list it).
   sub-threshold-biased pull-up with its own VB re-centring.
 * Liberty leakage of these cells is the characterized static power per state (views/lib,
   post-layout): a holding jw_pdlat_1 (GATE = 0) 7.84 uW at typ = 2.38 uA at 3.30 V, the same as
-  `make tamper-iddq` (2.36 uA); 0.29 uW while transparent; `cell_leakage_power` is the mean
+  `make tamper-iddq` (2.38 uA, both at 25 C); 0.29 uW while transparent; `cell_leakage_power` is the mean
   over states (jw_pdlat_1 5.3 uW, jw_pdff_1 8.1 uW).

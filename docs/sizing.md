@@ -1,7 +1,9 @@
 # Transistor sizing (hand CDL, `cells/*.cdl`)
 
-Conditions: `sg13_hv_nmos` / `sg13_hv_pmos`, `cornerMOShv.lib mos_tt`, 27 C, VDD = 3.3 V.
-Bench: `char/sizing/vm.py` (DC sweep, VM = input where V(out) = V(in)).
+Conditions: `sg13_hv_nmos` / `sg13_hv_pmos`, the typ corner of `docs/specification.md`
+(specification section 4: `cornerMOShv.lib mos_tt`, 25 C, VDD = 3.3 V).
+Bench: `char/sizing/vm.py` (DC sweep, VM = input where V(out) = V(in)), which reads the corner
+from the specification.
 The CDL uses M-lines (for the KLayout LVS). The kit's ngspice models define the hv devices as
 subcircuits, so the benches turn `M...` into `XM...` when they read the CDL.
 
@@ -17,7 +19,7 @@ subcircuits, so the benches turn `M...` into `XM...` when they read the CDL.
   N parallel units: `inv_2` = 2 fingers each, `inv_4` = 4. `buf_N` = 1 unit input inverter + N unit
   output inverter.
 * The pmos is at its maximum width (0.86) and minimum length. The nmos is narrowed to 0.30 to centre VM.
-  Other options measured: 2 pmos fingers per 0.50 nmos gives a VM of 1.715 V (1.664 V with
+  Other options measured: 2 pmos fingers per 0.50 nmos gives a VM of 1.714 V (1.663 V with
   pmos l = 0.45). That would take twice the columns for the same nmos drive, so it was not used.
 * Series nmos are widened to the 0.50 maximum. Series pmos are already at 0.86, so nor2 and the
   pmos stacks are not upsized. nor2 therefore switches low when both inputs move (see below).
@@ -27,13 +29,13 @@ subcircuits, so the benches turn `M...` into `XM...` when they read the CDL.
 
 | netlist | VM |
 |---|---|
-| unit scan n 0.50/0.45, p 0.86/0.40 x1 | 1.508 |
+| unit scan n 0.50/0.45, p 0.86/0.40 x1 | 1.507 |
 | unit scan n 0.40/0.45, p 0.86/0.40 x1 | 1.569 |
-| **unit n 0.30/0.45, p 0.86/0.40 x1** | **1.639** |
-| jw_inv_1 / jw_inv_2 / jw_inv_4 | 1.639 / 1.639 / 1.639 |
-| jw_buf_2 / jw_buf_4 input stage | 1.639 / 1.639 |
-| jw_nand2_1 A / B / A=B | 1.601 / 1.518 / 1.881 |
-| jw_nor2_1 A / B / A=B | 1.507 / 1.625 / 1.247 |
+| **unit n 0.30/0.45, p 0.86/0.40 x1** | **1.638** |
+| jw_inv_1 / jw_inv_2 / jw_inv_4 | 1.638 / 1.638 / 1.638 |
+| jw_buf_2 / jw_buf_4 input stage | 1.638 / 1.638 |
+| jw_nand2_1 A / B / A=B | 1.600 / 1.517 / 1.880 |
+| jw_nor2_1 A / B / A=B | 1.507 / 1.624 / 1.246 |
 
 (VDD/2 = 1.65 V.)
 
@@ -53,5 +55,7 @@ subcircuits, so the benches turn `M...` into `XM...` when they read the CDL.
 * Tie cells: `jw_tiehi` has a diode-connected nmos (n0, which settles at 0 V) that drives the gate of
   the pmos pull-up on L_HI. `jw_tielo` is the mirror of it (p0, pmos diode, nmos pull-down).
 
-Functional check of every logic cell's CDL: `char/sizing/check_cdl.py` (transient, exhaustive truth
-tables; latch and flop sequences including async reset in both clock phases). All 14 cells pass.
+Functional check of every logic cell's CDL: `char/sizing/check_cdl.py` (`make check-cdl`; transient at
+the typ corner, exhaustive truth tables; latch and flop sequences including async reset in both clock
+phases; a 1 above function_high and a 0 below function_low of VDD, specification section 6): its 23
+cells (every cell with devices but the four polymorphic ones) pass.

@@ -22,6 +22,17 @@ copy: `config.mk`, `constraint.sdc` and the hooks below. The power grid is the p
 | GDS | `build/jolt_warden.gds` (from `make library`; not committed) |
 | CDL (LVS) | `cells/<cell>.cdl` |
 | routing tracks | `tech/tracks.tcl` |
+| constraints (SDC) of the test block | `flow/key_bank.sdc` (`make block`), `flow/orfs/constraint.sdc` (ORFS) |
+
+## Constraints
+
+Both SDC files of the test block are written by `make sdc` (`flow/write_sdc.py`) from
+`docs/specification.md` section 8 (clock port and period, uncertainty, clock transition, input
+and output delay as a fraction of the period, the asynchronous reset `rst_n` included, input
+transition, output load) and committed so that they can be read; they are not edited by hand,
+and `make test-spec` fails when one differs from a regeneration or from the specification.
+The ORFS file starts with `set clk_period`, the line ORFS reads for abc's clock period. For
+your own design, copy `flow/orfs/constraint.sdc` and change what your design needs.
 
 ## ORFS `config.mk`
 
@@ -124,7 +135,7 @@ non-`jw_*` instance appears). No platform file needs changing.
 | `PDN_TCL` | copy of `flow/block.tcl` | `pdn.tcl` without `pdngen`, check in `POST_PDN_TCL` | ORFS calls `pdngen` itself after `PDN_TCL` |
 | `CORNERS`, `PWR_NETS_VOLTAGES` | not set | `typ slow fast`, `VDD 3.3` | timing at all three Liberty corners; the final IR-drop report assumed 1.2 V |
 | RTL | generate block `bit` | `kbit` | ORFS reads Verilog with `-sv`, where `bit` is a keyword |
-| clock period | 20 ns | 80 ns (also `make block`) | with the post-layout Liberty, `jw_pdff_1` at the slow corner (3.00 V, 125 C) has clk->Q 30.4 ns and setup 23.1 ns; 20 ns was set against a stand-in Liberty |
+| clock period | 20 ns | `clock_period` of specification section 8, in both SDC files (`make sdc`) | 20 ns was set against a stand-in Liberty; with the characterized one the `jw_pdff_1` key-hold loop (Q -> mux -> D) at the slow corner needs far more. The period the test block closes at, per corner, is in `reports/block.md` ("What a user asks next"); `jw_pdff_1`'s clk->Q and setup tables per corner are in `views/lib/` |
 
 ## Rules for the floorplan
 
@@ -160,8 +171,8 @@ user asks next", regenerated on every run):
 - **jw_pdff_1 per jw_pclkbuf_1**: the X pin's `max_capacitance` over one flop's CLK pin plus
   the routed wire per flop on the block's clock nets, at every corner (the block uses 4, so
   that the net stays short).
-- **Clock period the block closes at**, per corner: the 80 ns period less the flops' setup
-  WNS (the seal latch borrows time and shows slack 0 at any period).
+- **Clock period the block closes at**, per corner: the period of specification section 8
+  less the flops' setup WNS (the seal latch borrows time and shows slack 0 at any period).
 - **Area of a 128-bit key store**, cell area with its clock buffers: from `jw_pdff_1`, and from
   `jw_pdlat_1` pairs (master latch on the inverted clock, one `jw_inv_1` per clock buffer).
 
