@@ -728,7 +728,7 @@ def t_montecarlo(a, nets):
           "| VDD | points | destroyed (Q=Q_N=1) / retained | flipped | other |", "|---|---|---|---|---|",
           "| %.2f V | %d | %d destroyed (%.1f %%) | %d | %d |" % (V_DESTROY, d_[0], d_[1], 100.0 * d_[1] / d_[0], d_[2], d_[3]),
           "| %.2f V | %d | %d retained (%.1f %%) | %d | %d |" % (V_RETAIN, r_[0], r_[1], 100.0 * r_[1] / r_[0], r_[2], r_[3]),
-          "", "Paper (45 nm, 200 points at VDD/2): 91 % destruction.", "",
+          "", "Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch, Section V.D (Table IV): 91 % destruction at VDD/2 (45 nm, 200 points).", "",
           "Mismatch is really drawn per device and per instance: VB of %d extracted jw_pnornand_1 copies"
           % len(allvb), "(2 decks x %d, seeds %s, A=1 B=0, DC sweep, %s_mismatch %d C): mean %.3f V, sigma %.1f mV,"
           % (len(vbs[0]), "2000/2001", TYP[0], TYP[2], mu, 1e3 * sg),
@@ -796,8 +796,8 @@ def t_vb_sweep(a, nets):
         md.append("| %.2f | %d | %.2f | %s |" % (p[0], p[1], wt[i], " | ".join("%.3f" % res[p][c] for c in models)))
     md += ["", "Linear fit VB = %.3f %+.3f*W (rms %.0f mV); VB = a + b/W fit: a=%.3f b=%.3f (rms %.0f mV)." % (
         fit[1], fit[0], 1e3 * res_lin, fit1[1], fit1[0], 1e3 * res_inv),
-           "The paper (45 nm) reports VB falling near-linearly as the gating width grows; here VB falls with W",
-           "too, with slope %.0f mV/um over %.2f..%.2f um (context, not a pass mark).  The shipped cells use" % (
+           "Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch, Section IV.F (Fig. 9), reports VB falling near-linearly as the gating width grows (45 nm);",
+           "here VB falls with W too, with slope %.0f mV/um over %.2f..%.2f um (context, not a pass mark).  The shipped cells use" % (
                1e3 * fit[0], wt.min(), wt.max()),
            "the width of their hand-written files (cells/jw_pnornand_1.cell and .cdl)."]
     open(os.path.join(ROOT, "reports", "vb_sweep.md"), "w").write("\n".join(md) + "\n")

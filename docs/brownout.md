@@ -26,7 +26,7 @@ needs matplotlib.
 
 ## Circuit (revision 2)
 
-Polymorphic NOR/NAND stage (seed paper Sec. II-C, IV): ratioed node `z`, NAND pull-up
+Polymorphic NOR/NAND stage ("Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch", Sections II.C and IV.C): ratioed node `z`, NAND pull-up
 (MPA/MPB, w=0.30 l=3.40) fed by a header of **3 series long pmos** (MPH*0..2, gate VSS,
 w=0.30 l=3.40), NOR pull-down (MNA/MNB w=0.50) in series with the **gating NMOS** MNG2
 (w=0.30 **l=1.00**), `z` -> 2 inverters -> output.
@@ -136,7 +136,7 @@ Q = Q_N = 1 at 1.65 V at all 15 points (vb_points; 120 cases).
 VB vs gating width (`make vb-sweep`, reports/vb_sweep.md, every point generated + extracted):
 VB(mos_tt, 25 C) falls from 2.368 V (W = 0.30 um, shipped) to 1.972 V (W = 1.04 um); it follows
 VB = 1.83 + 0.168/W (rms 11 mV) better than a straight line (rms 32 mV), unlike the near-linear
-45 nm relation of the paper.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
+45 nm relation of "Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch", Section IV.F.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
 sweep, which is what centres it in the window; wider gating would move VB towards 1.65 V.
 
 ### Brown-out benches (`make brownout`, reports/brownout.md): PASS (60 of 60 rows; in `make test`)
@@ -169,7 +169,7 @@ to 1.0 V (3 ns edges): ramp_time, dip_width, dip_level of specification section 
 
 mos_tt_mismatch (per-device agauss delvto/factuo/dw/dl), 25 C, extracted latch, 200 instances
 (10 per deck, 20 seeds), D alternating: **200/200 destroyed at 1.65 V (100 %), 200/200 retained at
-3.0 V (100 %), 0 flips** (paper: 91 % destruction); required: montecarlo_instances = 200, all of
+3.0 V (100 %), 0 flips** ("Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch", Section V.D: 91 % destruction); required: montecarlo_instances = 200, all of
 them destroyed and retained (montecarlo_pass = 100 %, specification section 7).  Mismatch really
 differs per instance and per seed: VB of 50 extracted jw_pnornand_1 copies under the same models
 has mean 2.379 V, sigma 50 mV, range 2.243..2.502 V, no copy equal across seeds; 3-sigma margins

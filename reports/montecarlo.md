@@ -12,7 +12,7 @@ Pass (specification section 7): at least 200 instances, 100 % destroyed at 1.65 
 | 1.65 V | 200 | 200 destroyed (100.0 %) | 0 | 0 |
 | 3.00 V | 200 | 200 retained (100.0 %) | 0 | 0 |
 
-Paper (45 nm, 200 points at VDD/2): 91 % destruction.
+Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch, Section V.D (Table IV): 91 % destruction at VDD/2 (45 nm, 200 points).
 
 Mismatch is really drawn per device and per instance: VB of 50 extracted jw_pnornand_1 copies
 (2 decks x 25, seeds 2000/2001, A=1 B=0, DC sweep, mos_tt_mismatch 25 C): mean 2.379 V, sigma 49.8 mV,

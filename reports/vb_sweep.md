@@ -19,6 +19,6 @@ corner's temperature, specification section 4), the models of the built corners.
 | 0.52 | 2 | 1.04 | 1.972 | 2.087 | 1.877 |
 
 Linear fit VB = 2.453 -0.499*W (rms 32 mV); VB = a + b/W fit: a=1.826 b=0.168 (rms 11 mV).
-The paper (45 nm) reports VB falling near-linearly as the gating width grows; here VB falls with W
-too, with slope -499 mV/um over 0.30..1.04 um (context, not a pass mark).  The shipped cells use
+Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch, Section IV.F (Fig. 9), reports VB falling near-linearly as the gating width grows (45 nm);
+here VB falls with W too, with slope -499 mV/um over 0.30..1.04 um (context, not a pass mark).  The shipped cells use
 the width of their hand-written files (cells/jw_pnornand_1.cell and .cdl).
