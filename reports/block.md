@@ -6,7 +6,7 @@ RTL `flow/key_bank.v`: write port (we, waddr[1:0], wdata[31:0]), registered read
 
 Sign-off notes: kit DRC `run_drc.py` with the extra rules (sg13g2_maximal) on and `--no_density` (a block this small is below the density windows' meaning), `--mp`. Kit LVS `run_lvs.py --run_mode=deep` (hierarchical; the default flat compare was stopped unfinished after 9 min of comparing), verdict read from the log ("Netlists match") plus the top cell present in the extracted netlist. SPEF: OpenROAD's global-route estimate with the tech LEF RC (no OpenRCX rules file in the kit for this OpenROAD).
 
-Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`.
+Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`; timing at every corner's `views/lib/` file. Constraints: `flow/key_bank.sdc`, written by `make sdc` from docs/specification.md section 8.
 
 | item | value |
 |---|---|
@@ -18,8 +18,8 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`.
 | detailed-route DRC violations | 0 |
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
-| clock period | 80.00 ns |
-| `make block` wall time | 1677 s |
+| clock period (specification section 8) | 80.00 ns |
+| `make block` wall time | 1641 s |
 
 Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 1, jw_buf_2 16, jw_buf_4 32, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 15, jw_inv_2 4, jw_inv_4 2, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 4, jw_nor2_2 1, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 32, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 122, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
 
@@ -55,9 +55,9 @@ The block drives 4 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell a
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.204; tapcell 0.261; pdn 0.267; global_placement 0.494; detailed_placement 113.604; repair_design 117.56; cts 119.561; global_route 178.008; detailed_route 179.655; fill 901.587; write 901.921; done 902.99;
+floorplan 0.359; tapcell 0.445; pdn 0.471; global_placement 0.828; detailed_placement 113.157; repair_design 116.916; cts 118.666; global_route 174.793; detailed_route 176.341; fill 800.236; write 800.48; done 801.011;
 
-kit DRC: 373 s. 
-kit LVS: 104 s. 
+kit DRC: 420 s. 
+kit LVS: 118 s. 
 
 
