@@ -7,7 +7,8 @@
 #                          25 C, slow = mos_ss 3.0 V 125 C; device-less cells: rails and
 #                          leakage), cells and corners in parallel, cached per run by the hash
 #                          of netlist, model, bench and specification; then reports/function.md;
-#                          then the pin-swap self-check (two damaged netlists must fail)
+#                          then the pin-swap self-check (two damaged netlists must fail) and
+#                          the time-point cap self-check
 #   make check-lib LIB=<file> [OUT=<dir>]
 #                          one interior table point of one arc per cell re-simulated on the
 #                          extraction by tests/function/check_lib.py (within check_lib_tolerance,
@@ -55,8 +56,10 @@ $(foreach k,$(FUNCTION_CORNERS),$(foreach c,$(CELLS),$(eval $(call FUNCTION_RUN,
 
 # Pins are used by name: a netlist with two input labels swapped must fail.
 FUNCTION_SWAPS := jw_a21oi_1:A1:B1 jw_mux2_1:A0:S
+# A transient is bounded by a count of time points (sim.py): a cap one point short must stop it.
 function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, ,$(s))).spice)
 	@mkdir -p $(FUNCTION_OUT)/selftest
+	@$(PYTHON) tests/function/test_point_cap.py
 	@for s in $(FUNCTION_SWAPS); do \
 	    read cell a b <<< "$${s//:/ }"; \
 	    bad=$(FUNCTION_OUT)/selftest/$${cell}_$${a}_$${b}.spice; \

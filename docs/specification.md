@@ -306,6 +306,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | g | data and clock labels of a storage cell exchanged | make faults | check-tamper: brownout; check-cell: pins | built |
 | h | a cell's Metal1 tracks blocked so it cannot route | make faults | jwgen | built |
 | pin-swap | two input labels of an extracted netlist exchanged | make function | function-selftest | built |
+| point-cap | a transient's time-point cap one point short of what the run takes | make function | function-selftest (tests/function/test_point_cap.py) | built |
 | halved-delay | a delay of the typical Liberty halved | make check-lib-all | check-lib-selftest | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
