@@ -29,7 +29,7 @@ import spec  # noqa: E402  signoff/spec.py, the reader of docs/specification.md
 
 S = spec.load()
 # (corner, Liberty file, conditions): the built corners of the specification (section 4)
-CORNERS = [(c["name"], f"jolt_warden_{c['tag']}.lib", f"{c['model']} {c['vdd']:.2f} V {c['temp']:g} C")
+CORNERS = [(c["name"], c["liberty"], f"{c['model']} {c['vdd']:.2f} V {c['temp']:g} C")
            for c in S.corners("built")]
 TYP = S.corner("typ")
 TYP_SLEW, TYP_LOAD = 0.2, 0.010       # ns, pF

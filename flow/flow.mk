@@ -31,7 +31,7 @@ JWF_ENV      := PDK_ROOT=$(PDK_ROOT) JW_ROOT=$(CURDIR) JW_LEF=$(CURDIR)/$(JWF_LE
 # views/lib must hold the Liberty of every built corner of the specification (section 4), and
 # nothing else: a missing file is an error here, not an obscure one in yosys or OpenROAD.
 JWF_LIBS_WANT = $(PYTHON) -c 'import sys; sys.path.insert(0, "signoff"); import spec; \
-    print(" ".join(sorted("views/lib/jolt_warden_%s.lib" % c["tag"] for c in spec.load().corners("built"))))'
+    print(" ".join(sorted("views/lib/" + c["liberty"] for c in spec.load().corners("built"))))'
 jwf-liberty:
 	@want="$$($(JWF_LIBS_WANT))" || exit 1; \
 	for f in $$want; do [ -f $$f ] || { echo "flow: $$f is missing: the flow reads the" \

@@ -175,8 +175,8 @@ class Spec:
         return f"specification section {self.entry(key).section}"
 
     def corner(self, name):
-        """One corner row: name, models, vdd (float), vddl (float or None), temp (float),
-        status, and the Liberty tag the library's file names use."""
+        """One corner row: name, model, vdd (float), temp (float), status, the tag the
+        library's names use and the Liberty file name (views/lib/<liberty>)."""
         for r in self.rows("corner"):
             if r["corner"] == name:
                 return corner_of(r, self.path)
@@ -198,7 +198,8 @@ def corner_of(row, path):
     tag = "%s_%sV_%sC" % (row["corner"], ("%.2f" % vdd).replace(".", "p"),
                           ("m%d" % -temp) if temp < 0 else "%d" % temp)
     return dict(name=row["corner"], model=row["models"], vdd=vdd, temp=temp,
-                status=row["status"], tag=tag, section=row["_section"], line=row["_line"])
+                status=row["status"], tag=tag, liberty="jolt_warden_%s.lib" % tag,
+                section=row["_section"], line=row["_line"])
 
 
 def load(path=None):
@@ -213,7 +214,7 @@ def main():
     v.add_argument("key")
     c = sub.add_parser("corner")
     c.add_argument("name")
-    c.add_argument("field", choices=("model", "vdd", "temp", "tag", "status"))
+    c.add_argument("field", choices=("model", "vdd", "temp", "tag", "liberty", "status"))
     sub.add_parser("check")
     a = ap.parse_args()
     try:

@@ -316,7 +316,7 @@ def catalogue(S, L):
 
     libs = {os.path.basename(p) for p in glob.glob(os.path.join(LIB_DIR, "jolt_warden_*.lib"))}
     for c in S.corners():
-        name = f"jolt_warden_{c['tag']}.lib"
+        name = c["liberty"]
         where = f"{S.path}:{c['line']}: corner {c['name']}"
         if c["status"] == "built":
             if name not in libs:

@@ -298,7 +298,7 @@ def check_libs(S, files, rep):
                 c.fail(spec_path, corner.get("line", 0), "corner %s" % corner["name"],
                        "built corner has %d Liberty files (%s), not one" % (
                            n, ", ".join(rel(p) for p in found.get(corner["name"], [])) or
-                           "none: views/lib/jolt_warden_%s.lib" % corner["tag"]))
+                           "none: views/lib/%s" % corner["liberty"]))
         c.note = ", ".join("%s %s" % (k, rel(v[0])) for k, v in sorted(found.items()))
 
     for name, paths in sorted(found.items()):

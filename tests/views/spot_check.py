@@ -36,7 +36,7 @@ NETLISTS = os.path.join(ROOT, "build", "extract")
 S = spec.load()
 TOL = S.number("spot_check_tolerance") / 100
 # corner -> (Liberty file, model section), the built corners of the specification
-LIBS = {c["name"]: (f"jolt_warden_{c['tag']}.lib", c["model"]) for c in S.corners("built")}
+LIBS = {c["name"]: (c["liberty"], c["model"]) for c in S.corners("built")}
 TSTEP = 0.01                  # ns, .tran step; ngspice's max step is the same (tstep < tstop/50)
 
 # corner, cell, related pin, output, table, slew index, load index, side inputs
