@@ -19,7 +19,7 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`; 
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
 | clock period (specification section 8) | 80.00 ns |
-| `make block` wall time | 2488 s |
+| `make block` wall time | 2495 s |
 
 Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 1, jw_buf_2 16, jw_buf_4 32, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 15, jw_inv_2 4, jw_inv_4 2, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 4, jw_nor2_2 1, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 32, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 122, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
 
@@ -55,9 +55,9 @@ The block drives 4 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell a
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.51; tapcell 0.665; pdn 0.68; global_placement 1.241; detailed_placement 118.216; repair_design 126.21; cts 129.31; global_route 236.077; detailed_route 239.313; fill 1329.328; write 1329.893; done 1331.826;
+floorplan 0.911; tapcell 1.239; pdn 1.258; global_placement 1.906; detailed_placement 130.604; repair_design 137.854; cts 141.367; global_route 263.077; detailed_route 267.773; fill 1264.715; write 1265.509; done 1267.766;
 
-kit DRC: 725 s. 
-kit LVS: 226 s. 
+kit DRC: 586 s. 
+kit LVS: 188 s. 
 
 

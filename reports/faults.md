@@ -46,23 +46,23 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci   897 s] check-cell: 458 s wall, 77 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci   893 s] check-cell: 454 s wall, 77 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci   947 s] check-cell: 508 s wall, 86 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1461 s] check-cell: 565 s wall, 109 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1333 s] check-cell: 434 s wall, 80 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1377 s] check-cell: 428 s wall, 83 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  1129 s] check-cell: 465 s wall, 80 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  1123 s] check-cell: 460 s wall, 81 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  1178 s] check-cell: 515 s wall, 89 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1646 s] check-cell: 521 s wall, 106 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1537 s] check-cell: 407 s wall, 78 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1571 s] check-cell: 391 s wall, 79 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
-| check-lib | jw_a21oi_1 | yes | [ci  1483 s] check-lib: 123 s wall, 49 s CPU |
-| check-lib | jw_dfrbp_1 | yes | [ci  1490 s] check-lib: 112 s wall, 47 s CPU |
-| check-lib | jw_pdff_1 | yes | [ci  1557 s] check-lib: 95 s wall, 45 s CPU |
-| check-tamper | jw_pdlat_1 | yes | [ci  1599 s] check-tamper: 111 s wall, 52 s CPU |
-| check-tamper | jw_pdff_1 | yes | [ci  1754 s] check-tamper: 259 s wall, 128 s CPU |
+| check-lib | jw_a21oi_1 | yes | [ci  1673 s] check-lib: 108 s wall, 46 s CPU |
+| check-lib | jw_dfrbp_1 | yes | [ci  1674 s] check-lib: 103 s wall, 45 s CPU |
+| check-lib | jw_pdff_1 | yes | [ci  1738 s] check-lib: 91 s wall, 43 s CPU |
+| check-tamper | jw_pdlat_1 | yes | [ci  1781 s] check-tamper: 104 s wall, 49 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1909 s] check-tamper: 230 s wall, 124 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  1820 s] check-cell: 231 s wall, 69 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  1837 s] check-cell: 236 s wall, 70 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1980 s] check-cell: 208 s wall, 68 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  1993 s] check-cell: 211 s wall, 69 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |

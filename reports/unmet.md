@@ -14,10 +14,10 @@ Rows: 49 (section 4: 5, section 7: 3, section 9: 4, section 10: 37).
 | 7 | dip reaction of jw_pdlat_1 / jw_pdff_1 at mos_ss (aim) | < 20 ns | 20.7 ns (jw_pdlat_1, mos_ss, 125 C, D=0; 12 cases) | make brownout |
 | 7 | dip reaction of jw_pclkbuf_1 at mos_ss, X held at 0 (aim) | < 20 ns | 42.8 ns (jw_pclkbuf_1, mos_ss, 25 C, A=1; 3 cases) | make brownout |
 | 7 | static current of a key bit holding its data (aim) | <= 1 uA | 2.465 uA per bit | make tamper-iddq |
-| 9 | `.ci/run` on a clean clone, 8 cores | <= 60 min | 70.8 min (reports/ci_time.md) | bash .ci/run |
-| 9 | `make test` CPU time on a clean clone | <= 120 CPU-min | 531 CPU-min (reports/ci_time.md) | bash .ci/run |
+| 9 | `.ci/run` on a clean clone, 8 cores | <= 60 min | 62.7 min (reports/ci_time.md) | bash .ci/run |
+| 9 | `make test` CPU time on a clean clone | <= 120 CPU-min | 480 CPU-min (reports/ci_time.md) | bash .ci/run |
 | 9 | whole-library generation (jwgen, median of 5) | < 1 s | 7.92 s | make bench |
-| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 4227 s (make views-check) | make views-check |
+| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 3731 s (make views-check) | make views-check |
 | 10 | cell jw_lsbufhv2lv_1: X = A, A on VDD, X on VDDL | built and proven | not built | make library |
 | 10 | cell jw_lsbuflv2hv_1: X = A, A on VDDL, X on VDD | built and proven | not built | make library |
 | 10 | cell jw_preg4s_1: 4-bit polymorphic scan register (area <= 287 um2/bit, <= 1 uA/bit, CLK->Q slow <= 15 ns) | built and proven | not built | make library |
