@@ -72,12 +72,16 @@ if {[jw_check_double_height $block] != 0} { jw_fail "double-height cells on wron
 
 # ---- electrical repair (max slew/cap/fanout) with jw_buf_* ------------------------------
 stage repair_design
-set_wire_rc -signal -layer Metal3
-set_wire_rc -clock -layer Metal4
+# the estimates' layer RC, fitted to the kit's OpenRCX extraction (flow/layer_rc.tcl): the
+# tech LEF's capacitance is a third of what the kit's rules extract from the routed block
+source $jw_root/flow/layer_rc.tcl
 set_dont_touch [get_nets kclk_*]
 estimate_parasitics -placement
-# margins: the routed (global-route) RC comes out above the placement estimate
-repair_design -slew_margin 20 -cap_margin 20
+# margins: a single net can extract at twice the fitted estimate (coupling to its neighbours
+# and between parallel pieces of its own route, which OpenSTA loads as capacitance to ground;
+# make layer-rc prints the spread), so repair aims at 40 % of the Liberty max_capacitance and
+# max_transition
+repair_design -slew_margin 60 -cap_margin 60
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after repair_design: $err" }
 
@@ -85,7 +89,14 @@ if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after rep
 # bits directly: no ordinary buffer may sit between the tamper clock gate and a key flop,
 # so the kclk_* nets are marked dont_touch and excluded from CTS.
 stage cts
+# every clock net inside the 0.1 pF max_capacitance of the jw_buf tables on the extraction: a
+# buffer every 100 um of trunk (about 0.035 pF of wire on the kit's max rules), leaf clusters
+# of at most 10 sinks within 80 um, and at most 6 branches per tree buffer (the H-tree stops
+# splitting at the design's max fanout: with its default of 15, a buffer drove 11 clusters
+# across half the core, 0.25 pF)
+set_max_fanout 6 [current_design]
 clock_tree_synthesis -root_buf jw_buf_4 -buf_list {jw_buf_2 jw_buf_4} -sink_clustering_enable \
+    -sink_clustering_size 10 -sink_clustering_max_diameter 80 -distance_between_buffers 100 \
     -clk_nets clk -repair_clock_nets
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after CTS: $err" }
@@ -96,7 +107,7 @@ report_clock_skew
 # clock buffers capture late, so the ordinary flops they feed need hold buffers.
 repair_timing -hold -hold_margin 0.10
 estimate_parasitics -placement
-repair_design -slew_margin 20 -cap_margin 20
+repair_design -slew_margin 60 -cap_margin 60
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after hold repair: $err" }
 estimate_parasitics -placement
@@ -105,6 +116,14 @@ report_checks -path_delay min_max -format full_clock_expanded > $out/cts_timing.
 # ---- routing ---------------------------------------------------------------------------
 stage global_route
 global_route -congestion_report_file $out/congestion.rpt -verbose
+# repair again on the global routes' parasitics, which know each net's layers and detours,
+# then legalize and route the changed nets again
+estimate_parasitics -global_routing
+repair_design -slew_margin 60 -cap_margin 60
+global_route -start_incremental
+detailed_placement
+if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after route repair: $err" }
+global_route -end_incremental -congestion_report_file $out/congestion_repair.rpt -verbose
 stage detailed_route
 # verbose 1: the pin-access summary that flow/route_checks.py reads
 detailed_route -output_drc $out/drt_drc.rpt -verbose 1
@@ -125,10 +144,8 @@ global_connect
 
 # ---- outputs ---------------------------------------------------------------------------
 stage write
-# Parasitics: OpenRCX needs an extraction rules file that the kit does not ship for this
-# OpenROAD (extract_parasitics -lef_rc fails without one), so the SPEF is the global-route
-# estimate with the tech LEF's layer RC (set_wire_rc above).
-estimate_parasitics -global_routing -spef_file $out/jw_key_bank.spef
+# the parasitics of sign-off are not estimated here: flow/rcx.tcl extracts the routed block
+# with the kit's OpenRCX rules, one extraction corner per Liberty corner (section 8)
 write_def $out/jw_key_bank.def
 write_db $out/jw_key_bank.odb
 write_verilog $out/jw_key_bank.v

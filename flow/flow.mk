@@ -61,7 +61,7 @@ $(JWF_BLOCK)/synth.v: flow/key_bank.v flow/synth.tcl $(JWF_LIB_TYP) | jwf-libert
 	$(JWF_ENV) LIB=$(CURDIR)/$(JWF_LIB_TYP) SYN_OUT=$@ CLOCK_PERIOD_PS=$$(python3 -c "print(int($(JWF_PERIOD)*1000))") \
 	    yosys -q -l $(JWF_BLOCK)/synth.log -c flow/synth.tcl
 
-$(JWF_BLOCK)/jw_key_bank.def: $(JWF_BLOCK)/synth.v flow/block.tcl flow/common.tcl flow/key_bank.sdc \
+$(JWF_BLOCK)/jw_key_bank.def: $(JWF_BLOCK)/synth.v flow/block.tcl flow/common.tcl flow/key_bank.sdc flow/layer_rc.tcl \
                               $(PLATFORM_PDN) tech/tracks.tcl $(JWF_LEF) $(JWF_LIBS_STA) | jwf-liberty
 	$(JWF_ENV) OUT=$(JWF_BLOCK) LIBS="$(JWF_LIBS_STA)" SYN_NETLIST=$< \
 	    CORE_UTIL=$(JWF_UTIL) THREADS=$(JWF_THREADS) \
@@ -69,20 +69,30 @@ $(JWF_BLOCK)/jw_key_bank.def: $(JWF_BLOCK)/synth.v flow/block.tcl flow/common.tc
 	    || { tail -30 $(JWF_BLOCK)/openroad.log; exit 1; }
 	@cat $(JWF_BLOCK)/floorplan.txt
 
-# Zero Metal1/Metal2 global-route overflow, zero pins without access point, every library cell
-# in the routed DEF (flow/route_checks.py); then the same checks on damaged copies of the log
-# and the DEF must fail, so that they are known to be able to fail.
+# Zero global-route overflow on every layer that carries global routing (the block's routing
+# layers, each with routing resource; Metal1, which has none, is named and not checked), zero
+# pins without access point, every library cell in the routed DEF (flow/route_checks.py); then
+# the same checks on damaged copies of the log and the DEF must fail, so that they are known to
+# be able to fail: an overflow of 7 on Metal2 and of 1 on Metal4, demand on Metal1, no resource
+# on Metal3, no access point, no congestion report, a library cell missing.
 JWF_ROUTE_CHECK = python3 flow/route_checks.py --lef $(LIBRARY_LEF)
 JWF_DAMAGED     = $(JWF_BLOCK)/damaged
 $(JWF_BLOCK)/route_checks.ok: $(JWF_BLOCK)/jw_key_bank.def flow/route_checks.py $(LIBRARY_LEF)
 	@rm -f $@; rm -rf $(JWF_DAMAGED); mkdir -p $(JWF_DAMAGED)
 	$(JWF_ROUTE_CHECK) --log $(JWF_BLOCK)/openroad.log --def $< | tee $(JWF_BLOCK)/route_checks.txt
 	@sed -E '/Final congestion report/,/^Total/ s/^(Metal2 .*\/ +)0$$/\17/' $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/overflow.log
+	@sed -E '/Final congestion report/,/^Total/ s/^(Metal4 .*\/ +)0$$/\11/' $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/overflow_m4.log
+	@sed -E '/Final congestion report/,/^Total/ s/^Metal1( +)0( +)0 /Metal1\10\21 /' $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/demand_m1.log
+	@sed -E '/Final congestion report/,/^Total/ s/^Metal3( +)[0-9]+ /Metal3\10 /' $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/no_resource_m3.log
 	@sed -E 's/^#stdCellPinNoAp( *)= *0$$/#stdCellPinNoAp\1= 2/' $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/no_ap.log
 	@grep -v "Final congestion report" $(JWF_BLOCK)/openroad.log > $(JWF_DAMAGED)/no_grt.log
 	@awk '/^COMPONENTS/ {c = 1} c && / jw_nor3_1 / {skip = 1} skip && /;/ {skip = 0; next} !skip' $< > $(JWF_DAMAGED)/no_nor3.def
 	@cp $< $(JWF_DAMAGED)/jw_key_bank.def; cp $(JWF_BLOCK)/openroad.log $(JWF_DAMAGED)/openroad.log
-	@cd $(JWF_DAMAGED) && for case in "overflow.log jw_key_bank.def" "no_ap.log jw_key_bank.def" \
+	@for f in overflow overflow_m4 demand_m1 no_resource_m3; do \
+	    if cmp -s $(JWF_BLOCK)/openroad.log $(JWF_DAMAGED)/$$f.log; then \
+	        echo "route-checks self-test: $$f.log is not damaged (the congestion report changed form?)" >&2; exit 1; fi; done
+	@cd $(JWF_DAMAGED) && for case in "overflow.log jw_key_bank.def" "overflow_m4.log jw_key_bank.def" \
+	        "demand_m1.log jw_key_bank.def" "no_resource_m3.log jw_key_bank.def" "no_ap.log jw_key_bank.def" \
 	        "no_grt.log jw_key_bank.def" "openroad.log no_nor3.def"; do \
 	    set -- $$case; \
 	    if (cd $(CURDIR) && $(JWF_ROUTE_CHECK) --log $(JWF_DAMAGED)/$$1 --def $(JWF_DAMAGED)/$$2) > out.txt; then \
@@ -118,19 +128,78 @@ $(JWF_BLOCK)/lvs.ok: $(JWF_BLOCK)/jw_key_bank.gds $(JWF_BLOCK)/jw_key_bank.cdl
 	    echo $$(( $$(date +%s) - s )) > $(JWF_BLOCK)/lvs.secs
 	@touch $@
 
+# Parasitics (specification section 8): the routed block extracted by OpenRCX once per Liberty
+# corner, with the kit's rules of the extraction corner flow/extraction.tcl pairs with it
+# (flow/rcx.tcl writes jw_key_bank_<corner>.spef; the three run side by side).
+JWF_CORNERS := $(basename $(notdir $(JWF_LIBS_STA)))
+JWF_SPEFS   := $(JWF_CORNERS:%=$(JWF_BLOCK)/jw_key_bank_%.spef)
+$(JWF_BLOCK)/jw_key_bank_%.spef: $(JWF_BLOCK)/jw_key_bank.def flow/rcx.tcl flow/common.tcl flow/extraction.tcl
+	@rm -f $@
+	$(JWF_ENV) ODB=$(JWF_BLOCK)/jw_key_bank.odb CORNER=$* OUT=$(JWF_BLOCK) \
+	    openroad -no_init -exit flow/rcx.tcl > $(JWF_BLOCK)/rcx_$*.log 2>&1 \
+	    || { rm -f $@; tail -30 $(JWF_BLOCK)/rcx_$*.log; exit 1; }
+	@grep "^rcx:" $(JWF_BLOCK)/rcx_$*.log
+
+# The estimates' layer capacitance (flow/layer_rc.tcl) against this block's extraction at the
+# max rules: printed in the report; `make layer-rc` writes the fit into flow/layer_rc.tcl.
+JWF_MAX_CORNER = $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "signoff"); import spec; S = spec.load(); \
+    print([c["liberty"][:-4] for c in S.corners("built") if S.extraction()[c["name"]]["extraction"] == "max"][0])')
+JWF_CORRELATE  = $(PYTHON) flow/correlate_rc.py --def $(JWF_BLOCK)/jw_key_bank.def \
+    --spef $(JWF_BLOCK)/jw_key_bank_$(JWF_MAX_CORNER).spef --tech-lef $(JWF_TECH_LEF)
+$(JWF_BLOCK)/layer_rc_fit.txt: $(JWF_SPEFS) flow/correlate_rc.py flow/layer_rc.tcl
+	$(JWF_CORRELATE) --in-use flow/layer_rc.tcl > $@.tmp
+	@mv $@.tmp $@
+.PHONY: layer-rc
+layer-rc: $(JWF_SPEFS)
+	$(JWF_CORRELATE) --out flow/layer_rc.tcl
+
+# Timing at every corner on its own extraction, with the SDC's derates (flow/sta.tcl).
 block-sta: $(JWF_BLOCK)/sta.txt
-$(JWF_BLOCK)/sta.txt: $(JWF_BLOCK)/jw_key_bank.def flow/sta.tcl flow/key_bank.sdc $(JWF_LIBS_STA) | jwf-liberty
+$(JWF_BLOCK)/sta.txt: $(JWF_SPEFS) flow/sta.tcl flow/key_bank.sdc flow/extraction.tcl $(JWF_LIBS_STA) | jwf-liberty
 	$(JWF_ENV) STA_LIBS="$(JWF_LIBS_STA)" NETLIST=$(JWF_BLOCK)/jw_key_bank.v \
-	    SPEF=$(JWF_BLOCK)/jw_key_bank.spef STA_OUT=$@.tmp \
+	    SPEF_DIR=$(JWF_BLOCK) STA_OUT=$@.tmp \
 	    sta -no_init -exit flow/sta.tcl > $(JWF_BLOCK)/sta.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/sta.log; exit 1; }
 	@cat $@.tmp
-	@awk 'NR > 1 && ($$2 < 0 || $$3 < 0 || $$5 > 0 || $$6 > 0) { bad = 1; \
-	    print "block-sta: " $$1 ": negative slack or max slew/cap violations" } \
-	    END { exit bad }' $@.tmp
+	@$(JWF_STA_VERDICT) $@.tmp
+	@$(MAKE) --no-print-directory jwf-sta-selftest JWF_STA_TABLE=$@.tmp
 	@mv $@.tmp $@
 
-block: $(JWF_BLOCK)/route_checks.ok $(JWF_BLOCK)/drc.ok $(JWF_BLOCK)/lvs.ok $(JWF_BLOCK)/sta.txt
+# The verdict of section 8 on flow/sta.tcl's table, one line per corner: setup and hold WNS
+# >= setup_wns_min / hold_wns_min, max slew and max capacitance violations <= their maxima.
+JWF_STA_LIMITS  = $(foreach k,setup_wns_min hold_wns_min slew_violations_max cap_violations_max,\
+                  -v $(k)=$$($(PYTHON) signoff/spec.py value $(k)))
+JWF_STA_VERDICT = awk $(JWF_STA_LIMITS) 'NR > 1 { \
+    if ($$2 < setup_wns_min) { bad = 1; print "block-sta: " $$1 ": setup WNS " $$2 " ns" } \
+    if ($$3 < hold_wns_min) { bad = 1; print "block-sta: " $$1 ": hold WNS " $$3 " ns" } \
+    if ($$5 > slew_violations_max) { bad = 1; print "block-sta: " $$1 ": " $$5 " max slew violations" } \
+    if ($$6 > cap_violations_max) { bad = 1; print "block-sta: " $$1 ": " $$6 " max capacitance violations" } } \
+    END { exit bad }'
+# Self-test on copies of a passing table: each term of the verdict just past its limit at one
+# corner while the others stay as measured (setup or hold WNS 1 ps below its minimum, one
+# violation over a maximum) must fail; the table at exactly the limits must pass.
+.PHONY: jwf-sta-selftest
+jwf-sta-selftest:
+	@d=$(JWF_BLOCK)/sta_damaged; rm -rf $$d; mkdir -p $$d; n=0; \
+	lim="$$($(PYTHON) signoff/spec.py value setup_wns_min) $$($(PYTHON) signoff/spec.py value hold_wns_min) \
+	     $$($(PYTHON) signoff/spec.py value slew_violations_max) $$($(PYTHON) signoff/spec.py value cap_violations_max)"; \
+	set -- $$lim; \
+	awk -v s=$$1 -v h=$$2 -v sl=$$3 -v c=$$4 'NR == 1 { print; next } { $$2 = s; $$3 = h; $$5 = sl; $$6 = c; print }' \
+	    $(JWF_STA_TABLE) > $$d/at_limits.txt; \
+	$(JWF_STA_VERDICT) $$d/at_limits.txt > /dev/null || { echo "block-sta self-test: a table at the limits fails" >&2; exit 1; }; \
+	corners=$$(awk 'NR > 1 { print NR }' $(JWF_STA_TABLE)); \
+	for row in $$corners; do for col in 2 3 5 6; do \
+	    awk -v r=$$row -v c=$$col -v s=$$1 -v h=$$2 -v sl=$$3 -v cp=$$4 'NR == r { \
+	        if (c == 2) $$c = s - 0.001; else if (c == 3) $$c = h - 0.001; \
+	        else if (c == 5) $$c = sl + 1; else $$c = cp + 1 } { print }' \
+	        $(JWF_STA_TABLE) > $$d/r$${row}c$${col}.txt; \
+	    if $(JWF_STA_VERDICT) $$d/r$${row}c$${col}.txt > /dev/null; then \
+	        echo "block-sta self-test: line $$row column $$col just past its limit passes" >&2; exit 1; fi; \
+	    n=$$((n + 1)); done; done; \
+	echo "block-sta self-test: $$n tables with one term just past its limit at one corner fail, the table at the limits passes"
+
+block: $(JWF_BLOCK)/route_checks.ok $(JWF_BLOCK)/drc.ok $(JWF_BLOCK)/lvs.ok $(JWF_BLOCK)/sta.txt \
+       $(JWF_BLOCK)/layer_rc_fit.txt
 	python3 flow/block_report.py $(JWF_BLOCK) $(JWF_PERIOD) "$(JWF_LIB_TYP)" > reports/block.md
 	@cat reports/block.md
 

@@ -5,8 +5,9 @@
 // Key bits are explicit jw_pdff_1 instances (polymorphic master-slave flops whose bit is
 // destroyed, Q = Q_N = 1, when the supply is lowered); each word's clock goes through its
 // explicit jw_pclkbuf_1 (one per GROUP bits, so that the size-1 polymorphic buffer drives
-// a short net directly: 4 flop clock pins plus the route stay inside its Liberty load range,
-// 8 were at its 0.1 pF edge), which holds the clock at 0 below the tamper threshold.
+// a short net directly: on the kit's OpenRCX extraction 2 flop clock pins plus their route
+// stay inside its Liberty load range of 0.1 pF; 4 reached 0.14-0.16 pF where a group's
+// 84 um wide flops were placed apart), which holds the clock at 0 below the tamper threshold.
 // Hold/write muxes, address decode, read mux and control registers are synthesized.
 // Key check: the read word's parity (explicit XOR/XNOR tree, latched while clk is low), a
 // seal flag in a polymorphic latch (destroyed with the keys on a brown-out), a supply-low flag
@@ -15,7 +16,7 @@
 // placed, routed and signed off in this block: the flow fails when a cell of the LEF is
 // missing from the routed design (fill and tap cells come from the filler and tap steps,
 // tie cells from hilomap on the constant inputs of the supply-low gate).
-module jw_key_bank #(parameter WORDS = 4, parameter AW = 2, parameter GROUP = 4) (
+module jw_key_bank #(parameter WORDS = 4, parameter AW = 2, parameter GROUP = 2) (
   input             clk,
   input             rst_n,
   input             we,

@@ -3,8 +3,11 @@
 
     route_checks.py --log openroad.log --def block.def --lef views/lef/jolt_warden.lef
 
-- global route: total overflow on Metal1 and Metal2 is zero (the "Final congestion report"
-  of global_route -verbose);
+- global route: the layers that carry global routing are the block's routing layers (GRT's
+  "Min routing layer" to "Max routing layer"); each of them has routing resource in the last
+  "Final congestion report" of global_route -verbose, and zero total overflow.  A layer outside
+  them (Metal1, which only the cells use) has no resource: it is named as such, and neither
+  checked nor counted as a pass; demand or overflow on it is a failure;
 - pin access: no standard-cell pin without an access point (#stdCellPinNoAp of
   detailed_route -verbose 1), and no macro pin either;
 - every cell of the library LEF is instantiated in the routed DEF.
@@ -17,18 +20,60 @@ import re
 import sys
 
 
-def overflow(log):
-    """{layer: total overflow} from the last 'Final congestion report' of the log."""
+def congestion(log):
+    """[(layer, resource, demand, total overflow)] of the last 'Final congestion report'."""
     starts = [m.end() for m in re.finditer(r"Final congestion report:", log)]
     if not starts:
         raise ValueError("no 'Final congestion report' (global_route -verbose) in the log")
-    table = {}
+    rows = []
     for line in log[starts[-1]:].splitlines()[3:]:
-        m = re.match(r"(\w+)\s+\d+\s+\d+\s+[\d.]+%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)", line)
+        m = re.match(r"(\w+)\s+(\d+)\s+(\d+)\s+[\d.]+%\s+(\d+)\s*/\s*(\d+)\s*/\s*(\d+)", line)
         if not m:
             break
-        table[m.group(1)] = int(m.group(4))
-    return table
+        rows.append((m.group(1), int(m.group(2)), int(m.group(3)), int(m.group(6))))
+    if not rows:
+        raise ValueError("the last 'Final congestion report' has no layer rows")
+    return rows
+
+
+def routing_layers(log, layers):
+    """The layers from GRT's last 'Min routing layer' to its 'Max routing layer', in the
+    report's order."""
+    def last(what):
+        vals = re.findall(r"%s routing layer: (\w+)" % what, log)
+        if not vals:
+            raise ValueError(f"no '{what} routing layer' (global_route) in the log")
+        return vals[-1]
+    lo, hi = last("Min"), last("Max")
+    if lo not in layers or hi not in layers or layers.index(lo) > layers.index(hi):
+        raise ValueError(f"routing layers {lo} to {hi} are not rows of the congestion report")
+    return layers[layers.index(lo):layers.index(hi) + 1]
+
+
+def global_route(log):
+    """(routing layers, [(layer, resource, demand, overflow)], [(layer, verdict, ok)]): every
+    routing layer of the block must have resource and no overflow; a layer outside them gets
+    verdict None (not checked) when it has no resource, demand or overflow, a failure when it
+    has."""
+    rows = congestion(log)
+    used = routing_layers(log, [r[0] for r in rows])
+    verdicts = []
+    for layer, resource, demand, over in rows:
+        if layer in used:
+            if resource == 0:
+                verdicts.append((layer, "global-route resource: 0 on a routing layer of the block",
+                                 False))
+            else:
+                verdicts.append((layer, f"global-route overflow: {over} (resource {resource}, "
+                                        f"demand {demand})", over == 0))
+        elif resource or demand or over:
+            verdicts.append((layer, f"global routing: resource {resource}, demand {demand}, "
+                                    f"overflow {over} on a layer that is not a routing layer of "
+                                    "the block", False))
+        else:
+            verdicts.append((layer, "no global-routing resource (not a routing layer of the "
+                                    "block): not checked", None))
+    return used, rows, verdicts
 
 
 def pin_access(log):
@@ -65,11 +110,14 @@ def main():
             failed.append(name)
 
     try:
-        ov = overflow(log)
-        for layer in ("Metal1", "Metal2"):
-            if layer not in ov:
-                raise ValueError(f"no {layer} row in the congestion report")
-            check(f"{layer} global-route overflow", ov[layer] == 0, str(ov[layer]))
+        used, _, verdicts = global_route(log)
+        print("route-checks: layers that carry global routing: %s to %s" % (used[0], used[-1]))
+        for layer, text, ok in verdicts:
+            if ok is None:
+                print(f"route-checks: {layer}: {text}")
+            else:
+                name, _, value = text.partition(": ")
+                check(f"{layer} {name}", ok, value)
         no_ap, macro_no_ap, pins = pin_access(log)
         check("pins without access point", no_ap == 0 and macro_no_ap == 0,
               f"{no_ap} of {pins} standard-cell pins, {macro_no_ap} macro pins")

@@ -186,6 +186,23 @@ class Spec:
         return [corner_of(r, self.path) for r in self.rows("corner")
                 if status is None or r["status"] == status]
 
+    def extraction(self):
+        """{corner name: its row of section 8's extraction table}: one row per built corner,
+        each row naming a corner row."""
+        names = {r["corner"] for r in self.rows("corner")}
+        out = {}
+        for r in self.rows("extraction"):
+            name = r["liberty corner"]
+            if name not in names:
+                self._err(r["_line"], f"extraction row of '{name}', which is no corner row")
+            if name in out:
+                self._err(r["_line"], f"corner {name} has a second extraction row")
+            out[name] = r
+        for c in self.corners("built"):
+            if c["name"] not in out:
+                self._err(c["line"], f"built corner {c['name']} has no extraction row in section 8")
+        return out
+
 
 def corner_of(row, path):
     def num(field):
@@ -227,6 +244,7 @@ def main():
             val = s.corner(a.name)[a.field]
             print("%g" % val if isinstance(val, float) else val)
         else:
+            s.extraction()
             print(f"{s.path}: {len(s.entries)} values, "
                   + ", ".join(f"{len(r)} {k} rows" for k, r in sorted(s.tables.items()))
                   + f" in {len(s.sections)} sections")

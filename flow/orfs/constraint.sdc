@@ -13,3 +13,6 @@ set_input_transition 0.5 [all_inputs]
 set_load 0.02 [all_outputs]
 # rst_n is an asynchronous reset, released synchronously by the system
 set_input_delay [expr {0.2 * $clk_period}] -clock clk [get_ports rst_n]
+# on-chip variation: every cell and net delay, clock and data paths, every corner
+set_timing_derate -early -cell_delay -net_delay 0.95
+set_timing_derate -late -cell_delay -net_delay 1.05

@@ -3,7 +3,8 @@
 
 usage: report.py <work>          Markdown report on stdout
        report.py --check <work>  exit 1 unless the run is clean: zero detailed-route DRC
-                                 violations (ORFS), zero Metal1/Metal2 global-route overflow,
+                                 violations (ORFS), zero global-route overflow on every routing
+                                 layer (flow/route_checks.py),
                                  no pin without access point, every library cell in the
                                  final DEF, zero kit KLayout DRC violations, kit LVS match,
                                  the jolt-warden hook checks passed, no negative slack
@@ -54,7 +55,7 @@ def collect(work):
     r["cells"] = cells
     # global-route overflow, pin access, library cells present (flow/route_checks.py)
     try:
-        r["overflow"] = route_checks.overflow(read(os.path.join(logs, "5_1_grt.log"), ""))
+        r["overflow"] = route_checks.global_route(read(os.path.join(logs, "5_1_grt.log"), ""))
     except ValueError as e:
         r["overflow"] = str(e)
     try:
@@ -119,9 +120,7 @@ def problems(r):
     if isinstance(r["overflow"], str):
         p.append(r["overflow"])
     else:
-        for layer in ("Metal1", "Metal2"):
-            if r["overflow"].get(layer) != 0:
-                p.append(f"{layer} global-route overflow: {r['overflow'].get(layer)}")
+        p += [f"{layer} {text}" for layer, text, ok in r["overflow"][2] if ok is False]
     if isinstance(r["pin_access"], str):
         p.append(r["pin_access"])
     elif r["pin_access"][0] or r["pin_access"][1]:
@@ -178,8 +177,8 @@ def report(r):
       f"{fmt(r['kdrc'])} violations |")
     w(f"| kit KLayout LVS (6_final.gds against the final netlist, deep mode) | {fmt(r['lvs'])} |")
     ov = r["overflow"]
-    w("| global-route overflow Metal1 / Metal2 | " + (ov if isinstance(ov, str) else
-      f"{ov.get('Metal1')} / {ov.get('Metal2')}") + " |")
+    w("| global-route overflow on the routing layers | " + (ov if isinstance(ov, str) else
+      ", ".join(f"{layer} {over}" for layer, _, _, over in ov[1] if layer in ov[0])) + " |")
     pa = r["pin_access"]
     w("| pins without access point | " + (pa if isinstance(pa, str) else
       f"{pa[0]} of {pa[2]} standard-cell pins, {pa[1]} macro pins") + " |")

@@ -17,8 +17,10 @@ import importlib.util
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tempfile
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "signoff"))
@@ -109,8 +111,9 @@ class ParseError(Exception):
 # ------------------------------------------------------------------ inputs
 class Files:
     """Every input of the comparison, by role."""
-    ROLES = ("spec", "key_bank_sdc", "orfs_sdc", "libs", "lef", "tracks", "rules", "gds",
-             "pin_access", "function_py", "tamper_py", "storage_py", "cdls")
+    ROLES = ("spec", "key_bank_sdc", "orfs_sdc", "extraction_tcl", "rcx_tcl", "sta_tcl", "libs",
+             "lef", "tracks", "rules", "gds", "pin_access", "function_py", "tamper_py",
+             "storage_py", "cdls")
 
     def __init__(self, **kw):
         for r in self.ROLES:
@@ -122,7 +125,8 @@ class Files:
         libs = sorted(set(glob.glob(j("views", "lib", "*.lib")) +
                           glob.glob(j("views", "lib", "**", "*.lib"), recursive=True)))
         return cls(spec=j("docs", "specification.md"), key_bank_sdc=j(write_sdc.KEY_BANK),
-                   orfs_sdc=j(write_sdc.ORFS), libs=libs, lef=j("views", "lef", "jolt_warden.lef"),
+                   orfs_sdc=j(write_sdc.ORFS), extraction_tcl=j(write_sdc.EXTRACTION),
+                   rcx_tcl=j("flow", "rcx.tcl"), sta_tcl=j("flow", "sta.tcl"), libs=libs, lef=j("views", "lef", "jolt_warden.lef"),
                    tracks=j("tech", "tracks.tcl"), rules=j("tech", "sg13g2_hv.rules"),
                    gds=j("build", "gds", "jw_inv_1.gds"), pin_access=j("reports", "pin_access.csv"),
                    function_py=j("tests", "function", "function.py"),
@@ -596,6 +600,11 @@ def tcl_value(word, env, path, ln):
         return word
 
 
+# options that take no value, per command (every other option takes the next word)
+SDC_FLAGS = {"set_timing_derate": ("-early", "-late", "-rise", "-fall", "-clock", "-data",
+                                   "-net_delay", "-cell_delay", "-cell_check")}
+
+
 def read_sdc(path):
     """[(line, command, positional values, {option: value})], env of `set` variables."""
     with open(path) as f:
@@ -612,9 +621,10 @@ def read_sdc(path):
             cmds.append((ln, "set", [w[1], env[w[1]]], {}))
             continue
         pos, opts, i = [], {}, 1
+        flags = SDC_FLAGS.get(w[0], ()) + ("-add",)
         while i < len(w):
             if re.match(r"^-[a-z_]+$", w[i]):
-                if w[i] in ("-add",):
+                if w[i] in flags:
                     opts[w[i]] = True
                     i += 1
                     continue
@@ -684,6 +694,7 @@ def check_sdc(S, path, role, rep):
             if not (isinstance(tgt, Objects) and tgt.kind == "clocks" and tgt.names == {clock_name}):
                 c.fail(path, ln, key, "applies to %s, not the clock %s" % (tgt, clock_name))
 
+        derates = {}
         seen = {k: 0 for k in ("clock_uncertainty", "clock_transition", "input_transition",
                                "output_load", "input_delay", "output_delay")}
         in_cover, in_less, out_cover = set(), None, False
@@ -728,8 +739,11 @@ def check_sdc(S, path, role, rep):
                     in_cover |= tgt.names
                 else:
                     c.fail(path, ln, "io_delay", "set_input_delay on %s" % tgt)
+            elif cmd in ("set_timing_derate", "unset_timing_derate"):
+                derate_command(c, path, ln, cmd, pos, opts, derates)
             else:
                 c.fail(path, ln, "sdc", "command %s is not one section 8 asks for" % cmd)
+        check_derates(S, c, path, derates)
         for key, n in seen.items():
             if n == 0:
                 c.fail(path, 0, "io_delay" if key.endswith("_delay") else key,
@@ -749,6 +763,239 @@ def check_sdc(S, path, role, rep):
         for ln, keys, have, want in write_sdc.compare(S, role, path):
             c.fail(path, ln, ", ".join(keys) or "header",
                    "differs from `make sdc`: '%s', regenerated '%s'" % (have, want))
+
+
+# Every delay a derate of section 8 covers, as OpenSTA keys set_timing_derate: early or late,
+# cell or net delay, clock or data path, rise or fall.
+DERATE_TYPES = ("cell_delay", "net_delay")
+DERATE_PATHS = ("clock", "data")
+DERATE_EDGES = ("rise", "fall")
+
+
+def derate_command(c, path, ln, cmd, pos, opts, derates):
+    """Apply one set_timing_derate / unset_timing_derate of an SDC to `derates`
+    {(early|late, type, path, edge): (value, line)} as OpenSTA does: no -clock/-data is both
+    paths, no -rise/-fall both edges, none of -cell_delay/-net_delay/-cell_check both delay
+    types; unset_timing_derate puts every factor back to 1."""
+    if cmd == "unset_timing_derate":
+        for el in ("early", "late"):
+            for k in [(el, t, p, e) for t in DERATE_TYPES for p in DERATE_PATHS for e in DERATE_EDGES]:
+                derates[k] = (1.0, ln)
+        return
+    els = [el for el in ("early", "late") if opts.get("-" + el)]
+    key = "derate_" + (els[0] if len(els) == 1 else "early, derate_late")
+    if len(els) != 1:
+        c.fail(path, ln, key, "set_timing_derate with %s: one of -early and -late, not %s"
+               % ("both" if els else "neither", "both" if els else "neither"))
+        return
+    if len(pos) != 1:
+        c.fail(path, ln, key, "set_timing_derate on %s: section 8 derates every cell and net"
+               % " ".join(str(x) for x in pos[1:]))
+        return
+    if opts.get("-cell_check"):
+        c.fail(path, ln, key, "set_timing_derate -cell_check: section 8 derates delays, not checks")
+        return
+    val = pos[0]
+    if not isinstance(val, float):
+        c.fail(path, ln, key, "set_timing_derate %s is not a number" % val)
+        return
+    types = [t for t in DERATE_TYPES if opts.get("-" + t)] or list(DERATE_TYPES)
+    paths = [p for p in DERATE_PATHS if opts.get("-" + p)] or list(DERATE_PATHS)
+    edges = [e for e in DERATE_EDGES if opts.get("-" + e)] or list(DERATE_EDGES)
+    for t in types:
+        for p in paths:
+            for e in edges:
+                derates[(els[0], t, p, e)] = (val, ln)
+
+
+def check_derates(S, c, path, derates):
+    """Every delay carries derate_early and derate_late of section 8 once the file is read."""
+    for el in ("early", "late"):
+        key = "derate_" + el
+        want = S.number(key)
+        wrong = {}
+        for t in DERATE_TYPES:
+            for p in DERATE_PATHS:
+                for e in DERATE_EDGES:
+                    val, ln = derates.get((el, t, p, e), (1.0, 0))
+                    if not same(val, want):
+                        wrong.setdefault((val, ln), []).append("%s %s %s" % (t, p, e))
+        for (val, ln), what in sorted(wrong.items(), key=lambda kv: kv[0][1]):
+            where = ("set here" if ln else "no set_timing_derate -%s covers them" % el)
+            c.fail(path, ln, key, "%s derate %s on %s (%s), specification %s"
+                   % (el, fmt(val), ", ".join(what), where, fmt(want)))
+
+
+# ------------------------------------------------------------------ the block flow's Tcl
+FLOW_TRACE = os.path.join(HERE, "flow_trace.tcl")
+
+
+def kit_rules(name):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return os.path.normpath(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "librelane", "openrcx", name))
+
+
+def trace(script, env, back):
+    """Run a flow script under tests/spec/flow_trace.tcl: ([(file, line, command, [args])],
+    end) with end 'exit N' or 'error MESSAGE'; `back` maps the trace copies' paths to the
+    files they stand for."""
+    p = subprocess.run(["tclsh", FLOW_TRACE, script], capture_output=True, text=True,
+                       env=dict(os.environ, **env))
+    calls, end = [], "error: no end of trace (tclsh exit %d) %s" % (p.returncode, p.stderr[-300:])
+    for line in p.stdout.splitlines():
+        f = line.split("\t")
+        if f[0] == "call" and len(f) >= 4:
+            path = back.get(os.path.normpath(f[1]), f[1])
+            calls.append((path, int(f[2]), f[3], f[4].split("\x1f") if len(f) > 4 and f[4] else []))
+        elif f[0] in ("exit", "error"):
+            end = " ".join(f)
+    return calls, end
+
+
+def check_flow(S, files, rep):
+    """Section 8 as the block flow uses it.  flow/extraction.tcl (written by `make sdc`) pairs
+    each built Liberty corner with its extraction corner and the kit's OpenRCX rules.  Then
+    flow/rcx.tcl and flow/sta.tcl run against recording stand-ins of the tool commands
+    (tests/spec/flow_trace.tcl): rcx.tcl must extract each corner with extract_parasitics and
+    that corner's rules (no wire estimate), sta.tcl must time each corner on the SPEF rcx.tcl
+    wrote for it, read flow/key_bank.sdc (whose derates check_sdc compares), and set no
+    derate of its own."""
+    short = rel(files.extraction_tcl)
+    pairs = None
+    with rep.check(f"{short}: equals a regeneration by `make sdc`") as c:
+        pairs = {lib: (ext, rules) for lib, ext, rules, _ in write_sdc.extraction_pairs(S)}
+        for ln, keys, have, want in write_sdc.compare(S, write_sdc.EXTRACTION, files.extraction_tcl):
+            c.fail(files.extraction_tcl, ln, ", ".join(keys) or "header",
+                   "differs from `make sdc`: '%s', regenerated '%s'" % (have, want))
+    if pairs is None:
+        return
+    with rep.check(f"{short}: extraction corner and rules of each Liberty corner against "
+                   "section 8") as c:
+        p = subprocess.run(["tclsh"], input='source {%s}\nforeach {k v} $jw_extraction '
+                           "{puts \"$k\\t[join $v \\t]\"}\n" % files.extraction_tcl,
+                           capture_output=True, text=True)
+        if p.returncode:
+            c.fail(files.extraction_tcl, 0, "extraction", "tclsh: " + p.stderr.strip()[-300:])
+            table = {}
+        else:
+            table = {f[0]: tuple(f[1:]) for f in (l.split("\t") for l in p.stdout.splitlines())}
+        text = open(files.extraction_tcl).read().splitlines()
+        for lib, want in sorted(pairs.items()):
+            ln = next((i for i, t in enumerate(text, 1) if re.search(r"\b%s\b" % lib, t)), 0)
+            c.equal(files.extraction_tcl, ln, "extraction " + want[0],
+                    "%s: extraction corner and rules" % lib, table.get(lib), want)
+        for lib in sorted(set(table) - set(pairs)):
+            c.fail(files.extraction_tcl, 0, "extraction", "%s is no built Liberty corner" % lib)
+    # The scripts are traced against the table they read: a table that differs from section 8
+    # fails above, in the table; a script that strays from the table fails below, in the script.
+    # A table without a row for every built corner stops both scripts: that is its failure.
+    if not table or set(table) != set(pairs) or any(len(v) != 2 for v in table.values()):
+        return
+
+    key = (tuple(sorted(table.items())),
+           tuple((p, open(p).read()) for p in (files.extraction_tcl, files.rcx_tcl, files.sta_tcl,
+                                               files.key_bank_sdc)))
+    if key not in _TRACED:
+        part = Report()
+        trace_flow(files, table, part)
+        _TRACED[key] = [(c.name, c.failures) for c in part.checks]
+    for name, failures in _TRACED[key]:
+        with rep.check(name) as c:
+            c.failures.extend(failures)
+
+
+# the traces of one set of flow files: damaged copies of other files trace the same scripts
+_TRACED = {}
+
+
+def trace_flow(files, table, rep):
+    """Run flow/rcx.tcl for every corner of `table` and flow/sta.tcl under the stand-ins, in a
+    copy of the flow's Tcl (the files of `files` in the place of the project's)."""
+    with tempfile.TemporaryDirectory(prefix="jw-flow-trace-") as tmp:
+        flow = os.path.join(tmp, "flow")
+        out = os.path.join(tmp, "out")
+        os.makedirs(flow)
+        os.makedirs(out)
+        back = {}
+        for name, src in (("common.tcl", os.path.join(ROOT, "flow", "common.tcl")),
+                          ("extraction.tcl", files.extraction_tcl), ("rcx.tcl", files.rcx_tcl),
+                          ("sta.tcl", files.sta_tcl), ("key_bank.sdc", files.key_bank_sdc)):
+            shutil.copyfile(src, os.path.join(flow, name))
+            back[os.path.normpath(os.path.join(flow, name))] = src
+        base = {"JW_ROOT": tmp, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")}
+        spef_of = {}
+        with rep.check(f"{rel(files.rcx_tcl)}: each corner extracted by OpenRCX with the rules "
+                       "flow/extraction.tcl pairs with it") as c:
+            for lib, (ext, rules) in sorted(table.items()):
+                key = "extraction " + ext
+                calls, end = trace(os.path.join(flow, "rcx.tcl"), dict(
+                    base, ODB=os.path.join(tmp, "jw_key_bank.odb"), CORNER=lib, OUT=out), back)
+                if end != "exit 0":
+                    c.fail(files.rcx_tcl, 0, key, "%s: the script ends with '%s'" % (lib, end))
+                ex = [x for x in calls if x[2] == "extract_parasitics"]
+                for path, ln, cmd, args in calls:
+                    if cmd in ("estimate_parasitics", "set_wire_rc", "set_layer_rc", "read_spef"):
+                        c.fail(path, ln, key, "%s: %s: parasitics not from OpenRCX" % (lib, cmd))
+                if len(ex) != 1:
+                    c.fail(files.rcx_tcl, ex[1][1] if len(ex) > 1 else 0, key,
+                           "%s: %d extract_parasitics calls, not one" % (lib, len(ex)))
+                for path, ln, cmd, args in ex:
+                    used = args[args.index("-ext_model_file") + 1] \
+                        if "-ext_model_file" in args[:-1] else "no -ext_model_file"
+                    if os.path.normpath(used) != kit_rules(rules):
+                        c.fail(path, ln, key, "%s extracted with %s, flow/extraction.tcl %s"
+                               % (lib, used, kit_rules(rules)))
+                sp = [x for x in calls if x[2] == "write_spef"]
+                if len(sp) != 1:
+                    c.fail(files.rcx_tcl, 0, key, "%s: %d write_spef calls, not one" % (lib, len(sp)))
+                elif ex and calls.index(sp[0]) < calls.index(ex[0]):
+                    c.fail(sp[0][0], sp[0][1], key, "%s: SPEF written before the extraction" % lib)
+                else:
+                    spef_of[lib] = os.path.normpath(sp[0][3][-1])
+                    open(spef_of[lib], "a").close()
+        with rep.check(f"{rel(files.sta_tcl)}: each corner timed on its own extraction, with the "
+                       "SDC's derates") as c:
+            # the Liberty files flow.mk hands the script: one per built corner (jwf-liberty)
+            libs = [os.path.join(ROOT, "views", "lib", lib + ".lib") for lib in sorted(table)]
+            calls, end = trace(os.path.join(flow, "sta.tcl"), dict(
+                base, STA_LIBS=" ".join(libs), NETLIST=os.path.join(tmp, "jw_key_bank.v"),
+                SPEF_DIR=out, STA_OUT=os.path.join(tmp, "sta.txt")), back)
+            if end != "exit 0":
+                c.fail(files.sta_tcl, 0, "extraction", "the script ends with '%s'" % end)
+            read = {}
+            for path, ln, cmd, args in calls:
+                if cmd == "read_spef":
+                    corner = args[args.index("-corner") + 1] if "-corner" in args[:-1] else "(all)"
+                    read.setdefault(corner, []).append((path, ln, os.path.normpath(args[-1])))
+                elif cmd in ("set_wire_rc", "set_layer_rc", "estimate_parasitics"):
+                    c.fail(path, ln, "extraction", "%s: parasitics not from OpenRCX" % cmd)
+            for corner in sorted(set(read) - set(table)):
+                for path, ln, f in read[corner]:
+                    c.fail(path, ln, "extraction", "read_spef for '%s', no built corner" % corner)
+            for lib, (ext, _) in sorted(table.items()):
+                got = read.get(lib, [])
+                if len(got) != 1:
+                    c.fail(got[1][0] if len(got) > 1 else files.sta_tcl,
+                           got[1][1] if len(got) > 1 else 0, "extraction " + ext,
+                           "%s: %d read_spef calls, not one" % (lib, len(got)))
+                for path, ln, f in got[:1]:
+                    if f != spef_of.get(lib):
+                        c.fail(path, ln, "extraction " + ext, "%s timed on %s, not on its own "
+                               "extraction %s" % (lib, rel(f), spef_of.get(lib, "(none)")))
+            sdcs = [x for x in calls if x[2] == "read_sdc"]
+            both = "derate_early, derate_late"
+            if [os.path.normpath(x[3][-1]) for x in sdcs] != [os.path.join(flow, "key_bank.sdc")]:
+                c.fail(sdcs[0][0] if sdcs else files.sta_tcl, sdcs[0][1] if sdcs else 0, both,
+                       "reads %s, not flow/key_bank.sdc alone: its derates are not applied"
+                       % (", ".join(rel(back.get(os.path.normpath(x[3][-1]), x[3][-1]))
+                                    for x in sdcs) or "no SDC"))
+            for path, ln, cmd, args in calls:
+                if cmd in ("set_timing_derate", "unset_timing_derate") and \
+                        os.path.abspath(path) != os.path.abspath(files.key_bank_sdc):
+                    key = ("derate_early" if "-early" in args else
+                           "derate_late" if "-late" in args else both)
+                    c.fail(path, ln, key, "%s %s outside flow/key_bank.sdc: section 8's "
+                           "derates are the SDC's" % (cmd, " ".join(args)))
 
 
 # ------------------------------------------------------------------ LEF, tracks, rules
@@ -1194,6 +1441,7 @@ def compare(files):
     for check in (lambda: check_spec(S, rep),
                   lambda: check_sdc(S, files.key_bank_sdc, write_sdc.KEY_BANK, rep),
                   lambda: check_sdc(S, files.orfs_sdc, write_sdc.ORFS, rep),
+                  lambda: check_flow(S, files, rep),
                   lambda: check_libs(S, files, rep)):
         check()
     macros = check_lef(S, files, rep)

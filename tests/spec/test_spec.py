@@ -4,7 +4,9 @@
     tests/spec/test_spec.py [--cases tests/cases/spec_damage.txt] [--quiet]
 
 1. The comparison (tests/spec/compare.py) on the committed files: both SDC files (equal to a
-   regeneration by `make sdc`, and their values), every views/lib Liberty (its corner row of
+   regeneration by `make sdc`, and their values, the derates included), the block flow's
+   extraction table flow/extraction.tcl and what flow/rcx.tcl and flow/sta.tcl do with it and
+   with the SDC (run against recording stand-ins of the tool commands), every views/lib Liberty (its corner row of
    section 4, section 5's conventions, max_transition, max_capacitance), the bench operating
    points (tests/function/function.py, char/tamper/run.py, char/storage/bench.py), the template
    of section 2 (LEF, tracks, kit rules, build/gds/jw_inv_1.gds when built) and section 6's

@@ -155,7 +155,8 @@ Against Physical Attacks Through Self-Destructive Polymorphic Latch" sets the pr
 ## 8. Test-block sign-off
 
 `flow/key_bank.sdc` and `flow/orfs/constraint.sdc` are written from this table by
-`make sdc` (`flow/write_sdc.py`).
+`make sdc` (`flow/write_sdc.py`), the derates included: OpenSTA reads the SDC once for every
+corner, so each corner is timed with them.
 
 | key | value | unit | meaning |
 |---|---|---|---|
@@ -171,7 +172,7 @@ Against Physical Attacks Through Self-Destructive Polymorphic Latch" sets the pr
 | `drt_violations_max` | 0 | | detailed-route violations |
 | `block_drc_max` | 0 | | kit DRC of the block |
 | `block_lvs` | match | | kit LVS of the block |
-| `overflow_max` | 0 | | Metal1 and Metal2 global-route overflow |
+| `overflow_max` | 0 | | global-route overflow on each layer that carries global routing (the block's routing layers, Metal2 to Metal5, each with routing resource; Metal1 has none and is not checked) |
 | `pins_without_access_max` | 0 | | |
 | `setup_wns_min` | 0 | ns | setup WNS at every corner |
 | `hold_wns_min` | 0 | ns | hold WNS at every corner |
@@ -187,6 +188,12 @@ Extraction corner paired with each Liberty corner (the kit's OpenRCX rules, unde
 | min | fast | ihp-sg13g2.min.magic.rules |
 | nom | typ | ihp-sg13g2.nom.magic.rules |
 | max | slow | ihp-sg13g2.max.magic.rules |
+
+`make sdc` writes `flow/extraction.tcl` from this table; `flow/rcx.tcl` extracts the routed
+block once per Liberty corner with its rules and `flow/sta.tcl` times each corner on its own
+extraction. The slew, capacitance, setup and hold limits above are judged on that, never on a
+wire estimate. The estimates that placement, clock-tree synthesis and repair work with are
+fitted to the kit's max rules on the routed block (`flow/layer_rc.tcl`, `make layer-rc`).
 
 ## 9. Budgets
 
@@ -311,6 +318,8 @@ are self-checks inside the make target named, which fails when its damage passes
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
-| route-log | a detailed-route violation, an overflow, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
-| spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 | make test-spec | tests/spec/test_spec.py | built |
+| route-log | a detailed-route violation, an overflow on a routing layer, demand on a layer without routing resource, a routing layer without resource, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
+| block-sta | setup or hold WNS 1 ps under its minimum, or one max slew or max capacitance violation, at one corner of the block's timing table | make block | jwf-sta-selftest (flow/flow.mk) | built |
+| spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 (a derate 0.01 either side, missing, partial or overridden included) | make test-spec | tests/spec/test_spec.py | built |
+| block-parasitics | a corner extracted with another corner's rules or by a wire estimate, a corner timed on another corner's SPEF, a derate set or unset outside the SDC | make test-spec | tests/spec/compare.py (flow/rcx.tcl, flow/sta.tcl run against recording stand-ins) | built |
 | unmet-catalogue | a planned cell marked built, a built one marked planned, a corner off its Liberty file | make test-unmet | signoff/unmet.py | built |

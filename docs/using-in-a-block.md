@@ -29,7 +29,8 @@ copy: `config.mk`, `constraint.sdc` and the hooks below. The power grid is the p
 Both SDC files of the test block are written by `make sdc` (`flow/write_sdc.py`) from
 `docs/specification.md` section 8 (clock port and period, uncertainty, clock transition, input
 and output delay as a fraction of the period, the asynchronous reset `rst_n` included, input
-transition, output load) and committed so that they can be read; they are not edited by hand,
+transition, output load, and the early and late derates on every cell and net delay) and
+committed so that they can be read; they are not edited by hand,
 and `make test-spec` fails when one differs from a regeneration or from the specification.
 The ORFS file starts with `set clk_period`, the line ORFS reads for abc's clock period. For
 your own design, copy `flow/orfs/constraint.sdc` and change what your design needs.
@@ -169,8 +170,8 @@ Measured by `make block` (the 4 x 32-bit `jw_key_bank`, `reports/block.md`, sect
 user asks next", regenerated on every run):
 
 - **jw_pdff_1 per jw_pclkbuf_1**: the X pin's `max_capacitance` over one flop's CLK pin plus
-  the routed wire per flop on the block's clock nets, at every corner (the block uses 4, so
-  that the net stays short).
+  the routed wire per flop on the worst of the block's clock nets, on the kit's OpenRCX
+  extraction at every corner (the block uses 2, so that the net stays short).
 - **Clock period the block closes at**, per corner: the period of specification section 8
   less the flops' setup WNS (the seal latch borrows time and shows slack 0 at any period).
 - **Area of a 128-bit key store**, cell area with its clock buffers: from `jw_pdff_1`, and from
@@ -182,8 +183,10 @@ user asks next", regenerated on every run):
 synthesis never picks them. Instantiate them in the RTL. Keep an ordinary buffer from ever
 sitting between a `jw_pclkbuf_1` and the key flops it clocks: mark those nets `dont_touch`
 and leave them out of CTS (`clock_tree_synthesis -clk_nets` on the root clock only), as
-`flow/block.tcl` does; one `jw_pclkbuf_1` per 4 flops keeps the net short and its load
-inside the Liberty table (8 flops reached its 0.1 pF edge). In ORFS:
+`flow/block.tcl` does; one `jw_pclkbuf_1` per 2 flops keeps the net short and its load
+inside the Liberty table on the kit's OpenRCX extraction (with 4, two of the 32 nets, whose
+84 um wide flops were placed apart, extracted at 0.14-0.16 pF against the 0.1 pF
+`max_capacitance`). In ORFS:
 `CTS_ARGS` with `-clk_nets clk`, and `flow/orfs/floorplan_pre.tcl` as `PRE_FLOORPLAN_TCL`
 (dont_touch on the nets only; `check_cells.tcl` checks after placement, CTS and at the end
 that every `jw_pdff_1` is still clocked straight from a `jw_pclkbuf_1`).
@@ -194,6 +197,13 @@ that every `jw_pdff_1` is still clocked straight from a `jw_pclkbuf_1`).
   `--no_density` only for a block too small for the density windows (then say so).
   `make orfs-block` runs `signoff/drc_cell.sh` on ORFS's `6_final.gds` with `--no_density`
   (the test block is 0.1 mm2).
+- Timing: extract the routed block with the kit's OpenRCX rules
+  (`libs.tech/librelane/openrcx`), min with the fast Liberty, nom with typ, max with slow
+  (`flow/rcx.tcl`), and time each corner on its own SPEF with the SDC's derates
+  (`flow/sta.tcl`), as specification section 8 says. The tech LEF's layer capacitance is about
+  a third of what those rules extract, so estimates made with it (placement, repair, a
+  global-route SPEF) pass slew and capacitance limits that the extraction breaks;
+  `flow/layer_rc.tcl` holds layer capacitances fitted to the max rules on the test block.
 - LVS: the kit's `run_lvs.py` against a CDL made from `write_verilog -include_pwr_gnd`
   with the cells' `cells/<cell>.cdl` included (`flow/v2cdl.py`). `run_lvs.py` exits 0 on
   a mismatch: read "Netlists match" in its log (`signoff/lvs_cell.sh` does).
