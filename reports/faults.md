@@ -16,27 +16,27 @@ NETLIST=` (brownout, function; the damaged GDS is Magic-extracted first), jwgen 
 | b-a21oi | b | jw_a21oi_1 | removed the only Cont (0.960, 1.470) of a gate of B1 | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/b-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-a21oi/check/pins/netgen.out / function: Warning: singular matrix: check node xdut.a_147_80# Warning: singular matrix: check node xdut.a_147_80# |
 | b-nand2 | b | jw_nand2_1 | removed the only Cont (0.960, 1.470) of a gate of A | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_nand2_1: LVS MISMATCH, see build/faults/b-nand2/check/lvs/jw_nand2_1.lvsdb / pins: jw_nand2_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-nand2/check/pins/netgen.out / function: FAIL jw_nand2_1 typ (build/faults/b-nand2/check/extract/jw_nand2_1.spice): vector 2 (A=1 B=1): Y = 3.300 V at 62 ns, model 0 (<= 0.33 V) |
 | b-pdlat | b | jw_pdlat_1 | removed the only Cont (1.920, 1.470) of a gate of D | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/b-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/b-pdlat/check/pins/netgen.out / function: Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP |
-| c-swap-mux2 | c | jw_mux2_1 | labels A0 and S exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_mux2_1: LVS MISMATCH, see build/faults/c-swap-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: S->A0 A0->S), see build/faults/c-swap-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-swap-mux2/check/extract/jw_mux2_1.spice): vector 1 (A0=0 A1=0 S=1): X = 3.300 V at 41 ns, model 0 (<= 0.33 V... |
-| c-swap-a21oi | c | jw_a21oi_1 | labels A1 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-swap-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A1 A1->B1), see build/faults/c-swap-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-swap-a21oi/check/extract/jw_a21oi_1.spice): vector 1 (A1=0 A2=0 B1=1): Y = 3.300 V at 41 ns, model 0 (<= 0.... |
-| c-swap-o21ai | c | jw_o21ai_1 | labels A2 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_o21ai_1: LVS MISMATCH, see build/faults/c-swap-o21ai/check/lvs/jw_o21ai_1.lvsdb / pins: jw_o21ai_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A2 A2->B1), see build/faults/c-swap-o21ai/check/pins/netgen.out / function: FAIL jw_o21ai_1 typ (build/faults/c-swap-o21ai/check/extract/jw_o21ai_1.spice): vector 4 (A1=1 A2=1 B1=0): Y = 0.000 V at 104 ns, model 1 (>= 2... |
-| c-swap-pdff | c | jw_pdff_1 | labels D and CLK exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_pdff_1: LVS MISMATCH, see build/faults/c-swap-pdff/check/lvs/jw_pdff_1.lvsdb / pins: jw_pdff_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->CLK CLK->D), see build/faults/c-swap-pdff/check/pins/netgen.out / function: FAIL jw_pdff_1 typ (build/faults/c-swap-pdff/check/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, mode... |
-| c-cut-a21oi | c | jw_a21oi_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (1.680, 2.730) | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-cut-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Netlists do not match., see build/faults/c-cut-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-cut-a21oi/check/extract/jw_a21oi_1.spice): vector 7 (A1=1 A2=0 B1=0): Y = -0.104 V at 167 ns, model 1 (>= 2... |
+| c-swap-mux2 | c | jw_mux2_1 | labels A0 and S exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_mux2_1: LVS MISMATCH, see build/faults/c-swap-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: S->A0 A0->S), see build/faults/c-swap-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-swap-mux2/check/extract/jw_mux2_1.spice): vector 1 (A0=0 A1=0 S=1): X = 3.300 V at 41 ns, model 0 (<= 0.33 V) F... |
+| c-swap-a21oi | c | jw_a21oi_1 | labels A1 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-swap-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A1 A1->B1), see build/faults/c-swap-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-swap-a21oi/check/extract/jw_a21oi_1.spice): vector 1 (A1=0 A2=0 B1=1): Y = 3.300 V at 41 ns, model 0 (<= 0.33 ... |
+| c-swap-o21ai | c | jw_o21ai_1 | labels A2 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_o21ai_1: LVS MISMATCH, see build/faults/c-swap-o21ai/check/lvs/jw_o21ai_1.lvsdb / pins: jw_o21ai_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A2 A2->B1), see build/faults/c-swap-o21ai/check/pins/netgen.out / function: FAIL jw_o21ai_1 typ (build/faults/c-swap-o21ai/check/extract/jw_o21ai_1.spice): vector 4 (A1=1 A2=1 B1=0): Y = 0.000 V at 104 ns, model 1 (>= 2.97... |
+| c-swap-pdff | c | jw_pdff_1 | labels D and CLK exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_pdff_1: LVS MISMATCH, see build/faults/c-swap-pdff/check/lvs/jw_pdff_1.lvsdb / pins: jw_pdff_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->CLK CLK->D), see build/faults/c-swap-pdff/check/pins/netgen.out / function: FAIL jw_pdff_1 typ (build/faults/c-swap-pdff/check/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0... |
+| c-cut-a21oi | c | jw_a21oi_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (1.680, 2.730) | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-cut-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Netlists do not match., see build/faults/c-cut-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-cut-a21oi/check/extract/jw_a21oi_1.spice): vector 7 (A1=1 A2=0 B1=0): Y = -0.104 V at 167 ns, model 1 (>= 2.97 V) |
 | c-cut-mux2 | c | jw_mux2_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.720, 0.630) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_mux2_1: 3 DRC violations  M1.a 2 M1.b 1 / lvs: jw_mux2_1: LVS MISMATCH, see build/faults/c-cut-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Netlists do not match., see build/faults/c-cut-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-cut-mux2/check/extract/jw_mux2_1.spice): vector 2 (A0=0 A1=1 S=1): X = -0.000 V at 62 ns, model 1 (>= 2.97 V) |
-| c-cut-pdlat | c | jw_pdlat_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.480, 0.840) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_pdlat_1: 4 DRC violations  Cnt.h 1 M1.c 1 M1.c1 1 M1.d 1 / lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/c-cut-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/c-cut-pdlat/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/c-cut-pdlat/check/extract/jw_pdlat_1.spice): vector 9 (D=1: holds 0 against D=1): Q = 3.300 V at 1509 ns, mod... |
+| c-cut-pdlat | c | jw_pdlat_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.480, 0.840) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_pdlat_1: 4 DRC violations  Cnt.h 1 M1.c 1 M1.c1 1 M1.d 1 / lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/c-cut-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/c-cut-pdlat/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/c-cut-pdlat/check/extract/jw_pdlat_1.spice): vector 9 (D=1: holds 0 against D=1): Q = 3.300 V at 1509 ns, model ... |
 | d-a21oi | d | jw_a21oi_1 | the 3 RECT(s) of pin A1 moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-a21oi/jolt_warden.lef:31: jw_a21oi_1: pin A1 shapes differ from the GDS Metal1 of net A1: 0.1248 um^2 only in the LEF, 0.1248 um^2 only in the GDS |
 | d-mux2 | d | jw_mux2_1 | the 1 RECT(s) of pin S moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-mux2/jolt_warden.lef:947: jw_mux2_1: pin S shapes differ from the GDS Metal1 of net S: 0.1536 um^2 only in the LEF, 0.1536 um^2 only in the GDS |
 | d-pdlat | d | jw_pdlat_1 | the 2 RECT(s) of pin GATE moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-pdlat/jolt_warden.lef:2503: jw_pdlat_1: pin GATE shapes differ from the GDS Metal1 of net GATE: 0.1088 um^2 only in the LEF, 0.1088 um^2 only in the GDS |
 | e-a21oi | e | jw_a21oi_1 | jw_a21oi_1 B1->Y cell_rise[1][2] halved to 0.0869025 ns | check-lib | lib | lib | yes | FAIL jw_a21oi_1 B1->Y cell_rise [slew 0.1 ns, load 5 fF]: lib 0.0869 ns, spice 0.1738 ns (100.0 %, 3 vector(s)) |
 | e-dfrbp | e | jw_dfrbp_1 | jw_dfrbp_1 CLK->Q cell_rise[1][2] halved to 0.31341 ns | check-lib | lib | lib | yes | FAIL jw_dfrbp_1 CLK->Q cell_rise [slew 0.1 ns, load 5 fF]: lib 0.3134 ns, spice 0.627 ns (100.1 %, 1 vector(s)) |
 | e-pdff | e | jw_pdff_1 | jw_pdff_1 CLK->Q cell_rise[1][2] halved to 8.0159 ns | check-lib | lib | lib | yes | FAIL jw_pdff_1 CLK->Q cell_rise [slew 0.1 ns, load 5 fF]: lib 8.016 ns, spice 16.04 ns (100.1 %, 1 vector(s)) |
-| f-pdlat | f | jw_pdlat_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (14.880, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 7.4 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: recovers to Q=0 Q_N=1 (got Q=3.30 Q_N=3.... / function: FAIL jw_pdlat_1 typ (build/faults/f-pdlat/extract/jw_pdlat_1.spice): vector 11 (GATE=0: closes holding 1): Q_N = 3.300 V at 1811 ns, model 0 (<... |
-| f-pdff | f | jw_pdff_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (16.800, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 146.5 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 8.2 ns; / function: FAIL jw_pdff_1 typ (build/faults/f-pdff/extract/jw_pdff_1.spice): vector 11 (CLK=0: clock low, holds 1): Q = 0.000 V at 1811 ns, model 1 (>= 2.... |
+| f-pdlat | f | jw_pdlat_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (14.880, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 7.4 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: recovers to Q=0 Q_N=1 (got Q=3.30 Q_N=3.... / function: FAIL jw_pdlat_1 typ (build/faults/f-pdlat/extract/jw_pdlat_1.spice): vector 11 (GATE=0: closes holding 1): Q_N = 3.300 V at 1811 ns, model 0 (<= 0... |
+| f-pdff | f | jw_pdff_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (16.800, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 146.5 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 8.2 ns; / function: FAIL jw_pdff_1 typ (build/faults/f-pdff/extract/jw_pdff_1.spice): vector 11 (CLK=0: clock low, holds 1): Q = 0.000 V at 1811 ns, model 1 (>= 2.97 ... |
 | f-pclkbuf | f | jw_pclkbuf_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (34.080, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pclkbuf_1 mos_tt 25C A=1: X passes A for VDD >= 3 V (FALSE TRIGGER), held at 0 below VB=2.368 (reaction none, max X/VDD 1.00; X=0 from VDD nan ... / function: FAIL jw_pclkbuf_1 typ (build/faults/f-pclkbuf/extract/jw_pclkbuf_1.spice): vector 1 (A=1): X = 0.000 V at 41 ns, model 1 (>= 2.97 V) |
-| g-pdlat | g | jw_pdlat_1 | labels D and GATE exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 333.9 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 NEVER;FAIL... / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, model 1 (>= ... |
-| g-pdff | g | jw_pdff_1 | labels D and CLK exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 705.7 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 97.7 ns; / function: FAIL jw_pdff_1 typ (build/faults/g-pdff/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0 (<= 0.3... |
-| g-pdlat-cell | g | jw_pdlat_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/g-pdlat-cell/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: GATE->D D->GATE), see build/faults/g-pdlat-cell/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat-cell/check/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, m... |
-| g-dlhq | g | jw_dlhq_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dlhq_1: LVS MISMATCH, see build/faults/g-dlhq/check/lvs/jw_dlhq_1.lvsdb / pins: jw_dlhq_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->GATE GATE->D), see build/faults/g-dlhq/check/pins/netgen.out / function: FAIL jw_dlhq_1 typ (build/faults/g-dlhq/check/extract/jw_dlhq_1.spice): vector 11 (GATE=0: closes holding 1): Q = 0.000 V at 251 ns, model 1 (>... |
-| g-dfrbp | g | jw_dfrbp_1 | labels D and CLK exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dfrbp_1: LVS MISMATCH, see build/faults/g-dfrbp/check/lvs/jw_dfrbp_1.lvsdb / pins: jw_dfrbp_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: CLK->D D->CLK), see build/faults/g-dfrbp/check/pins/netgen.out / function: FAIL jw_dfrbp_1 typ (build/faults/g-dfrbp/check/extract/jw_dfrbp_1.spice): vector 20 (CLK=1: rising edge captures 1): Q = 0.000 V at 440 ns, mo... |
+| g-pdlat | g | jw_pdlat_1 | labels D and GATE exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 333.9 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 NEVER;FAIL... / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, model 1 (>= 2.9... |
+| g-pdff | g | jw_pdff_1 | labels D and CLK exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 705.7 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 97.7 ns; / function: FAIL jw_pdff_1 typ (build/faults/g-pdff/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0 (<= 0.33 V... |
+| g-pdlat-cell | g | jw_pdlat_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/g-pdlat-cell/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: GATE->D D->GATE), see build/faults/g-pdlat-cell/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat-cell/check/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, mode... |
+| g-dlhq | g | jw_dlhq_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dlhq_1: LVS MISMATCH, see build/faults/g-dlhq/check/lvs/jw_dlhq_1.lvsdb / pins: jw_dlhq_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->GATE GATE->D), see build/faults/g-dlhq/check/pins/netgen.out / function: FAIL jw_dlhq_1 typ (build/faults/g-dlhq/check/extract/jw_dlhq_1.spice): vector 11 (GATE=0: closes holding 1): Q = 0.000 V at 251 ns, model 1 (>= 2... |
+| g-dfrbp | g | jw_dfrbp_1 | labels D and CLK exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dfrbp_1: LVS MISMATCH, see build/faults/g-dfrbp/check/lvs/jw_dfrbp_1.lvsdb / pins: jw_dfrbp_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: CLK->D D->CLK), see build/faults/g-dfrbp/check/pins/netgen.out / function: FAIL jw_dfrbp_1 typ (build/faults/g-dfrbp/check/extract/jw_dfrbp_1.spice): vector 20 (CLK=1: rising edge captures 1): Q = 0.000 V at 440 ns, model... |
 | h-xor2 | h | jw_xor2_1 | block Metal1 tracks 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-xor2/jw_xor2_1.cell: unroutable: nets X, p1 still overlap after 27 passes |
 | h-mux2 | h | jw_mux2_1 | block Metal1 tracks 3 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-mux2/jw_mux2_1.cell: unroutable: nets n2, sb, y still overlap after 26 passes |
 | h-dfrbp | h | jw_dfrbp_1 | block Metal1 tracks 4 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-dfrbp/jw_dfrbp_1.cell: unroutable: nets VSS, a1, a2, a3, cn, cp, m1, m2 still overlap after 41 passes |
@@ -46,23 +46,23 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1129 s] check-cell: 465 s wall, 80 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1123 s] check-cell: 460 s wall, 81 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1178 s] check-cell: 515 s wall, 89 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1646 s] check-cell: 521 s wall, 106 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1537 s] check-cell: 407 s wall, 78 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1571 s] check-cell: 391 s wall, 79 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci   771 s] check-cell: 265 s wall, 50 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci   786 s] check-cell: 279 s wall, 53 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci   810 s] check-cell: 304 s wall, 57 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1100 s] check-cell: 327 s wall, 62 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1023 s] check-cell: 236 s wall, 41 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1037 s] check-cell: 225 s wall, 41 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
-| check-lib | jw_a21oi_1 | yes | [ci  1673 s] check-lib: 108 s wall, 46 s CPU |
-| check-lib | jw_dfrbp_1 | yes | [ci  1674 s] check-lib: 103 s wall, 45 s CPU |
-| check-lib | jw_pdff_1 | yes | [ci  1738 s] check-lib: 91 s wall, 43 s CPU |
-| check-tamper | jw_pdlat_1 | yes | [ci  1781 s] check-tamper: 104 s wall, 49 s CPU |
-| check-tamper | jw_pdff_1 | yes | [ci  1909 s] check-tamper: 230 s wall, 124 s CPU |
+| check-lib | jw_a21oi_1 | yes | [ci  1123 s] check-lib: 84 s wall, 31 s CPU |
+| check-lib | jw_dfrbp_1 | yes | [ci  1128 s] check-lib: 82 s wall, 31 s CPU |
+| check-lib | jw_pdff_1 | yes | [ci  1178 s] check-lib: 76 s wall, 27 s CPU |
+| check-tamper | jw_pdlat_1 | yes | [ci  1208 s] check-tamper: 80 s wall, 32 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1352 s] check-tamper: 220 s wall, 97 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  1980 s] check-cell: 208 s wall, 68 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  1993 s] check-cell: 211 s wall, 69 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1357 s] check-cell: 156 s wall, 39 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  1360 s] check-cell: 151 s wall, 39 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
