@@ -80,8 +80,9 @@ estimate_parasitics -placement
 # margins: a single net can extract at twice the fitted estimate (coupling to its neighbours
 # and between parallel pieces of its own route, which OpenSTA loads as capacitance to ground;
 # make layer-rc prints the spread), so repair aims at 40 % of the Liberty max_capacitance and
-# max_transition
-repair_design -slew_margin 60 -cap_margin 60
+# max_transition, here and at the two repairs below
+set repair_margins {-slew_margin 60 -cap_margin 60}
+repair_design {*}$repair_margins
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after repair_design: $err" }
 
@@ -107,7 +108,7 @@ report_clock_skew
 # clock buffers capture late, so the ordinary flops they feed need hold buffers.
 repair_timing -hold -hold_margin 0.10
 estimate_parasitics -placement
-repair_design -slew_margin 60 -cap_margin 60
+repair_design {*}$repair_margins
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after hold repair: $err" }
 estimate_parasitics -placement
@@ -119,7 +120,7 @@ global_route -congestion_report_file $out/congestion.rpt -verbose
 # repair again on the global routes' parasitics, which know each net's layers and detours,
 # then legalize and route the changed nets again
 estimate_parasitics -global_routing
-repair_design -slew_margin 60 -cap_margin 60
+repair_design {*}$repair_margins
 global_route -start_incremental
 detailed_placement
 if {[catch {check_placement -verbose} err]} { jw_fail "check_placement after route repair: $err" }

@@ -3,6 +3,9 @@
 Usage: block_report.py <block_dir> <clock_period_ns> <typ_liberty>"""
 import os, re, sys, collections
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import correlate_rc  # noqa: E402
+
 d, period, lib_typ = sys.argv[1], float(sys.argv[2]), sys.argv[3]
 if not os.path.isfile(lib_typ):
     sys.exit("block_report: no Liberty '%s' (views/lib holds one per corner: make char)" % lib_typ)
@@ -21,18 +24,11 @@ ends = [os.path.getmtime(os.path.join(d, f)) for f in ("drc.ok", "lvs.ok", "sta.
         if os.path.exists(os.path.join(d, f))]
 wall = (max(ends) - start) if start and ends else None
 
-def spef_kclk_wire_per_sink(spef_text, sinks_per_net):
+def spef_kclk_wire_per_sink(spef, sinks_per_net):
     """Largest routed wire capacitance (pF) per clock pin over the jw_pclkbuf_1 output nets of
     the corner's OpenRCX extraction (a D_NET total is the wire with its coupling, without the
     pin loads): the net that limits how many flops one buffer drives."""
-    unit = re.search(r"^\*C_UNIT\s+([\d.]+)\s+(\w+)", spef_text, re.M)
-    scale = float(unit.group(1)) * {"PF": 1.0, "FF": 1e-3}[unit.group(2).upper()]
-    names = dict(re.findall(r"^\*(\d+)\s+(\S+)", spef_text, re.M))
-    caps = []
-    for ref, total in re.findall(r"^\*D_NET\s+(\S+)\s+([\d.eE+-]+)", spef_text, re.M):
-        name = names.get(ref.lstrip("*"), ref)
-        if name.startswith("kclk"):
-            caps.append(float(total) * scale)
+    caps = [c for n, c in correlate_rc.spef_caps(spef).items() if n.startswith("kclk")]
     return max(caps) / sinks_per_net if caps else None
 
 
@@ -51,13 +47,13 @@ def user_numbers():
                "X max_capacitance / (CLK pin + routed wire per pin, worst net) |" % period)
     out.append("|---|---|---|")
     lib_dir = os.path.dirname(lib_typ) or "."
-    spefs = {c: rd("jw_key_bank_%s.spef" % c) for c, *_ in sta}
+    spefs = {c: os.path.join(d, "jw_key_bank_%s.spef" % c) for c, *_ in sta}
     for c, *_, flop_setup in sta:
         lib = libparse.read(os.path.join(lib_dir, c + ".lib"))
         buf = lib.one("cell", "jw_pclkbuf_1").one("pin", "X")
         pin = float(lib.one("cell", "jw_pdff_1").one("pin", "CLK").attrs["capacitance"])
         maxcap = float(buf.attrs["max_capacitance"])
-        wire = spef_kclk_wire_per_sink(spefs[c], group) if spefs[c] else None
+        wire = spef_kclk_wire_per_sink(spefs[c], group) if os.path.exists(spefs[c]) else None
         fanout = ("%d (%.4f / (%.4f + %.4f) pF)" % (int(maxcap / (pin + wire)), maxcap, pin, wire)
                   if wire is not None else "? (no SPEF)")
         out.append("| %s | %.1f | %s |" % (c, period - float(flop_setup), fanout))

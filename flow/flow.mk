@@ -142,8 +142,8 @@ $(JWF_BLOCK)/jw_key_bank_%.spef: $(JWF_BLOCK)/jw_key_bank.def flow/rcx.tcl flow/
 
 # The estimates' layer capacitance (flow/layer_rc.tcl) against this block's extraction at the
 # max rules: printed in the report; `make layer-rc` writes the fit into flow/layer_rc.tcl.
-JWF_MAX_CORNER = $(shell $(PYTHON) -c 'import sys; sys.path.insert(0, "signoff"); import spec; S = spec.load(); \
-    print([c["liberty"][:-4] for c in S.corners("built") if S.extraction()[c["name"]]["extraction"] == "max"][0])')
+JWF_MAX_CORNER = $(shell $(PYTHON) -c 'import sys; sys.path[:0] = ["signoff", "flow"]; import spec, write_sdc; \
+    print(*[lib for lib, ext, _ in write_sdc.extraction_pairs(spec.load()) if ext == "max"])')
 JWF_CORRELATE  = $(PYTHON) flow/correlate_rc.py --def $(JWF_BLOCK)/jw_key_bank.def \
     --spef $(JWF_BLOCK)/jw_key_bank_$(JWF_MAX_CORNER).spef --tech-lef $(JWF_TECH_LEF)
 $(JWF_BLOCK)/layer_rc_fit.txt: $(JWF_SPEFS) flow/correlate_rc.py flow/layer_rc.tcl
@@ -161,35 +161,37 @@ $(JWF_BLOCK)/sta.txt: $(JWF_SPEFS) flow/sta.tcl flow/key_bank.sdc flow/extractio
 	    sta -no_init -exit flow/sta.tcl > $(JWF_BLOCK)/sta.log 2>&1 \
 	    || { tail -30 $(JWF_BLOCK)/sta.log; exit 1; }
 	@cat $@.tmp
-	@$(JWF_STA_VERDICT) $@.tmp
+	@$(JWF_STA_LIMITS); $(JWF_STA_VERDICT) $@.tmp
 	@$(MAKE) --no-print-directory jwf-sta-selftest JWF_STA_TABLE=$@.tmp
+	@$(MAKE) --no-print-directory jwf-sta-count-selftest
 	@mv $@.tmp $@
 
 # The verdict of section 8 on flow/sta.tcl's table, one line per corner: setup and hold WNS
 # >= setup_wns_min / hold_wns_min, max slew and max capacitance violations <= their maxima.
-JWF_STA_LIMITS  = $(foreach k,setup_wns_min hold_wns_min slew_violations_max cap_violations_max,\
-                  -v $(k)=$$($(PYTHON) signoff/spec.py value $(k)))
-JWF_STA_VERDICT = awk $(JWF_STA_LIMITS) 'NR > 1 { \
-    if ($$2 < setup_wns_min) { bad = 1; print "block-sta: " $$1 ": setup WNS " $$2 " ns" } \
-    if ($$3 < hold_wns_min) { bad = 1; print "block-sta: " $$1 ": hold WNS " $$3 " ns" } \
-    if ($$5 > slew_violations_max) { bad = 1; print "block-sta: " $$1 ": " $$5 " max slew violations" } \
-    if ($$6 > cap_violations_max) { bad = 1; print "block-sta: " $$1 ": " $$6 " max capacitance violations" } } \
+# JWF_STA_LIMITS sets the four limits as shell variables for the verdict that follows it.
+JWF_STA_LIMITS  = setup_min=$$($(PYTHON) signoff/spec.py value setup_wns_min) && \
+                  hold_min=$$($(PYTHON) signoff/spec.py value hold_wns_min) && \
+                  slew_max=$$($(PYTHON) signoff/spec.py value slew_violations_max) && \
+                  cap_max=$$($(PYTHON) signoff/spec.py value cap_violations_max)
+JWF_STA_VERDICT = awk -v setup_min=$$setup_min -v hold_min=$$hold_min -v slew_max=$$slew_max \
+    -v cap_max=$$cap_max 'NR > 1 { \
+    if ($$2 < setup_min) { bad = 1; print "block-sta: " $$1 ": setup WNS " $$2 " ns" } \
+    if ($$3 < hold_min) { bad = 1; print "block-sta: " $$1 ": hold WNS " $$3 " ns" } \
+    if ($$5 > slew_max) { bad = 1; print "block-sta: " $$1 ": " $$5 " max slew violations" } \
+    if ($$6 > cap_max) { bad = 1; print "block-sta: " $$1 ": " $$6 " max capacitance violations" } } \
     END { exit bad }'
 # Self-test on copies of a passing table: each term of the verdict just past its limit at one
 # corner while the others stay as measured (setup or hold WNS 1 ps below its minimum, one
 # violation over a maximum) must fail; the table at exactly the limits must pass.
 .PHONY: jwf-sta-selftest
 jwf-sta-selftest:
-	@d=$(JWF_BLOCK)/sta_damaged; rm -rf $$d; mkdir -p $$d; n=0; \
-	lim="$$($(PYTHON) signoff/spec.py value setup_wns_min) $$($(PYTHON) signoff/spec.py value hold_wns_min) \
-	     $$($(PYTHON) signoff/spec.py value slew_violations_max) $$($(PYTHON) signoff/spec.py value cap_violations_max)"; \
-	set -- $$lim; \
-	awk -v s=$$1 -v h=$$2 -v sl=$$3 -v c=$$4 'NR == 1 { print; next } { $$2 = s; $$3 = h; $$5 = sl; $$6 = c; print }' \
+	@d=$(JWF_BLOCK)/sta_damaged; rm -rf $$d; mkdir -p $$d; n=0; $(JWF_STA_LIMITS); \
+	awk -v s=$$setup_min -v h=$$hold_min -v sl=$$slew_max -v c=$$cap_max \
+	    'NR == 1 { print; next } { $$2 = s; $$3 = h; $$5 = sl; $$6 = c; print }' \
 	    $(JWF_STA_TABLE) > $$d/at_limits.txt; \
 	$(JWF_STA_VERDICT) $$d/at_limits.txt > /dev/null || { echo "block-sta self-test: a table at the limits fails" >&2; exit 1; }; \
-	corners=$$(awk 'NR > 1 { print NR }' $(JWF_STA_TABLE)); \
-	for row in $$corners; do for col in 2 3 5 6; do \
-	    awk -v r=$$row -v c=$$col -v s=$$1 -v h=$$2 -v sl=$$3 -v cp=$$4 'NR == r { \
+	for row in $$(awk 'NR > 1 { print NR }' $(JWF_STA_TABLE)); do for col in 2 3 5 6; do \
+	    awk -v r=$$row -v c=$$col -v s=$$setup_min -v h=$$hold_min -v sl=$$slew_max -v cp=$$cap_max 'NR == r { \
 	        if (c == 2) $$c = s - 0.001; else if (c == 3) $$c = h - 0.001; \
 	        else if (c == 5) $$c = sl + 1; else $$c = cp + 1 } { print }' \
 	        $(JWF_STA_TABLE) > $$d/r$${row}c$${col}.txt; \
@@ -197,6 +199,29 @@ jwf-sta-selftest:
 	        echo "block-sta self-test: line $$row column $$col just past its limit passes" >&2; exit 1; fi; \
 	    n=$$((n + 1)); done; done; \
 	echo "block-sta self-test: $$n tables with one term just past its limit at one corner fail, the table at the limits passes"
+
+# flow/sta.tcl's per-corner counts can see a violation at one corner alone: the same block and
+# extraction timed with the Liberty files' limits cut at one corner each (the second file's
+# max_capacitance 0.1 -> 0.001 pF, the third's max_transition 3 -> 0.01 ns) must count
+# capacitance violations at the second corner alone and slew violations at the third alone.
+.PHONY: jwf-sta-count-selftest
+jwf-sta-count-selftest:
+	@d=$(JWF_BLOCK)/sta_counts; rm -rf $$d; mkdir -p $$d/lib; \
+	set -- $(sort $(JWF_LIBS_STA)); [ $$# -ge 3 ] || { echo "sta count self-test: fewer than 3 corners" >&2; exit 1; }; \
+	cp $$1 $$d/lib/; sed 's/max_capacitance : 0.1;/max_capacitance : 0.001;/' $$2 > $$d/lib/$$(basename $$2); \
+	sed 's/max_transition : 3;/max_transition : 0.01;/' $$3 > $$d/lib/$$(basename $$3); \
+	for f in $$2 $$3; do if cmp -s $$f $$d/lib/$$(basename $$f); then \
+	    echo "sta count self-test: $$f has no limit to cut" >&2; exit 1; fi; done; \
+	$(JWF_ENV) STA_LIBS="$$(ls $$d/lib/*.lib)" NETLIST=$(JWF_BLOCK)/jw_key_bank.v SPEF_DIR=$(JWF_BLOCK) \
+	    STA_OUT=$$d/sta.txt sta -no_init -exit flow/sta.tcl > $$d/sta.log 2>&1 \
+	    || { tail -5 $$d/sta.log; echo "sta count self-test: flow/sta.tcl failed" >&2; exit 1; }; \
+	awk 'NR == 1 { next } { want_slew = (NR == 4); want_cap = (NR == 3) } \
+	    (want_slew != ($$5 > 0)) || (want_cap != ($$6 > 0)) { bad = 1; print "sta count self-test: " $$1 \
+	        ": " $$5 " slew and " $$6 " capacitance violations counted, expected " \
+	        (want_slew ? "slew" : "no slew") " and " (want_cap ? "capacitance" : "no capacitance") } \
+	    END { if (NR != 4) { bad = 1; print "sta count self-test: " NR - 1 " corners, not 3" } exit bad }' $$d/sta.txt >&2 \
+	    || exit 1; \
+	echo "sta count self-test: $$(awk 'NR == 3 { c = $$6 } NR == 4 { s = $$5 } END { print c " capacitance violations at the second corner alone, " s " slew violations at the third alone" }' $$d/sta.txt)"
 
 block: $(JWF_BLOCK)/route_checks.ok $(JWF_BLOCK)/drc.ok $(JWF_BLOCK)/lvs.ok $(JWF_BLOCK)/sta.txt \
        $(JWF_BLOCK)/layer_rc_fit.txt

@@ -51,28 +51,27 @@ def routing_layers(log, layers):
 
 
 def global_route(log):
-    """(routing layers, [(layer, resource, demand, overflow)], [(layer, verdict, ok)]): every
-    routing layer of the block must have resource and no overflow; a layer outside them gets
-    verdict None (not checked) when it has no resource, demand or overflow, a failure when it
+    """(routing layers, [(layer, resource, demand, overflow)], [(layer, check, value, ok)]):
+    every routing layer of the block must have resource and no overflow; a layer outside them
+    gets ok None (not checked) when it has no resource, demand or overflow, a failure when it
     has."""
     rows = congestion(log)
     used = routing_layers(log, [r[0] for r in rows])
     verdicts = []
     for layer, resource, demand, over in rows:
-        if layer in used:
-            if resource == 0:
-                verdicts.append((layer, "global-route resource: 0 on a routing layer of the block",
-                                 False))
-            else:
-                verdicts.append((layer, f"global-route overflow: {over} (resource {resource}, "
-                                        f"demand {demand})", over == 0))
+        if layer in used and resource == 0:
+            verdicts.append((layer, "global-route resource", "0 on a routing layer of the block",
+                             False))
+        elif layer in used:
+            verdicts.append((layer, "global-route overflow",
+                             f"{over} (resource {resource}, demand {demand})", over == 0))
         elif resource or demand or over:
-            verdicts.append((layer, f"global routing: resource {resource}, demand {demand}, "
-                                    f"overflow {over} on a layer that is not a routing layer of "
-                                    "the block", False))
+            verdicts.append((layer, "global routing", f"resource {resource}, demand {demand}, "
+                             f"overflow {over} on a layer that is not a routing layer of the "
+                             "block", False))
         else:
-            verdicts.append((layer, "no global-routing resource (not a routing layer of the "
-                                    "block): not checked", None))
+            verdicts.append((layer, "no global-routing resource",
+                             "not a routing layer of the block: not checked", None))
     return used, rows, verdicts
 
 
@@ -112,11 +111,10 @@ def main():
     try:
         used, _, verdicts = global_route(log)
         print("route-checks: layers that carry global routing: %s to %s" % (used[0], used[-1]))
-        for layer, text, ok in verdicts:
+        for layer, name, value, ok in verdicts:
             if ok is None:
-                print(f"route-checks: {layer}: {text}")
+                print(f"route-checks: {layer}: {name} ({value})")
             else:
-                name, _, value = text.partition(": ")
                 check(f"{layer} {name}", ok, value)
         no_ap, macro_no_ap, pins = pin_access(log)
         check("pins without access point", no_ap == 0 and macro_no_ap == 0,

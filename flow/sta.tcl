@@ -26,10 +26,11 @@ foreach c $corners {
 }
 set_propagated_clock [all_clocks]
 
-# max slew and max capacitance violators of one corner (sta::max_*_violation_count count the
-# pins that violate at any corner)
+# max slew or max capacitance violators of one corner, reported to the log and counted
+# (sta::max_*_violation_count count the pins that violate at any corner)
 proc violators {corner check} {
     with_output_to_variable text "report_check_types -corner $corner -$check -violators"
+    puts $text
     return [regexp -all -line {\(VIOLATED\)\s*$} $text]
 }
 
@@ -42,7 +43,6 @@ foreach c $corners {
     puts "=== corner $c"
     report_checks -corner $c -path_delay max -fields {slew cap fanout} -digits 3
     report_checks -corner $c -path_delay min -digits 3
-    report_check_types -corner $c -max_slew -max_capacitance -violators
     # Edge-triggered endpoints alone: the seal latch borrows time and reports slack 0, so
     # the period the block closes at follows from the flops' setup slack.
     set flop_wns 1e9

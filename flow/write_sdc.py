@@ -97,13 +97,12 @@ def lines(S, path):
 
 
 def extraction_pairs(S):
-    """[(Liberty corner name, extraction corner, rules file, spec line)] for every built corner
-    of section 4, from the extraction table of section 8 (a built corner without a row is an
+    """[(Liberty corner name, extraction corner, rules file)] for every built corner of
+    section 4, from the extraction table of section 8 (a built corner without a row is an
     error of signoff/spec.py)."""
     rows = S.extraction()
     return sorted((os.path.splitext(c["liberty"])[0], rows[c["name"]]["extraction"],
-                   rows[c["name"]]["rules"], rows[c["name"]]["_line"])
-                  for c in S.corners("built"))
+                   rows[c["name"]]["rules"]) for c in S.corners("built"))
 
 
 def extraction_lines(S):
@@ -115,7 +114,7 @@ def extraction_lines(S):
         "# libs.tech/librelane/openrcx}: each corner is timed on its own extraction.",
         "set jw_extraction [dict create]",
     )]
-    for lib, ext, rules, _ in extraction_pairs(S):
+    for lib, ext, rules in extraction_pairs(S):
         out.append(("dict set jw_extraction %s {%s %s}" % (lib, ext, rules), ["extraction " + ext]))
     return out
 

@@ -120,7 +120,8 @@ def problems(r):
     if isinstance(r["overflow"], str):
         p.append(r["overflow"])
     else:
-        p += [f"{layer} {text}" for layer, text, ok in r["overflow"][2] if ok is False]
+        p += [f"{layer} {name}: {value}" for layer, name, value, ok in r["overflow"][2]
+              if ok is False]
     if isinstance(r["pin_access"], str):
         p.append(r["pin_access"])
     elif r["pin_access"][0] or r["pin_access"][1]:

@@ -863,7 +863,7 @@ def check_flow(S, files, rep):
     short = rel(files.extraction_tcl)
     pairs = None
     with rep.check(f"{short}: equals a regeneration by `make sdc`") as c:
-        pairs = {lib: (ext, rules) for lib, ext, rules, _ in write_sdc.extraction_pairs(S)}
+        pairs = {lib: (ext, rules) for lib, ext, rules in write_sdc.extraction_pairs(S)}
         for ln, keys, have, want in write_sdc.compare(S, write_sdc.EXTRACTION, files.extraction_tcl):
             c.fail(files.extraction_tcl, ln, ", ".join(keys) or "header",
                    "differs from `make sdc`: '%s', regenerated '%s'" % (have, want))

@@ -319,7 +319,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
 | route-log | a detailed-route violation, an overflow on a routing layer, demand on a layer without routing resource, a routing layer without resource, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
-| block-sta | setup or hold WNS 1 ps under its minimum, or one max slew or max capacitance violation, at one corner of the block's timing table | make block | jwf-sta-selftest (flow/flow.mk) | built |
+| block-sta | setup or hold WNS 1 ps under its minimum, or one max slew or max capacitance violation, at one corner of the block's timing table; one corner's Liberty capacitance or slew limit cut, which that corner alone must count | make block | jwf-sta-selftest, jwf-sta-count-selftest (flow/flow.mk) | built |
 | spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 (a derate 0.01 either side, missing, partial or overridden included) | make test-spec | tests/spec/test_spec.py | built |
 | block-parasitics | a corner extracted with another corner's rules or by a wire estimate, a corner timed on another corner's SPEF, a derate set or unset outside the SDC | make test-spec | tests/spec/compare.py (flow/rcx.tcl, flow/sta.tcl run against recording stand-ins) | built |
 | unmet-catalogue | a planned cell marked built, a built one marked planned, a corner off its Liberty file | make test-unmet | signoff/unmet.py | built |
