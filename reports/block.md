@@ -19,7 +19,7 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`; 
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
 | clock period (specification section 8) | 80.00 ns |
-| `make block` wall time | 1824 s |
+| `make block` wall time | 2149 s |
 
 Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 48, jw_buf_2 690, jw_buf_4 30, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 21, jw_inv_2 6, jw_inv_4 1, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 4, jw_nor2_2 1, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 64, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 126, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
 
@@ -28,7 +28,7 @@ Fill: jw_fill_1 474, jw_fill_2 419, jw_fill_4 6421
 Route checks (`flow/route_checks.py`):
 
 - route-checks: layers that carry global routing: Metal2 to Metal5
-- route-checks: Metal1: no global-routing resource (not a routing layer of the block): not checked
+- route-checks: Metal1: no global-routing resource (not a routing layer of the block: not checked)
 - route-checks: Metal2 global-route overflow: 0 (resource 43094, demand 2383) -> ok
 - route-checks: Metal3 global-route overflow: 0 (resource 84652, demand 5590) -> ok
 - route-checks: Metal4 global-route overflow: 0 (resource 69452, demand 1592) -> ok
@@ -67,9 +67,9 @@ The block drives 2 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell a
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.361; tapcell 0.485; pdn 0.503; global_placement 1.025; detailed_placement 72.693; repair_design 75.803; cts 78.629; global_route 148.734; detailed_route 161.609; fill 917.863; write 918.575; done 919.793;
+floorplan 0.237; tapcell 0.336; pdn 0.338; global_placement 0.776; detailed_placement 71.656; repair_design 74.626; cts 78.177; global_route 145.185; detailed_route 165.638; fill 1086.762; write 1087.354; done 1088.337;
 
-kit DRC: 409 s. 
-kit LVS: 143 s. 
+kit DRC: 607 s. 
+kit LVS: 221 s. 
 
 

@@ -46,23 +46,23 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci   771 s] check-cell: 265 s wall, 50 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci   786 s] check-cell: 279 s wall, 53 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci   810 s] check-cell: 304 s wall, 57 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1100 s] check-cell: 327 s wall, 62 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1023 s] check-cell: 236 s wall, 41 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1037 s] check-cell: 225 s wall, 41 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci   731 s] check-cell: 266 s wall, 49 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci   708 s] check-cell: 243 s wall, 46 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci   766 s] check-cell: 301 s wall, 57 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1085 s] check-cell: 375 s wall, 72 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1012 s] check-cell: 279 s wall, 51 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1042 s] check-cell: 274 s wall, 51 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
-| check-lib | jw_a21oi_1 | yes | [ci  1123 s] check-lib: 84 s wall, 31 s CPU |
-| check-lib | jw_dfrbp_1 | yes | [ci  1128 s] check-lib: 82 s wall, 31 s CPU |
-| check-lib | jw_pdff_1 | yes | [ci  1178 s] check-lib: 76 s wall, 27 s CPU |
-| check-tamper | jw_pdlat_1 | yes | [ci  1208 s] check-tamper: 80 s wall, 32 s CPU |
-| check-tamper | jw_pdff_1 | yes | [ci  1352 s] check-tamper: 220 s wall, 97 s CPU |
-| check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  1357 s] check-cell: 156 s wall, 39 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  1360 s] check-cell: 151 s wall, 39 s CPU |
+| check-lib | jw_a21oi_1 | yes | [ci  1126 s] check-lib: 92 s wall, 33 s CPU |
+| check-lib | jw_dfrbp_1 | yes | [ci  1136 s] check-lib: 92 s wall, 35 s CPU |
+| check-lib | jw_pdff_1 | yes | [ci  1180 s] check-lib: 93 s wall, 36 s CPU |
+| check-tamper | jw_pdlat_1 | yes | [ci  1253 s] check-tamper: 122 s wall, 47 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1427 s] check-tamper: 285 s wall, 127 s CPU |
+| check-tamper | jw_pclkbuf_1 | yes | [ci  1215 s] check-tamper: 30 s wall, 12 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1416 s] check-cell: 200 s wall, 54 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  1448 s] check-cell: 193 s wall, 55 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
