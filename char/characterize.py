@@ -17,19 +17,18 @@ Results: build/char/<corner>.json (read by char/liberty.py); per-cell cache
 build/char/cache/<cell>.<corner>.<hash>.json, the hash covering the netlist
 file, the bench parameters, the corner and this code.
 
-Conventions (written into the Liberty header by liberty.py):
-  delay        50 % input -> 50 % output
-  transition   20 % -> 80 % (rise) / 80 % -> 20 % (fall), slew derate 1.0;
-               inputs are linear ramps, full swing = slew / 0.6
-  internal energy: VDD supply energy of the transition minus C_load*VDD^2 for
-               a rising output and minus leakage over the window; energy of
-               the clock/enable edge with no output change is subtracted from
-               sequential clock->output arcs and given to the clock pin
-  constraints  setup / recovery / flop hold: the output must reach its new
-               value with at most 10 % clock->Q (latch: D->Q) push-out and
-               keep it; latch hold / removal: the output must stay within
-               10 % VDD of its value; found by multi-point bisection
-  units        ns, pF, pJ, nW
+Conventions: those of docs/specification.md section 5, read through signoff/spec.py (the
+indices, thresholds and limits are not restated here; liberty.py writes them into the
+Liberty header, each citing section 5):
+  delay, transition   delay_threshold, slew_lower_threshold / slew_upper_threshold,
+                      slew_derate; inputs are linear ramps, full swing = slew / (upper - lower)
+  internal energy     internal_power_rule (CellChar.comb_arc, clk_to_q, clear_to_q)
+  leakage             leakage_rule, leakage_converged (CellChar.solve_leakage)
+  pin capacitance     pin_capacitance_rule, capacitance_slew (CellChar.pin_caps)
+  constraints         constraint_pushout, constraint_glitch (CellChar.constraints, search)
+  minimum pulse width min_pulse_width_rule
+  max_capacitance     max_capacitance_rule (liberty.py, from the transition tables)
+  units               ns, pF, pJ; leakage in nW here (pW in the Liberty)
 """
 
 import argparse
@@ -51,6 +50,8 @@ import cells as C  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
+sys.path.insert(0, os.path.join(ROOT, "signoff"))
+import spec  # noqa: E402
 
 CORNERS = {
     "typ": dict(model="mos_tt", vdd=3.30, temp=25.0, tag="typ_3p30V_25C",
@@ -61,19 +62,38 @@ CORNERS = {
                  process=1.0),
 }
 
+# The conventions and indices of specification section 5 (docs/specification.md), read
+# through signoff/spec.py; the characterizer's own method constants follow.
+SPEC = spec.load()
+_SLEWS = SPEC.numbers("slew_index")
 BENCH = dict(
-    slews=[0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.0],      # ns, 20-80 %
-    loads=[0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.1],  # pF
-    delay_th=0.5, slew_lo=0.2, slew_hi=0.8,
-    cons_idx=[0, 3, 6],          # constraint tables: 3x3 slews
-    mpw_slew_idx=0,
-    cap_slew_idx=3,              # slew of the pin-capacitance measurement
-    pushout=0.10, glitch=0.10, settle=0.02,
+    slews=_SLEWS,                                    # ns, 20-80 % (slew_index)
+    loads=SPEC.numbers("load_index"),                # pF (load_index)
+    delay_th=SPEC.number("delay_threshold") / 100,
+    slew_lo=SPEC.number("slew_lower_threshold") / 100,
+    slew_hi=SPEC.number("slew_upper_threshold") / 100,
+    cons_idx=[_SLEWS.index(x) for x in SPEC.numbers("constraint_index")],
+    mpw_slew_idx=0,              # min_pulse_width_rule: the first slew index
+    cap_slew_idx=_SLEWS.index(SPEC.number("capacitance_slew")),
+    pushout=SPEC.number("constraint_pushout") / 100,
+    glitch=SPEC.number("constraint_glitch") / 100,
+    settle=0.02,
     search_resolution=0.01,      # ns
     search_window=0.05,          # ns, first bracket around the previous point
+    # push-out searches: bisection to 1 ps or 0.1 % of the value, at most 40 halvings
+    bisect_abs=0.001, bisect_rel=0.001, bisect_max=40,
+    # flop hold: D holds the value to capture for hold_settle x (search range + 3 ramps)
+    # before the clock edge (a ratioed storage node settles slowly)
+    hold_settle=4.0,
     search_reltol=1e-4,          # pass/fail decisions need less than tables
-    leak_tail=1e8,               # ns (0.1 s): internal stack nodes settle slowly
-    half_period=20.0,            # ns, doubled on demand until settled
+    # leakage: the DC operating point of each state at these tolerances, then again at
+    # 10x smaller ones (specification section 5, leakage_rule and leakage_converged)
+    # abstol [A] = gmin [S] of the first solution, tried in turn until the two agree; the
+    # second is 10x smaller
+    leak_tol=(1e-15, 1e-16, 1e-17, 1e-18, 1e-19, 1e-20),
+    leak_powerup=100.0,          # ns, combinational leakage states from 0 V (uic)
+    half_period=20.0,            # ns, doubled on demand until settled and converged
+    window_doublings=6,
     tmax_div=20,                 # max time step = half period / tmax_div
     # a failed run is run again with more Newton iterations for its (initial) operating
     # point (ngspice's itl1, default 100: a flop's bistable operating point converges, or
@@ -92,6 +112,9 @@ LOADS = BENCH["loads"]
 RAMP = 1.0 / (BENCH["slew_hi"] - BENCH["slew_lo"])
 DM = max(SLEWS) * RAMP / 2       # half of the longest input ramp
 CLEAR_INIT = 4.0                  # ns, see CellChar.clear_init
+# table points at which a bench's measurements must converge before its whole table runs
+# (CellChar.with_settle): a short edge into a small load, a slow edge into a large one
+PROBE_POINTS = ((3, 0), (5, 5))
 CODE_FILES = ("characterize.py", "spice.py", "cells.py")
 
 
@@ -102,6 +125,30 @@ def log(msg):
     # one write per line: cells log from several threads
     sys.stdout.write(msg + "\n")
     sys.stdout.flush()
+
+
+def window_moved(a, b, path=""):
+    """The first measurement of bench result a that b does not repeat within
+    window_converged (specification section 5), or by 1 ps / energy_floor, else None."""
+    if isinstance(a, dict):
+        for k in a:
+            m = window_moved(a[k], b[k], f"{path}/{k}")
+            if m:
+                return m
+        return None
+    if isinstance(a, (list, tuple)):
+        for k, (x, y) in enumerate(zip(a, b)):
+            m = window_moved(x, y, f"{path}[{k}]")
+            if m:
+                return m
+        return None
+    if not isinstance(a, float) or np.isnan(a) or np.isnan(b):
+        return None
+    floor = SPEC.number("energy_floor") if "power" in path else 1e-3
+    rel = SPEC.number("window_converged") / 100
+    if abs(a - b) > max(rel * abs(b), floor):
+        return f"{path.lstrip('/')} {a:.5g} -> {b:.5g}"
+    return None
 
 
 class CharError(Exception):
@@ -150,9 +197,16 @@ class Wave:
 
 
 class Deck:
-    def __init__(self, ch, title, reltol=None, method=None, abstol=None):
+    def __init__(self, ch, title, reltol=None, method=None, abstol=None, gmin=None,
+                 chgtol=None, subckt=None, nodeset=None, uic=False, vss_source=False):
+        self.uic = uic
+        self.vss_source = vss_source     # VSS through a 0 V source (its current is saved)
+        self.subckt = subckt or ch.subckt
+        self.nodeset = nodeset or {}     # {node: V} of an operating point's first iterations
         self.method = method or BENCH["method"]
         self.abstol = abstol
+        self.gmin = gmin
+        self.chgtol = chgtol
         self.ch = ch
         self.title = title
         self.insts = []
@@ -176,16 +230,18 @@ class Deck:
         operating point. The deck's lines and its Result use the same value."""
         return self.ch.clear_init if tstop is not None else 0.0
 
-    def lines(self, tstop=None, tmax=None, only=None, itl1=None):
+    def lines(self, tstop=None, tmax=None, only=None, itl1=None, save_all=False):
         ch = self.ch
         L = [f"* {ch.cell} {self.title}",
              f".include {ch.models}",
              f".temp {ch.corner['temp']}",
              f".options reltol={self.reltol} trtol={BENCH['trtol']}" +
              (f" method={self.method}" if self.method else "") +
-             (f" abstol={self.abstol}" if self.abstol else "") +
+             (f" abstol={self.abstol:g}" if self.abstol else "") +
+             (f" gmin={self.gmin:g}" if self.gmin else "") +
+             (f" chgtol={self.chgtol:g}" if self.chgtol else "") +
              (f" itl1={itl1}" if itl1 else ""),
-             ch.subckt]
+             self.subckt]
         saves = []
         init = self.clear_lead(tstop)
         for ins in self.insts:
@@ -194,6 +250,9 @@ class Deck:
                 continue
             L.append(f"vdd{k} vdd{k} 0 {ch.vdd}")
             saves.append(f"vdd{k}#branch")
+            if self.vss_source:
+                L.append(f"vss{k} vss{k} 0 0")
+                saves.append(f"vss{k}#branch")
             for p, wv in ins["waves"].items():
                 if init:
                     wv = wv.delayed(init, hold=0.0 if p == ch.clear_pin else None)
@@ -210,17 +269,21 @@ class Deck:
                 if u == "VDD":
                     nodes.append(f"vdd{k}")
                 elif u == "VSS":
-                    nodes.append("0")
+                    nodes.append(f"vss{k}" if self.vss_source else "0")
                 else:
                     nodes.append(f"i{k}_{ch.canon[u].lower()}")
             L.append(f"x{k} " + " ".join(nodes) + f" {ch.cell}")
         for i in range(0, len(saves), 20):
             L.append(".save " + " ".join(saves[i:i + 20]))
+        if save_all:
+            L.append(".save all")
+        L += [f".nodeset v({n})={v:.12g}" for n, v in sorted(self.nodeset.items())]
         if tstop is None:
             L.append(".op")
         else:
             tstop += init
-            L.append(f".tran {tstop / 200:.6g}n {tstop:.9g}n 0 {tmax:.6g}n" + (" uic" if init else ""))
+            L.append(f".tran {tstop / 200:.6g}n {tstop:.9g}n 0 {tmax:.6g}n" +
+                     (" uic" if init or self.uic else ""))
         L.append(".end")
         return L
 
@@ -252,6 +315,9 @@ class Result:
 
     def i_vdd(self, k):          # current delivered by the supply (A)
         return -self.v[k][1][f"vdd{k}#branch"]
+
+    def i_vss(self, k):          # current returned through VSS (A)
+        return self.v[k][1][f"vss{k}#branch"]
 
     def i_in(self, k, p):        # current delivered by the input source (A)
         return -self.v[k][1][f"v{k}_{p.lower()}#branch"]
@@ -357,7 +423,7 @@ class CellChar:
             self.corner["model"], os.path.join(pool.rundir, f"hv_{self.corner['model']}.lib"))
 
     # -- running
-    def run(self, deck, tstop=None, H=None, quiet=False):
+    def run(self, deck, tstop=None, H=None, quiet=False, save_all=False, retry=True):
         """Operating point: one deck with every instance.  Transient: one
         run per instance, spread over the pool's sessions (instances do not
         share time points, which keeps quiet copies from being re-evaluated
@@ -376,15 +442,15 @@ class CellChar:
         res = Result(self.vdd, deck.clear_lead(tstop))
         itl1 = BENCH["retry_itl1"]
         if tstop is None:
-            job = self.pool.submit([deck.lines(), deck.lines(itl1=itl1)])
-            jobs = [(deck.insts, job, ["as given", f"itl1={itl1}"])]
+            job = self.pool.submit([deck.lines()] + ([deck.lines(itl1=itl1)] if retry else []))
+            jobs = [(deck.insts, job, ["as given", f"itl1={itl1}"][:1 + retry])]
         else:
             jobs = []
             tmax = H / BENCH["tmax_div"]
             for ins in deck.insts:
                 ts = ins.get("tend", tstop)
-                attempts = [deck.lines(ts, tmax, only=ins["k"])] + [
-                    deck.lines(ts, tmax / div, only=ins["k"], itl1=itl1)
+                attempts = [deck.lines(ts, tmax, only=ins["k"], save_all=save_all)] + [
+                    deck.lines(ts, tmax / div, only=ins["k"], itl1=itl1, save_all=save_all)
                     for div in BENCH["retry_step_div"]]
                 jobs.append(([ins], self.pool.submit(attempts, ts * 1e-9),
                              [f"max step {tmax:.4g} ns"] +
@@ -419,15 +485,26 @@ class CellChar:
             return list(ex.map(fn, items))
 
     def with_settle(self, fn, *args):
-        """Run a bench with a growing half period until all outputs settle."""
+        """Run a bench with a growing half period until all outputs settle and its
+        measurements converge: the bench at PROBE_POINTS with half periods H and 2 H must
+        agree within window_converged (specification section 5; 1 ps, energy_floor), since
+        the polymorphic cells' internal nodes recover for tens of ns after an edge and the
+        next edge's delay and energy depend on it.  Doublings are counted."""
         H = self.H0
-        for _ in range(5):
+        for _ in range(BENCH["window_doublings"]):
             try:
-                return fn(*args, H=H)
+                a = fn(*args, H=H, points=PROBE_POINTS)
+                b = fn(*args, H=2 * H, points=PROBE_POINTS)
+                moved = window_moved(a, b)
+                if not moved:
+                    return fn(*args, H=H)
+                why = f"{moved} moves from half period {H} to {2 * H} ns"
             except NotSettled as e:
-                log(f"    [{self.corner_name}] {self.cell}: {e}; half period {H} -> {2 * H} ns")
-                H *= 2
-        raise RuntimeError(f"{self.cell}: outputs never settle")
+                why = str(e)
+            log(f"    [{self.corner_name}] {self.cell}: {why}; half period {H} -> {2 * H} ns")
+            H *= 2
+        raise RuntimeError(f"{self.cell}: measurements never settle "
+                           f"({BENCH['window_doublings']} doublings of the half period)")
 
     # -- combinational arcs
     def sensitizing(self, pin, out, fixed=None, func=None):
@@ -443,8 +520,9 @@ class CellChar:
                 vecs.append((vals, f1))
         return vecs
 
-    def comb_arc(self, pin, out, vectors, H):
-        """Pin pulses 0->1->0 for every (vector, slew, load); returns the arc."""
+    def comb_arc(self, pin, out, vectors, H, points=None):
+        """Pin pulses 0->1->0 for every (vector, slew, load); returns the arc.  points: only
+        these (slew index, load index) pairs (the others stay NaN)."""
         d = Deck(self, f"arc {pin}->{out}")
         T1 = DM + 0.2
         T2 = T1 + H
@@ -452,6 +530,8 @@ class CellChar:
         for vi, (vals, f1) in enumerate(vectors):
             for i, s in enumerate(SLEWS):
                 for j, c in enumerate(LOADS):
+                    if points is not None and (i, j) not in points:
+                        continue
                     w = {p: v for p, v in vals.items()}
                     w[pin] = Wave(0).to(T1, self.vdd, s).to(T2, 0, s)
                     loads = {o: LOADS[0] for o in self.outputs}
@@ -463,7 +543,6 @@ class CellChar:
                ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                 "rise_power", "fall_power")}
         V = self.vdd
-        cap = {}
         for ins in d.insts:
             k, vi, i, j, f1 = ins["k"], ins["vi"], ins["i"], ins["j"], ins["f1"]
             c = ins["loads"][out]
@@ -484,34 +563,165 @@ class CellChar:
                 else:
                     tab["cell_fall"][vi, i, j], tab["fall_transition"][vi, i, j] = e
                     tab["fall_power"][vi, i, j] = energy * 1e12
-            if vi == 0 and i == BENCH["cap_slew_idx"] and j == 0:
-                qr = integrate(r.T(k), r.i_in(k, pin), T1 - dm, T2 - dm)
-                qf = -integrate(r.T(k), r.i_in(k, pin), T2 - dm, tstop)
-                cap = dict(rise=qr / V * 1e12, fall=qf / V * 1e12)
         senses = {f1 for _, f1 in vectors}
         sense = ("non_unate" if len(senses) == 2 else
                  "positive_unate" if 1 in senses else "negative_unate")
         arc = dict(related=pin, pin=out, type="combinational", sense=sense)
         for q, a in tab.items():
-            arc[q] = np.nanmax(a, axis=0).tolist()   # worst over vectors
-        return arc, cap
+            # worst over vectors (fmax: a point left out by with_settle's probe stays NaN)
+            arc[q] = np.fmax.reduce(a, axis=0).tolist()
+        return arc
 
     def leakage_op(self):
-        d = Deck(self, "leakage")
+        """Combinational / tie leakage: every input state, its inputs held from a power-up
+        from 0 V (uic) for BENCH['leak_powerup'] ns, whose node voltages at the end seed the
+        state's operating point (solve_leakage): an operating point alone can settle a
+        net that only leakage drives (a tie cell's gate node) on the wrong side."""
+        d = Deck(self, "leakage state", uic=True)
         for bits in itertools.product([0, 1], repeat=len(self.inputs)):
             vals = dict(zip(self.inputs, bits))
             d.add(vals, {}, vals=vals)
-        r = self.run(d)
-        out = []
+        T = BENCH["leak_powerup"]
+        r = self.run(d, T, T, save_all=True)
+        return self.solve_leakage([(ins["vals"], self.state_nodes(r, ins["k"]),
+                                    when_str(ins["vals"]), None) for ins in d.insts])
+
+    @staticmethod
+    def state_nodes(r, k):
+        """Node voltages of copy k at the end of a transient, named as in a one-copy deck."""
+        ns = {}
+        for name, v in r.v[k][1].items():
+            for pre, new in ((f"x{k}.", "x0."), (f"i{k}_", "i0_")):
+                if name.startswith(pre) and "#" not in name:
+                    ns[new + name[len(pre):]] = float(v[-1])
+        return ns
+
+    def solve_leakage(self, states):
+        """Leakage per state (specification section 5 leakage_rule): static power drawn from
+        VDD and from the inputs held at 1, from the DC operating point of the state, read
+        where the current returns (the 0 V sources: VSS and the inputs at 0).  Each state is
+        solved twice, the second with abstol and gmin 10x smaller, at the tolerances of
+        BENCH['leak_tol'] in turn until the two agree within leakage_converged at a positive
+        power (a floating net, a tie cell's gate node, can stop Newton early at a loose
+        tolerance, and a tight one can fail to converge where the looser one agrees); if
+        none does, the characterization stops naming cell, corner and state.  The DC solve
+        runs on the netlist with its resistors shorted (spice.short_resistors: they carry
+        only leakage, and their 1 mOhm values otherwise quantize the solved supply current
+        at ulp(VDD) / R, about 0.4 pA).  states: [(input values, nodeset, when, (output,
+        value) the state must hold or None)]; the nodeset (the node voltages of the
+        transient that wrote the state) seeds the operating point.  Returns [{when, power
+        (nW), power_check (nW, the second solution), abstol}]."""
+        V = self.vdd
+        sub = spice.short_resistors(self.subckt)
+        nodes = set()
+        for line in sub.lower().split("\n"):
+            t = line.split()
+            if t and not t[0].startswith("."):
+                nodes |= {x for x in t[1:] if "=" not in x}
+        states = [(vals, {n: v for n, v in ns.items()
+                          if n.startswith("i0_") or n[3:] in nodes}, when, hold)
+                  for vals, ns, when, hold in states]
+        tol_c = SPEC.number("leakage_converged") / 100
+        levels = BENCH["leak_tol"]
+
+        def solve(st, tol):
+            vals, ns, when, hold = st
+            d = Deck(self, f"leakage {when} tol {tol:g}", abstol=tol, gmin=tol, subckt=sub,
+                     nodeset=ns, vss_source=True)
+            d.add(vals, {}, vals=vals)
+            try:
+                r = self.run(d, quiet=True, retry=False)
+            except CharError:
+                return None                    # no operating point at this tolerance
+            # read where the current returns, at the 0 V sources (VSS, the inputs at 0): by
+            # KCL the current drawn from VDD and the inputs at 1, and it keeps its digits
+            # there (a current read at VDD is a difference of voltages near VDD)
+            p = V * float(r.i_vss(0)[0])
+            for pin, b in vals.items():
+                if not b:
+                    p -= V * float(r.i_in(0, pin)[0])
+            if hold and abs(float(r.node(0, hold[0])[0]) - hold[1] * V) > BENCH["settle"] * V:
+                return None                    # left the stored state
+            return p
+
+        def one(st):
+            where = f"{self.cell} [{self.corner_name}] leakage state {st[2]}"
+            tried = []
+            for tol in levels:
+                p1 = solve(st, tol)
+                p2 = solve(st, tol / 10) if p1 is not None else None
+                tried.append(f"{tol:g}: " + ", ".join("no solution" if x is None else
+                                                      f"{x * 1e12:.4g} pW" for x in (p1, p2)))
+                if p1 is None or p2 is None or p1 <= 0 or p2 <= 0:
+                    continue
+                if abs(p1 - p2) <= tol_c * max(p1, p2):
+                    return dict(when=st[2], power=p1 * 1e9, power_check=p2 * 1e9, abstol=tol)
+            raise CharError(f"{where}: no two solutions with abstol and gmin 10x apart agree "
+                            f"within {tol_c * 100:g} % at a positive power ({'; '.join(tried)})")
+
+        return self.map(one, states)
+
+    def pin_caps(self, H):
+        """Input capacitances (specification section 5, pin_capacitance_rule): the charge the
+        input source delivers over its edge / VDD, at capacitance_slew, every output at the
+        first load index, with the other inputs (and, sequential, the stored value) in every
+        state; rise and fall each the largest over the states.  A sequential state is written
+        as for the leakage (capture the stored value, then the other inputs move to theirs);
+        the pin then pulses away from its idle level and back (an active-low clear: 1 -> 0 ->
+        1).  Returns {pin: {rise, fall}} in pF."""
+        V = self.vdd
+        s = SLEWS[BENCH["cap_slew_idx"]]
+        dm = s * RAMP / 2
+        sm = SLEWS[3]
+        t0 = DM + 0.2
+        loads = {o: LOADS[0] for o in self.outputs}
+        seq = self.kind in ("flop", "latch")
+        d = Deck(self, "pin capacitance")
+        for p in self.inputs:
+            others = [x for x in self.inputs if x != p]
+            for bits in itertools.product([0, 1], repeat=len(others) + seq):
+                vals = dict(zip(others, bits))
+                if not seq:
+                    T1 = t0
+                    w = dict(vals)
+                    w[p] = Wave(0).to(T1, V, s).to(T1 + H, 0, s)
+                    d.add(w, loads, pin=p, T1=T1, idle=0, tend=T1 + 2 * H)
+                    continue
+                clk, dpin, clr, q, qn = self.seq_roles()
+                qv = bits[-1]
+                cv, dv, rv = vals.get(clk, 0), vals.get(dpin, 0), vals.get(clr, 1)
+                if clr and rv == 0 and qv == 1:
+                    continue                   # cleared: no stored 1
+                if self.kind == "latch" and p == dpin and cv == 1 and qv == 1:
+                    continue                   # transparent: Q follows D (from 0)
+                # write qv (clock pulse, D = qv, clear released), then the other inputs
+                w = {clk: Wave(0).to(t0, V, sm).to(t0 + H, 0, sm), dpin: Wave(V * qv)}
+                if clr:
+                    w[clr] = Wave(V)
+                t = t0 + H + DM + 0.2
+                if p != clk and cv:
+                    w[clk].to(t, V, sm)
+                t += H / 2
+                if dv != qv:                   # the pin itself idles at 0
+                    w[dpin].to(t, V * dv, sm)
+                t += H / 2
+                if clr and p != clr and rv == 0:
+                    w[clr].to(t, 0, sm)
+                T1 = t + H
+                idle = 1 if p == clr else 0
+                w[p].to(T1, V * (1 - idle), s).to(T1 + H, V * idle, s)
+                d.add(w, loads, pin=p, T1=T1, idle=idle, tend=T1 + 2 * H)
+        r = self.run(d, max(ins["tend"] for ins in d.insts), H)
+        caps = {}
         for ins in d.insts:
-            k = ins["k"]
-            p = self.vdd * float(r.i_vdd(k)[0])
-            for pin, b in ins["vals"].items():
-                if b:
-                    p += self.vdd * float(r.i_in(k, pin)[0])
-            # numerical noise (gmin) can leave a tiny negative total
-            out.append(dict(when=when_str(ins["vals"]), power=max(p, 0.0) * 1e9))
-        return out
+            k, p, T1 = ins["k"], ins["pin"], ins["T1"]
+            q1 = integrate(r.T(k), r.i_in(k, p), T1 - dm, T1 + H - dm)
+            q2 = integrate(r.T(k), r.i_in(k, p), T1 + H - dm, ins["tend"])
+            qr, qf = (q2, -q1) if ins["idle"] else (q1, -q2)
+            c = caps.setdefault(p, dict(rise=-np.inf, fall=-np.inf))
+            c["rise"] = max(c["rise"], qr / V * 1e12)
+            c["fall"] = max(c["fall"], qf / V * 1e12)
+        return {p: caps[p] for p in self.inputs}
 
     # -- sequential helpers
     def seq_roles(self):
@@ -523,7 +733,7 @@ class CellChar:
         qn = self.canon[inf["qn"].upper()] if inf.get("qn") else None
         return clk, dpin, clr, q, qn
 
-    def clk_to_q(self, H):
+    def clk_to_q(self, H, points=None):
         """CLK/GATE rising -> Q tables (flop and latch share the stimulus).
 
         edge 0: D=0 -> Q=0 (init); D rises in the low phase; edge 1: Q rises;
@@ -539,6 +749,8 @@ class CellChar:
         for o in outs:
             for i, s in enumerate(SLEWS):
                 for j, c in enumerate(LOADS):
+                    if points is not None and (i, j) not in points:
+                        continue
                     full = o == q and j == 0
                     w = Wave(0)
                     for t in tc[:4 if full else 3]:
@@ -559,7 +771,6 @@ class CellChar:
                        ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
                         "rise_power", "fall_power")}
         pin_power = dict(rise=[0.0] * n, fall=[0.0] * n)
-        caps = {}
         qv = {0: 0, 1: 1, 2: 0, 3: 0}           # Q after clock edge k
         for ins in d.insts:
             k, o, i, j = ins["k"], ins["o"], ins["i"], ins["j"]
@@ -590,14 +801,6 @@ class CellChar:
             if ins["full"]:
                 pin_power["rise"][i] = en(tc[3] - dm, tc[3] + H - dm) * 1e12
                 pin_power["fall"][i] = en(tc[3] + H - dm, tc[3] + 2 * H - dm) * 1e12
-            if ins["full"] and i == BENCH["cap_slew_idx"]:
-                qr = integrate(r.T(k), r.i_in(k, clk), tc[3] - dm, tc[3] + H - dm)
-                qf = -integrate(r.T(k), r.i_in(k, clk), tc[3] + H - dm, tc[3] + 2 * H - dm)
-                caps[clk] = dict(rise=qr / V * 1e12, fall=qf / V * 1e12)
-                dmD = sD * RAMP / 2
-                qr = integrate(r.T(k), r.i_in(k, dpin), tc[0] + 1.5 * H - dmD, tc[1] - dm)
-                qf = -integrate(r.T(k), r.i_in(k, dpin), tc[1] + 1.5 * H - dmD, tc[2] - dm)
-                caps[dpin] = dict(rise=qr / V * 1e12, fall=qf / V * 1e12)
         # the clock-edge energy without output change is the clock pin's;
         # take it out of the clock->output arc energy (same slew)
         for key in ("rise_power", "fall_power"):
@@ -610,10 +813,13 @@ class CellChar:
                     continue
                 a[x] = tab.tolist()
             out.append(a)
-        return out, dict(pin=clk, rise=pin_power["rise"], fall=pin_power["fall"]), caps
+        return out, dict(pin=clk, rise=pin_power["rise"], fall=pin_power["fall"])
 
-    def clear_to_q(self, H):
-        """RESET_B falling -> Q falls / Q_N rises."""
+    def clear_to_q(self, H, points=None):
+        """RESET_B falling -> Q falls / Q_N rises; RESET_B rising (no output change) at tr + H.
+        The copies of Q at the first load index (`full`) also give the pin's own energies
+        (internal_power_rule): the rise at tr + H and a second fall at tr + 2 H with Q
+        already 0 (no output change), which is taken out of the clear arc's energy."""
         clk, dpin, clr, q, qn = self.seq_roles()
         V = self.vdd
         sm = SLEWS[3]
@@ -625,24 +831,32 @@ class CellChar:
         for o in outs:
             for i, s in enumerate(SLEWS):
                 for j, c in enumerate(LOADS):
-                    waves = {clk: Wave(0).to(t0, V, sm).to(t0 + H, 0, sm), dpin: 1,
-                             clr: Wave(V).to(tr, 0, s).to(tr + H, V, s)}
+                    if points is not None and (i, j) not in points:
+                        continue
+                    full = o == q and j == 0
+                    cw = Wave(V).to(tr, 0, s).to(tr + H, V, s)
+                    if full:
+                        cw.to(tr + 2 * H, 0, s)
+                    waves = {clk: Wave(0).to(t0, V, sm).to(t0 + H, 0, sm), dpin: 1, clr: cw}
                     loads = {x: LOADS[0] for x in outs}
                     loads[o] = c
-                    d.add(waves, loads, o=o, i=i, j=j)
-        r = self.run(d, tstop, H)
+                    d.add(waves, loads, o=o, i=i, j=j, full=full,
+                          tend=tr + 3 * H if full else tstop)
+        r = self.run(d, tr + 3 * H, H)
         n = len(SLEWS)
         tabs = {o: {} for o in outs}
         pin_power = dict(rise=[0.0] * n, fall=[0.0] * n)
-        caps = {}
         for o in outs:
             for x in ("cell", "transition", "power"):
                 tabs[o][x] = np.full((n, n), np.nan)
         for ins in d.insts:
             k, o, i, j = ins["k"], ins["o"], ins["i"], ins["j"]
             dm = SLEWS[i] * RAMP / 2
+            checks = [(tr - dm, 1), (tr + H - dm, 0), (tr + 2 * H - dm, 0)]
+            if ins["full"]:
+                checks.append((tr + 3 * H, 0))
             for x in outs:
-                for tt, qval in ((tr - dm, 1), (tr + H - dm, 0), (tstop, 0)):
+                for tt, qval in checks:
                     val = qval if x == q else 1 - qval
                     if not settled(r, k, x, tt - 0.01, val):
                         raise NotSettled(f"{clr}->{x} slew {SLEWS[i]}")
@@ -656,17 +870,15 @@ class CellChar:
                 istat = mean(r.T(k), r.i_vdd(k), b - 0.1 * (b - a), b)
                 return (integrate(r.T(k), r.i_vdd(k), a, b) - istat * (b - a) * 1e-9) * V
 
-            e_fall = en(tr - dm, tr + H - dm)
-            e_rise = en(tr + H - dm, tstop)
             if o == q:
                 rising = sum(ins["loads"][x] for x in outs if x != q)
+                e_fall = en(tr - dm, tr + H - dm)
                 tabs[o]["power"][i, j] = (e_fall - rising * 1e-12 * V * V) * 1e12
-                if j == 0:
-                    pin_power["rise"][i] = e_rise * 1e12
-            if o == q and j == 0 and i == BENCH["cap_slew_idx"]:
-                qf = -integrate(r.T(k), r.i_in(k, clr), tr - dm, tr + H - dm)
-                qr = integrate(r.T(k), r.i_in(k, clr), tr + H - dm, tstop)
-                caps[clr] = dict(rise=qr / V * 1e12, fall=qf / V * 1e12)
+            if ins["full"]:
+                pin_power["rise"][i] = en(tr + H - dm, tr + 2 * H - dm) * 1e12
+                pin_power["fall"][i] = en(tr + 2 * H - dm, tr + 3 * H - dm) * 1e12
+        # the clear edge's own energy (same slew, no output change) is the pin's
+        tabs[q]["power"] -= np.array(pin_power["fall"])[:, None]
         out = []
         for o in outs:
             if o == q:
@@ -679,16 +891,21 @@ class CellChar:
                          cell_rise=tabs[o]["cell"].tolist(),
                          rise_transition=tabs[o]["transition"].tolist())
             out.append(a)
-        # RESET_B pin power: assertion energy is in the arc; release edge here
-        return out, dict(pin=clr, rise=pin_power["rise"], fall=None), caps
+        return out, dict(pin=clr, rise=pin_power["rise"], fall=pin_power["fall"])
 
     # -- constraint search
     def search(self, name, points, build, metric, lo, hi, ref_x, H, ref_key=None):
         """Per point, the smallest x that passes.  metric(res, inst, ref)
         is <= 0 for a pass and grows (up to inf) toward failure; pass(x) is
-        assumed monotonic (fail below the threshold).  Bracketed search:
-        regula falsi (Illinois) while both ends are finite, bisection
-        otherwise, until the bracket is narrower than search_resolution.
+        assumed monotonic (fail below the threshold).  Bracketed search.
+        The push-out criterion (setup, recovery, flop hold): bisection on
+        pass / fail until the bracket is narrower than bisect_abs or
+        bisect_rel of the value, at most bisect_max halvings (the push-out
+        grows slowly near the threshold, e.g. 0.85 ns of clock->Q per ns of
+        later RESET_B release, which regula falsi on the metric does not
+        resolve).  The others: regula falsi (Illinois) while both ends are
+        finite, bisection otherwise, until the bracket is narrower than
+        search_resolution.
         build(deck, point, x, role) adds the instance for x; the reference
         (role 'ref', at x=ref_x) is metric(..., want_ref=True)."""
         tol = self.stol
@@ -751,6 +968,19 @@ class CellChar:
                 grow += 1
             if fa <= 0:
                 return a                 # passes over the whole range
+            if metric == self.chk_pushout:
+                n = 0
+                while b - a > max(BENCH["bisect_abs"], BENCH["bisect_rel"] * abs(b)):
+                    if n >= BENCH["bisect_max"]:
+                        raise CharError(f"{self.cell} [{self.corner_name}] {name} {p}: "
+                                        f"bracket [{a:.5f}, {b:.5f}] ns after {n} halvings")
+                    x = 0.5 * (a + b)
+                    if ev(p, x, ref=ref) > 0:
+                        a = x
+                    else:
+                        b = x
+                    n += 1
+                return b
             side = 0
             while b - a > tol:
                 w = b - a
@@ -867,6 +1097,7 @@ class CellChar:
         self.Hi = max(2 * DM + 2.0, 1.5 * tmin + DM)
         self.Ht = 1.5 * tmin + 2 * DM + 1.0
         self.XR = max(4.0, 1.5 * tcq)
+        self.Hs = BENCH["hold_settle"] * (self.XR + 3 * DM + 0.5)
         self.stol = max(BENCH["search_resolution"], 0.01 * tcq)
         self.swin = max(BENCH["search_window"], 0.02 * tcq)
         log(f"    [{self.corner_name}] {self.cell}: clock->Q {tcq:.3f} ns, settles in "
@@ -917,7 +1148,7 @@ class CellChar:
                 w = {clk: Wave(0).to(t0, V, sm).to(t0 + Hi, 0, sm)}
                 # Q starts at 1-cap_ (first pulse), D -> cap_ after it
                 dw = Wave(V * (1 - cap_)).to(t0 + Hi + DM + 0.2, V * cap_, sm)
-                tc = t0 + Hi + DM + 0.2 + XR + 3 * DM + max(-x, 0) + 0.5
+                tc = t0 + Hi + DM + 0.2 + self.Hs + max(-x, 0)
                 w[clk].to(tc, V, sr)
                 dw.to(tc + x, V * new, sc)
                 w[dpin] = dw
@@ -934,12 +1165,18 @@ class CellChar:
             if clr:
                 pr = [(ri, ci, 1) for ri in cidx for ci in cidx]
 
+                # the tested release follows the history of a working flop: the clear
+                # released, a 1 clocked in, the clear asserted again.  The deck's start from
+                # 0 V on every node (uic) leaves a node of the clear path where no operation
+                # leaves it, and the clock->Q after a late release then comes out ~20 ps
+                # longer (jw_dfrbp_1 typ: recovery -0.101 instead of -0.130 ns at 0.4 / 0.4 ns)
                 def b_rec(deck, p, x, role):
                     ri, ci, _ = p
                     sr, sc = SLEWS[ri], SLEWS[ci]
-                    tc = t0 + 2 * DM + max(x, 0) + 0.5 + Hi
-                    w = {clk: Wave(0).to(tc, V, sr), dpin: 1,
-                         clr: Wave(0).to(tc - x, V, sc)}
+                    tc = t0 + 4 * Hi + 2 * DM + max(x, 0) + 0.5
+                    w = {clk: Wave(0).to(t0 + Hi, V, sm).to(t0 + 2 * Hi, 0, sm).to(tc, V, sr),
+                         dpin: 1,
+                         clr: Wave(0).to(t0, V, sm).to(t0 + 3 * Hi, 0, sm).to(tc - x, V, sc)}
                     add(deck, p, x, role, w, tc, tc - DM, 1, tc + max(-x, 0) + DM + Ht)
 
                 def b_rem(deck, p, x, role):
@@ -989,50 +1226,59 @@ class CellChar:
         dr = s * RAMP
         mpw = {}
 
+        # a clock (enable) pulse for each value it stores, p: the width is the larger
+        # (specification section 5, min_pulse_width_rule)
         def b_high(deck, p, x, role):
-            # Q=0 first (pulse with D=0), then D=1 and a pulse of width x
+            # Q = 1-p first (pulse with D = 1-p), then D = p and a pulse of width x
             w = {clk: Wave(0).to(t0, V, sm).to(t0 + Hi, 0, sm),
-                 dpin: Wave(0).to(t0 + Hi + DM + 0.2, V, sm)}
+                 dpin: Wave(V * (1 - p)).to(t0 + Hi + DM + 0.2, V * p, sm)}
             tp = t0 + Hi + DM + 0.2 + XR + 2 * DM
             w[clk].to(tp, V, s).to(tp + x, 0, s)
             if clr:
                 w[clr] = 1
-            add(deck, p, x, role, w, tp, tp - dr, 1, tp + x + Ht)
+            add(deck, p, x, role, w, tp, tp - dr, p, tp + x + Ht)
 
-        r = self.search("mpw_high", [0], b_high, self.chk_reach, dr, 2 * XR, 2 * XR, H)
-        mpw[clk] = dict(high=r[0])
+        r = self.search("mpw_high", [1, 0], b_high, self.chk_reach, dr, 2 * XR, 2 * XR, H)
+        mpw[clk] = dict(high=max(r.values()))
         if not latch:
             def b_low(deck, p, x, role):
-                w = {clk: Wave(0).to(t0, V, sm), dpin: Wave(0)}
-                # Q=0 at first rising edge; D=1 while CLK high; low pulse x
-                w[dpin].to(t0 + Hi / 2, V, sm)
+                w = {clk: Wave(0).to(t0, V, sm), dpin: Wave(V * (1 - p))}
+                # Q = 1-p at the first rising edge; D = p while CLK is high; low pulse x
+                w[dpin].to(t0 + Hi / 2, V * p, sm)
                 tp = t0 + Hi
                 w[clk].to(tp, 0, s).to(tp + x, V, s)
                 if clr:
                     w[clr] = 1
-                add(deck, p, x, role, w, tp + x, tp + x - dr, 1, tp + x + Ht)
+                add(deck, p, x, role, w, tp + x, tp + x - dr, p, tp + x + Ht)
 
-            r = self.search("mpw_low", [0], b_low, self.chk_reach, dr, 2 * XR, 2 * XR, H)
-            mpw[clk]["low"] = r[0]
+            r = self.search("mpw_low", [1, 0], b_low, self.chk_reach, dr, 2 * XR, 2 * XR, H)
+            mpw[clk]["low"] = max(r.values())
             if clr:
+                # a clear pulse with the clock at each level p: the larger
                 def b_clr(deck, p, x, role):
                     w = {clk: Wave(0).to(t0, V, sm).to(t0 + Hi, 0, sm), dpin: 1}
+                    if p:
+                        w[clk].to(t0 + 1.5 * Hi, V, sm)
                     tp = t0 + 2 * Hi
                     w[clr] = Wave(V).to(tp, 0, s).to(tp + x, V, s)
                     add(deck, p, x, role, w, tp, tp - dr, 0, tp + x + Ht)
 
-                r = self.search("mpw_clear", [0], b_clr, self.chk_reach, dr, 2 * XR,
+                r = self.search("mpw_clear", [0, 1], b_clr, self.chk_reach, dr, 2 * XR,
                                 2 * XR, H)
-                mpw[clr] = dict(low=r[0])
+                mpw[clr] = dict(low=max(r.values()))
         return out, mpw
 
     def seq_leakage(self, H):
+        """Leakage per input and stored state: a transient writes the state (capture Q, then
+        move the inputs to their final values, as long again to settle), every node voltage at
+        its end is the nodeset of the state's DC operating point (solve_leakage), which must
+        hold the stored Q."""
         clk, dpin, clr, q, qn = self.seq_roles()
         V = self.vdd
         sm = SLEWS[3]
         t0 = DM + 0.2
         latch = self.kind == "latch"
-        d = Deck(self, "leakage", method="gear", abstol=1e-16)
+        d = Deck(self, "leakage state")
         states = []
         for dv, cv, rv, qv in itertools.product([0, 1], [0, 1], [0, 1] if clr else [1],
                                                 [0, 1]):
@@ -1058,23 +1304,17 @@ class CellChar:
             if clr:
                 vals[clr] = rv
             d.add(w, {}, vals=vals, qv=qv)
-        # a long quiet tail with gear integration: capacitive currents die
-        # out and the last point is the DC (static) current of the state
-        tail = BENCH["leak_tail"]
-        tend = t0 + 4 * H + tail
-        r = self.run(d, tend, 2 * tail)
-        out = []
+        tend = t0 + 4 * H
+        r = self.run(d, tend, H, save_all=True)
+        todo = []
         for ins in d.insts:
             k = ins["k"]
+            when = when_str({**ins["vals"], q: ins["qv"]})
             if not settled(r, k, q, tend - 0.01, ins["qv"]):
-                raise RuntimeError(f"{self.cell}: leakage state {ins['vals']} Q wrong")
-            p = V * float(r.i_vdd(k)[-1])
-            for pin, b in ins["vals"].items():
-                if b:
-                    p += V * float(r.i_in(k, pin)[-1])
-            out.append(dict(when=when_str({**ins["vals"], q: ins["qv"]}),
-                            power=max(p, 0.0) * 1e9))
-        return out
+                raise CharError(f"{self.cell} [{self.corner_name}] leakage state {when}: "
+                                f"Q not written")
+            todo.append((ins["vals"], self.state_nodes(r, k), when, (q, ins["qv"])))
+        return self.solve_leakage(todo)
 
     # -- per kind
     def characterize(self):
@@ -1093,19 +1333,16 @@ class CellChar:
                     if pin not in C.function_pins(self.info["functions"][out]):
                         continue
                     vecs = self.sensitizing(pin, out)
-                    arc, cap = self.with_settle(self.comb_arc, pin, out, vecs)
-                    res["arcs"].append(arc)
-                    if pin not in res["pins"]:
-                        res["pins"][pin] = cap
+                    res["arcs"].append(self.with_settle(self.comb_arc, pin, out, vecs))
+            res["pins"] = self.pin_caps(self.H0)
             res["leakage"] = self.leakage_op()
             return res
         # sequential
         clk, dpin, clr, q, qn = self.seq_roles()
         self.probe()
-        arcs, ppow, caps = self.with_settle(self.clk_to_q)
+        arcs, ppow = self.with_settle(self.clk_to_q)
         res["arcs"] += arcs
         res["pin_power"].append(ppow)
-        res["pins"].update(caps)
         if self.kind == "latch":
             # D -> Q while transparent
             for o, f in ((q, "D"), (qn, "!D")):
@@ -1114,17 +1351,16 @@ class CellChar:
                 fixed = {clk: 1}
                 vecs = self.sensitizing(dpin, o, fixed=fixed,
                                         func=f.replace("D", dpin))
-                arc, cap = self.with_settle(self.comb_arc, dpin, o, vecs)
+                arc = self.with_settle(self.comb_arc, dpin, o, vecs)
                 if o != q:
                     arc.pop("rise_power")
                     arc.pop("fall_power")
                 res["arcs"].append(arc)
-                res["pins"][dpin] = cap
         if clr:
-            arcs, ppow, caps = self.with_settle(self.clear_to_q)
+            arcs, ppow = self.with_settle(self.clear_to_q)
             res["arcs"] += arcs
             res["pin_power"].append(ppow)
-            res["pins"].update(caps)
+        res["pins"] = self.pin_caps(self.H0)
         cons, mpw = self.constraints()
         res["constraints"] = cons
         res["mpw"] = mpw

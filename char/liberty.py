@@ -7,6 +7,9 @@ Reads build/char/<corner>.json (char/characterize.py) and writes
 views/lib/jolt_warden_<tag>.lib, e.g. jolt_warden_typ_3p30V_25C.lib.
 Cell areas: SIZE w BY h of views/lef/jolt_warden.lef when present, else an
 estimate from cells/<cell>.cell (columns x 0.96 um site, 3.78 um rows).
+The header states the conventions of docs/specification.md section 5 (a comment, each
+citing the section); every output's max_capacitance follows its max_capacitance_rule,
+computed from the transition tables as written (max_load).
 """
 
 import argparse
@@ -21,9 +24,37 @@ import cells as C  # noqa: E402
 from characterize import CORNERS  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
+sys.path.insert(0, os.path.join(ROOT, "signoff"))
+import spec  # noqa: E402
+
 LIBNAME = "jolt_warden"
 SITE_W, ROW_H = 0.96, 3.78
-MAX_TRAN = None     # set from the bench slews
+SPEC = spec.load()
+MAX_TRAN = SPEC.number("max_transition")     # ns, section 5
+
+
+def max_load(tables, limit):
+    """Section 5 max_capacitance_rule: the largest load, up to the last load index, at which
+    every table (rows: slew index, columns: load index) stays at or below `limit`, linear in
+    load between index points.  tables: [(loads, rows)], all on the same load index.  None if
+    even the first load index exceeds the limit."""
+    loads = tables[0][0]
+    rows = [r for _, t in tables for r in t]
+    for k in range(len(loads) - 1, 0, -1):
+        l0, l1 = loads[k - 1], loads[k]
+        lo, hi = 0.0, 1.0              # feasible fraction of the segment
+        for r in rows:
+            a, b = r[k - 1], r[k]
+            if b == a:
+                if a > limit:
+                    lo, hi = 1.0, 0.0
+            elif b > a:
+                hi = min(hi, (limit - a) / (b - a))
+            else:
+                lo = max(lo, (limit - a) / (b - a))
+        if lo <= hi:
+            return l1 if hi >= 1.0 else l0 + hi * (l1 - l0)
+    return None
 
 
 def lef_sizes(path):
@@ -109,6 +140,58 @@ class W:
         self.close()
 
 
+def conventions(w):
+    """The conventions of specification section 5, one comment line each (no numbers that
+    section does not state; the key names the row)."""
+    S = SPEC
+    pct = lambda k: f"{S.number(k):g} %"      # noqa: E731
+    lines = [
+        f"delay: {pct('delay_threshold')} of the input to {pct('delay_threshold')} of the "
+        f"output, rise and fall (delay_threshold)",
+        f"transition: the {pct('slew_lower_threshold')} .. {pct('slew_upper_threshold')} time, "
+        f"slew_derate_from_library {S.number('slew_derate'):g}; inputs are linear ramps "
+        f"(slew_lower_threshold, slew_upper_threshold, slew_derate)",
+        "internal_power: supply energy of the transition minus C_load x VDD^2 of every output "
+        "that rises, minus the static current over the window; an edge of a clock, enable or "
+        "clear pin that changes no output is that pin's rise_power / fall_power (a clock or "
+        "enable edge with the data 0 and a stored 0, a clear edge with the data 1 and a stored "
+        "0), and an arc from such a pin counts its energy minus the pin's for the same edge; "
+        "Q and Q_N switching together count once, on Q; a table of an output edge that the "
+        "arc never makes holds 0 (internal_power_rule)",
+        "combinational arcs: every table the largest value over the states of the other "
+        "inputs in which the related pin switches the output (arc_state_rule)",
+        f"windows: every delay, transition and energy measured in a window after its input "
+        f"edge that a window twice as long moves by less than {pct('window_converged')} "
+        f"(window_converged)",
+        "leakage_power: static power from VDD and from the inputs held at 1, per input state "
+        "and stored state; cell_leakage_power the mean of the states; each state solved twice, "
+        f"abstol and gmin 10x apart, agreeing within {pct('leakage_converged')} "
+        "(leakage_rule, leakage_converged)",
+        "capacitance: charge the input source delivers over its edge / VDD at input transition "
+        f"{S.number('capacitance_slew'):g} ns, outputs at the first load index, the largest "
+        "over every state of the other inputs and the stored value; capacitance the mean of "
+        "rise and fall (pin_capacitance_rule, capacitance_slew)",
+        f"setup, recovery, flop hold: the smallest offset at which the output reaches its new "
+        f"value with at most {pct('constraint_pushout')} push-out of its clock->Q (latch: D->Q) "
+        f"delay and keeps it (constraint_pushout)",
+        f"latch hold, removal: the smallest offset at which the output stays within "
+        f"{S.number('constraint_glitch'):g} % of VDD of its held value (constraint_glitch)",
+        "min_pulse_width: the narrowest pulse, at the first slew index, after which the output "
+        "holds the value the pulse stores; a clock or enable pulse the larger over the two "
+        "values it can store, a clear pulse the larger over the two clock levels "
+        "(min_pulse_width_rule)",
+        f"max_capacitance: the largest load, up to the last load index, at which every arc of "
+        f"the output keeps its transitions at or below max_transition "
+        f"{S.number('max_transition'):g} ns at every slew index, from this file's transition "
+        f"tables, linear in load (max_capacitance_rule)",
+    ]
+    w("/* Conventions, each as stated by the specification section 5 "
+      "(docs/specification.md):")
+    for x in lines:
+        w(f"   - {x}; specification section 5")
+    w("*/")
+
+
 def header(w, data, name):
     b = data["bench"]
     V, T = data["vdd"], data["temp"]
@@ -122,6 +205,7 @@ def header(w, data, name):
     w(f'comment : "jolt-warden 3.3 V thick-oxide cells, IHP SG13G2 hv devices '
       f'({data["model"]}), characterized with ngspice from {src}";')
     # no `date` attribute: the same inputs must give the same bytes (make views-check)
+    conventions(w)
     w('revision : "1.0";')
     w("delay_model : table_lookup;")
     w("technology (cmos);")
@@ -281,10 +365,17 @@ def write_cell(w, cell, r, size, data, n, m):
         w(f'function : "{funcs[o]}";')
         w('related_power_pin : "VDD";')
         w('related_ground_pin : "VSS";')
-        if kind != "tie":
-            w(f"max_capacitance : {fmt(max(loads))};")
-            w(f"max_transition : {fmt(max(slews))};")
         arcs = [a for a in r["arcs"] if a["pin"] == o]
+        if kind != "tie":
+            # the transition tables as written (the file's own numbers)
+            tabs = [(loads, [[float(fmt(x)) for x in row] for row in a[q]])
+                    for a in arcs for q in ("rise_transition", "fall_transition") if q in a]
+            mc = max_load(tabs, MAX_TRAN) if tabs else max(loads)
+            if mc is None:
+                sys.exit(f"liberty: {cell}/{o} [{data['corner']}]: transition above "
+                         f"max_transition {fmt(MAX_TRAN)} ns at the first load index")
+            w(f"max_capacitance : {fmt(mc)};")
+            w(f"max_transition : {fmt(max(slews))};")
         for a in arcs:
             w.open("timing ()")
             w(f'related_pin : "{a["related"]}";')

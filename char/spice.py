@@ -173,6 +173,55 @@ def load_subckt(path, cell):
     return ports, "\n".join(blocks)
 
 
+def short_resistors(text):
+    """The subckt text with every R element shorted: the nodes it joins become one (a port's
+    name if one of them is a port) and C elements left between one node are dropped.  For DC
+    leakage solves: the extracted resistors carry only leakage currents there (their drop is
+    below a nanovolt), while a sub-ohm resistor makes the solved branch currents a difference
+    of node voltages near VDD, quantized at ulp(VDD) / R (a few fA)."""
+    lines = text.split("\n")
+    parent = {}
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+
+    ports = set()
+    for line in lines:
+        t = line.split()
+        if t and t[0].lower() == ".subckt":
+            ports |= {p for p in t[2:] if "=" not in p}
+    for line in lines:
+        t = line.split()
+        if t and t[0][0] in "rR":
+            a, b = find(t[1]), find(t[2])
+            if a != b:
+                if b in ports:
+                    a, b = b, a
+                parent[b] = a
+    out = []
+    for line in lines:
+        t = line.split()
+        if not t or t[0].startswith("."):
+            out.append(line)
+            continue
+        c = t[0][0].lower()
+        if c == "r":
+            continue
+        if c in "cd":
+            n1, n2 = find(t[1]), find(t[2])
+            if c == "c" and n1 == n2:
+                continue
+            out.append(" ".join([t[0], n1, n2] + t[3:]))
+        elif c == "x":
+            nodes = [x for x in t[1:] if "=" not in x][:-1]
+            out.append(" ".join([t[0]] + [find(x) for x in nodes] + t[1 + len(nodes):]))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
 # ----------------------------------------------------------------- ngspice
 
 class _VecInfo(ctypes.Structure):

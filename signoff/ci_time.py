@@ -10,11 +10,17 @@ lines are not counted again. Stages overlap (make -j): 'start' to 'end' is a sta
 'busy' the summed line times. `make faults` starts its entry points (check-cell, check-lef,
 check-tamper) as fresh makes, which log at level 1 too: their rows are inside 'faults'.
 """
+import os
 import re
 import sys
 
-# target -> stage, first match wins
-STAGES = [
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402
+
+# target -> stage, first match wins; check-lib has a row per corner (its CPU per corner)
+STAGES = [(r"^build/check_lib/%s\.ok$" % re.escape(c["liberty"][:-len(".lib")]),
+           "check-lib, %s corner (every Liberty entry re-simulated)" % c["name"])
+          for c in spec.load().corners("built")] + [
     (r"^gen/target/|^build/library\.stamp$|^tech/", "library (jwgen)"),
     (r"/drc\.ok$", "kit DRC per cell"),
     (r"/lvs(_context)?\.ok$", "kit LVS per cell"),
@@ -22,7 +28,7 @@ STAGES = [
     (r"^build/extract/", "Magic extraction"),
     (r"^build/flow/orfs|^orfs", "ORFS block"),
     (r"^build/flow/|^block|^place-test", "block (OpenROAD, kit DRC/LVS, STA)"),
-    (r"^build/check_lib|^check-lib", "check-lib (Liberty re-simulation)"),
+    (r"^build/check_lib|^check-lib", "check-lib self-test (damaged Liberty copies)"),
     (r"^build/function|^function", "function after extraction"),
     (r"views-check", "views-check (extraction and characterization from nothing, byte compare)"),
     (r"^views-test", "views-test (OpenSTA, yosys, Verilog truth tables)"),

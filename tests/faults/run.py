@@ -153,7 +153,8 @@ def make_input(c):
             shutil.copyfile(LIB, dst)
             return dst, "undamaged copy"
         assert c.damage == ["halve-delay"]
-        rc, out = run([sys.executable, os.path.join(ROOT, "tests", "function", "halve_delay.py"), LIB, c.cell, dst])
+        rc, out = run([sys.executable, os.path.join(ROOT, "tests", "libcheck", "damage.py"), LIB, dst, c.cell,
+                       "halve-delay"])
         if rc:
             raise RuntimeError(out.strip())
         return dst, out.strip().split(": ", 1)[-1]

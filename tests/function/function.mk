@@ -10,12 +10,17 @@
 #                          then the pin-swap self-check (two damaged netlists must fail) and
 #                          the time-point cap self-check
 #   make check-lib LIB=<file> [OUT=<dir>]
-#                          one interior table point of one arc per cell re-simulated on the
-#                          extraction by tests/function/check_lib.py (within check_lib_tolerance,
-#                          specification section 6), and OpenSTA reads LIB without a warning;
-#                          ngspice runs in OUT, by default a folder of its own for every LIB
-#                          path (build/check_lib/runs/<LIB path, / as _>)
-#   make check-lib-all     check-lib on the committed corners (views/lib/*.lib)
+#                          every entry of LIB re-simulated on the extraction by the library's
+#                          independent check, tests/libcheck/check_lib.py (every arc's delays,
+#                          transitions, sense and energy, every constraint and pulse width,
+#                          pin capacitance, leakage, max_capacitance; limits of specification
+#                          sections 5 and 6), and OpenSTA reads LIB without a warning; ngspice
+#                          runs in OUT, by default a folder of its own for every LIB path
+#                          (build/check_lib/runs/<LIB path, / as _>); results kept by deck hash
+#   make check-lib-all     check-lib on the committed corners (views/lib/*.lib), then
+#                          check-lib-selftest: every case of tests/cases/libcheck_damage.txt
+#                          (one entry of one cell damaged) must fail with the damaged entry's
+#                          kind alone, and the `pass` cases must pass
 #
 # One cell and corner alone, any netlist:
 #   python3 tests/function/function.py --cell <name> --netlist <spice> --corner typ|slow [--out DIR]
@@ -76,7 +81,7 @@ function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, 
 # ---- Liberty against the extracted cells --------------------------------------
 CHECK_LIB_JOBS ?= 2
 CHECK_LIB_OUT  := build/check_lib
-CHECK_LIB_CODE := tests/function/check_lib.py tests/function/sim.py char/spice.py char/libparse.py \
+CHECK_LIB_CODE := $(wildcard tests/libcheck/*.py) tests/function/sim.py char/spice.py char/libparse.py \
     tests/views/test_sta_read.sh tests/views/power_netlist.py $(SPEC_FILES)
 # The ngspice runs of one check-lib: a folder per LIB path, so that check-lib-all (three corners
 # and the self-check at once) and make faults (several damaged copies named like the typical
@@ -87,28 +92,24 @@ check-lib: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice)
 	@[ -n "$(LIB)" ] || { echo "usage: make check-lib LIB=<file.lib> [OUT=<run dir>]" >&2; exit 2; }
 	@[ -f "$(LIB)" ] || { echo "check-lib: $(LIB): no such file" >&2; exit 2; }
 	@rc=0; \
-	$(PYTHON) tests/function/check_lib.py --lib $(LIB) --jobs $(CHECK_LIB_JOBS) \
-	    --out $(CHECK_LIB_RUN) || rc=1; \
+	$(PYTHON) tests/libcheck/check_lib.py --lib $(LIB) --jobs $(CHECK_LIB_JOBS) \
+	    --out $(CHECK_LIB_RUN) $(if $(SUMMARY),--summary $(SUMMARY)) || rc=1; \
 	sh tests/views/test_sta_read.sh $(LIB) || rc=1; \
 	echo "check-lib: $$([ $$rc -eq 0 ] && echo OK || echo FAIL) $(LIB)"; exit $$rc
 
 # The committed corners, each cached by the hash of its Liberty file, the extracted netlists and
-# the bench; then the self-check: a copy with the checked cell_rise of jw_nand2_1 halved fails.
-check-lib-all: $(COMMITTED_LIBS:views/lib/%.lib=$(CHECK_LIB_OUT)/%.ok) check-lib-selftest
+# the bench; then the self-check on damaged copies (tests/cases/libcheck_damage.txt).
+check-lib-all: check-lib-selftest
 $(CHECK_LIB_OUT)/%.ok: views/lib/%.lib $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) FORCE
-	@signoff/cached.sh $@ $< $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) $(CHECK_LIB_CODE) -- \
-	    $(MAKE) --no-print-directory check-lib LIB=$<
+	@signoff/cached.sh $@ $< $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) $(CHECK_LIB_CODE) $(SPEC_FILES) -- \
+	    $(MAKE) --no-print-directory check-lib LIB=$< SUMMARY=$(CHECK_LIB_OUT)/$*.json
 
-check-lib-selftest: $(EXTRACT)/jw_nand2_1.spice
-	@mkdir -p $(CHECK_LIB_OUT)/selftest
-	@lib=views/lib/jolt_warden_typ_3p30V_25C.lib; bad=$(CHECK_LIB_OUT)/selftest/halved.lib; \
-	$(PYTHON) tests/function/halve_delay.py $$lib jw_nand2_1 $$bad; \
-	if $(PYTHON) tests/function/check_lib.py --lib $$bad --cells jw_nand2_1 \
-	    --out $(CHECK_LIB_OUT)/selftest/run > $$bad.log; then \
-	    echo "check-lib-selftest: FAIL, a halved delay passed"; exit 1; fi; \
-	grep -q "^FAIL jw_nand2_1 .* cell_rise" $$bad.log || { \
-	    echo "check-lib-selftest: FAIL, the halved delay was not the failure:"; cat $$bad.log; exit 1; }; \
-	echo "check-lib-selftest: caught: $$(grep '^FAIL' $$bad.log)"
+# after the corners: reports/check_lib.md from their summaries, then the damaged copies, whose
+# decks come from the deck cache
+check-lib-selftest: $(COMMITTED_LIBS:views/lib/%.lib=$(CHECK_LIB_OUT)/%.ok)
+	@$(PYTHON) tests/libcheck/report.py $(COMMITTED_LIBS:views/lib/%.lib=$(CHECK_LIB_OUT)/%.json) \
+	    > reports/check_lib.md
+	@$(PYTHON) tests/libcheck/selftest.py --jobs $(CHECK_LIB_JOBS)
 
 # ---- hand CDL truth tables (char/sizing/check_cdl.py, typ corner), cached by the CDL files ---
 .PHONY: check-cdl

@@ -65,12 +65,13 @@ def point_cap(tstop, maxstep):
     return POINTS_PER_MAX_STEP * math.ceil(tstop / maxstep) + POINTS_EXTRA
 
 
-def run(rundir, deck, max_points=None):
+def run(rundir, deck, max_points=None, strict_op=False):
     """Write deck.sp (list of lines, '.end' appended) and run batch ngspice in rundir;
     returns its stdout.  The deck's .control block gets `stop after max_points` before its
     commands (a transient deck must give max_points, from point_cap()) and ends in `quit`
     (without it batch ngspice runs the deck's analysis a second time after the block).  Any
-    error line, a non-zero exit or a run stopped by the cap raises SimError."""
+    error line, a non-zero exit or a run stopped by the cap raises SimError, and so, with
+    strict_op, does an operating point that ngspice found only by its transient fallback."""
     deck = list(deck)
     if ".control" not in deck or ".endc" not in deck:
         raise SimError("deck without a .control ... .endc block")
@@ -92,6 +93,11 @@ def run(rundir, deck, max_points=None):
         raise SimError(f"ngspice on {path}: stopped at the cap of {int(max_points)} time points "
                        f"({POINTS_PER_MAX_STEP} x tstop / max step + {POINTS_EXTRA}, "
                        "tests/function/sim.py) before the end of the transient")
+    if strict_op and "Transient op started" in log:
+        # Newton, gmin and source stepping all failed and ngspice took a transient's end
+        # instead: no operating point of the deck's own
+        raise SimError(f"ngspice on {path}: the operating point did not converge (gmin and "
+                       "source stepping failed; ngspice fell back to a transient)")
     errors = [l for l in log.splitlines()
               if any(k in l.lower() for k in ("error", "timestep too small", "singular matrix",
                                               "unknown subckt", "could not find"))]

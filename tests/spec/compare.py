@@ -420,8 +420,10 @@ def check_lib(S, p, corner, rep):
         c.note = "%d pins, %d of them by default_max_transition %s" % (npins, ninherit, dmt)
 
     nout = 0
-    with rep.check(f"{short}: max_capacitance of every output = last load index of its "
-                   "own tables (section 5 max_capacitance_rule)") as c:
+    limit = S.number("max_transition")
+    with rep.check(f"{short}: max_capacitance of every output = the largest load, up to the last "
+                   "load index, at which its own transition tables stay at or below "
+                   "max_transition (section 5 max_capacitance_rule)") as c:
         for cell in lib.sub("cell"):
             for pin in cell.sub("pin"):
                 dirn = pin.attrs.get("direction", ("", 0))[0]
@@ -436,25 +438,87 @@ def check_lib(S, p, corner, rep):
                     continue
                 nout += 1
                 loads = set()
+                trans = []
                 for g in tabs:
                     idx = load_index_of(g, templates)
                     if idx is None:
                         c.fail(p, g.line, "max_capacitance_rule", "%s (%s) of %s/%s has no load "
                                "index" % (g.kind, g.name, cell.name, pin.name))
-                    else:
-                        loads.add(idx[-1])
+                        continue
+                    loads.add(tuple(idx))
+                    if g.kind.endswith("_transition"):
+                        rows = table_rows(g, templates, idx)
+                        if rows is None:
+                            c.fail(p, g.line, "max_capacitance_rule", "%s of %s/%s: values are "
+                                   "not a slew x load table" % (g.kind, cell.name, pin.name))
+                        else:
+                            trans.append(rows)
                 if len(loads) > 1:
-                    c.fail(p, pin.line, "max_capacitance_rule", "%s/%s: its tables end at "
-                           "different loads %s" % (cell.name, pin.name, sorted(loads)))
+                    c.fail(p, pin.line, "max_capacitance_rule", "%s/%s: its tables have "
+                           "different load indices %s" % (cell.name, pin.name, sorted(loads)))
                 if "max_capacitance" not in pin.attrs:
                     c.fail(p, pin.line, "max_capacitance_rule", "%s/%s has timing tables but no "
                            "max_capacitance" % (cell.name, pin.name))
                     continue
                 v, ln = lib_number(p, pin, "max_capacitance", c, "max_capacitance_rule")
-                if v is not None and len(loads) == 1:
-                    c.equal(p, ln, "max_capacitance_rule", "%s/%s max_capacitance" % (
-                        cell.name, pin.name), v, loads.pop(), "pF")
+                if v is None or len(loads) != 1:
+                    continue
+                idx = list(loads.pop())
+                if not trans:
+                    c.fail(p, pin.line, "max_capacitance_rule", "%s/%s has no transition table "
+                           "to take max_capacitance from" % (cell.name, pin.name))
+                    continue
+                want = max_load_rule(idx, [r for t in trans for r in t], limit)
+                if want is None:
+                    c.fail(p, ln, "max_capacitance_rule", "%s/%s: a transition is above "
+                           "max_transition %s ns at the first load index" % (
+                               cell.name, pin.name, fmt(limit)))
+                elif abs(v - want) > 5e-6 * want:
+                    # the file writes 6 significant digits
+                    c.fail(p, ln, "max_capacitance_rule", "%s/%s max_capacitance %s pF, the rule "
+                           "gives %s pF from its transition tables" % (
+                               cell.name, pin.name, fmt(v), format(want, ".6g")))
         c.note = "%d outputs with timing tables" % nout
+
+
+def table_rows(g, templates, loads):
+    """The rows of a 2-D table as lists over its load index (a table whose load variable is
+    index_1 is transposed), or None."""
+    tpl = templates.get(g.name)
+    vals = g.complex.get("values")
+    if tpl is None or not vals:
+        return None
+    try:
+        rows = [floats(x) for x in vals[0][0]]
+    except ValueError:
+        return None
+    if tpl.attrs.get("variable_1", ("", 0))[0] == "total_output_net_capacitance":
+        rows = [list(r) for r in zip(*rows)]
+    if not rows or any(len(r) != len(loads) for r in rows):
+        return None
+    return rows
+
+
+def max_load_rule(loads, rows, limit):
+    """Section 5 max_capacitance_rule: the largest load in [first, last load index] at which
+    every row (a transition over the load index, linear between index points) is at or below
+    limit; None if none is."""
+    best = None
+    for k in range(len(loads) - 1):
+        l0, l1 = loads[k], loads[k + 1]
+        lo, hi = 0.0, 1.0
+        for r in rows:
+            a, b = r[k], r[k + 1]
+            if a == b:
+                if a > limit:
+                    hi = -1.0
+            elif b > a:
+                hi = min(hi, (limit - a) / (b - a))
+            else:
+                lo = max(lo, (limit - a) / (b - a))
+        if lo <= hi:
+            best = l1 if hi >= 1.0 else l0 + hi * (l1 - l0)
+    return best
 
 
 def tables_of(pin):

@@ -128,7 +128,7 @@ module jw_dfrbp_1 (
     (posedge CLK => (Q_N -: D)) = (0.630, 0.595);
     (negedge RESET_B => (Q +: RESET_B)) = (0.000, 0.318);
     (negedge RESET_B => (Q_N -: RESET_B)) = (0.493, 0.000);
-    $setup(D, posedge CLK, 0.212, notifier);
+    $setup(D, posedge CLK, 0.210, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
     $width(posedge CLK, 0.377, 0, notifier);
     $width(negedge CLK, 0.308, 0, notifier);
@@ -160,9 +160,9 @@ module jw_dlhq_1 (
   specify
     (D => Q) = (0.326, 0.452);
     (posedge GATE => (Q +: D)) = (0.310, 0.503);
-    $setup(D, negedge GATE, 0.268, notifier);
+    $setup(D, negedge GATE, 0.264, notifier);
     $hold(negedge GATE, D, 0.000, notifier);
-    $width(posedge GATE, 0.168, 0, notifier);
+    $width(posedge GATE, 0.312, 0, notifier);
   endspecify
 endmodule
 `endcelldefine
@@ -483,9 +483,9 @@ module jw_pdff_1 (
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (posedge CLK => (Q +: D)) = (16.125, 7.706);
-    (posedge CLK => (Q_N -: D)) = (12.676, 10.039);
-    $setup(D, posedge CLK, 12.307, notifier);
+    (posedge CLK => (Q +: D)) = (16.131, 7.725);
+    (posedge CLK => (Q_N -: D)) = (12.695, 10.045);
+    $setup(D, posedge CLK, 12.256, notifier);
     $hold(posedge CLK, D, 0.000, notifier);
     $width(posedge CLK, 11.811, 0, notifier);
     $width(negedge CLK, 12.468, 0, notifier);
@@ -513,11 +513,11 @@ module jw_pdlat_1 (
   assign Q = IQ;
   assign Q_N = ~IQ;
   specify
-    (D => Q) = (18.592, 7.516);
-    (posedge GATE => (Q +: D)) = (18.758, 9.167);
-    (D => Q_N) = (12.286, 9.755);
-    (posedge GATE => (Q_N -: D)) = (14.029, 9.849);
-    $setup(D, negedge GATE, 13.505, notifier);
+    (D => Q) = (18.592, 8.998);
+    (posedge GATE => (Q +: D)) = (18.771, 9.234);
+    (D => Q_N) = (13.826, 9.755);
+    (posedge GATE => (Q_N -: D)) = (14.097, 9.861);
+    $setup(D, negedge GATE, 13.518, notifier);
     $hold(negedge GATE, D, 0.000, notifier);
     $width(posedge GATE, 13.746, 0, notifier);
   endspecify
@@ -538,8 +538,8 @@ module jw_pnornand_1 (
   input A, B;
   assign Y = ~(A | B);
   specify
-    (A *> Y) = (4.072, 6.524);
-    (B *> Y) = (4.073, 6.524);
+    (A *> Y) = (4.073, 6.524);
+    (B *> Y) = (4.074, 6.524);
   endspecify
 endmodule
 `endcelldefine

@@ -71,29 +71,47 @@ through; any other device model is an error.
   reference on jw_nand2_1). Cells with clock→Q above 1 ns (the ratioed polymorphic storage
   cells) use `reltol=1e-5` (< 0.2 % delay, < 1.3 % transition error there);
   constraint searches use `reltol=1e-4` (pass/fail decisions).
-* Thresholds: delay 50 % → 50 %; transition 20–80 %, `slew_derate_from_library
-  : 1.0` (tables hold the 20–80 % times). Inputs are linear ramps with full
-  swing = slew / 0.6.
-* Index: input slews 0.05 0.1 0.2 0.4 0.8 1.6 3 ns; loads 1 2.5 5 10 20 50
-  100 fF; constraint tables 3×3 on slews 0.05 0.4 3 ns.
+* Conventions and indices: those of `docs/specification.md` section 5, read
+  through `signoff/spec.py` (`delay_threshold`, `slew_lower_threshold`,
+  `slew_upper_threshold`, `slew_index`, `load_index`, `constraint_index`,
+  `capacitance_slew`, `constraint_pushout`, `constraint_glitch`,
+  `leakage_converged`, `max_transition`), and stated in the Liberty header,
+  each citing section 5. Inputs are linear ramps, full swing = slew / (upper
+  − lower threshold).
 * Combinational arcs: every sensitizing vector of the side inputs is
   simulated, the table is the worst (max) over vectors; `timing_sense` from
   the vectors (mux select: `non_unate`).
-* Internal energy (pJ): supply energy over the transition window minus
-  `C_load·VDD²` for a rising output, minus leakage over the window. It is
-  the physical value and can be slightly negative (input-coupled charge
-  returned to VDD on an output fall of a small cell).
-* Pin capacitance: charge delivered by the input source over the transition
-  (slew 0.4 ns, smallest load, first sensitizing vector) / VDD; rise and fall
-  separately, `capacitance` = mean.
-* Leakage: per input state (sequential: per input state and stored Q) the
-  static power of all sources; `cell_leakage_power` = mean over states.
-  Combinational: operating point. Sequential: the state is written by a
-  transient, then 0.1 s of quiet time (gear, large steps) before the
-  current is read: the floating nodes of transistor stacks take
-  microseconds to milliseconds to reach their DC voltage (a 3 us tail left
-  the current 10x above the operating-point value). The
-  polymorphic cells' static current (ratioed) is what is measured.
+* Internal energy (pJ), `internal_power_rule`: supply energy over the
+  transition window minus `C_load·VDD²` of every output that rises, minus
+  the static current over the window. It is the physical value and can be
+  slightly negative (input-coupled charge returned to VDD on an output fall
+  of a small cell). An edge of a clock, enable or clear pin that changes no
+  output is that pin's `rise_power` / `fall_power`, and the arc from the pin
+  counts its energy minus the pin's for the same edge: the clock edge with
+  no Q change (clock→Q), RESET_B falling with Q already 0 (RESET_B→Q clear
+  arc; RESET_B rising never changes an output).
+* Pin capacitance, `pin_capacitance_rule` (`CellChar.pin_caps`): charge
+  delivered by the input source over its edge / VDD at `capacitance_slew`,
+  every output at the first load index, with the other inputs (and the
+  stored value) in every state; rise and fall each the largest over the
+  states, `capacitance` their mean. An active-low clear pulses 1 → 0 → 1.
+* Leakage, `leakage_rule` (`CellChar.solve_leakage`): per input state
+  (sequential: per input state and stored Q) the static power drawn from VDD
+  and from the inputs held at 1, from the DC operating point of the state;
+  `cell_leakage_power` = mean over states. A sequential state is written by
+  a transient, whose node voltages at its end are the `.nodeset` of the
+  state's operating point (which must hold Q). Each state is solved twice,
+  the second with abstol and gmin 10x smaller; more than
+  `leakage_converged` apart, or a total not above 0, stops the
+  characterization naming cell, corner and state (both solutions are in
+  `build/char/<corner>.json`: `power`, `power_check`). The DC solve runs on
+  the netlist with its resistors shorted (`spice.short_resistors`): they
+  carry only leakage, while the extraction's 1 mΩ resistors make the solved
+  supply current a difference of node voltages near VDD, quantized at
+  ulp(VDD)/R ≈ 0.4 pA — this moved jw_dfrbp_1 at 25 °C by 20–60 % and gave
+  negative totals at −40 °C; with R×10⁶ instead of shorts the same values
+  come out. The earlier 0.1 s transient tail is gone (the operating point
+  is the DC state).
 * Sequential: a probe (one copy, long period) gives clock→Q and settling
   time, which set the half period, the search range (±max(4 ns, 1.5·t_cq))
   and resolution (max(10 ps, 1 % t_cq)).
@@ -101,11 +119,23 @@ through; any other device model is an error.
   load; clock-pin internal power = clock edge energy with no output change,
   subtracted from the clock→output arc energy. RESET_B→Q (`clear`) and
   →Q_N (`preset`) 7×7.
-  Setup / recovery / flop hold: smallest separation for which Q reaches the
-  expected value with ≤ 10 % clock→Q (latch: D→Q) push-out and keeps it;
-  latch hold / removal: Q stays within 10 % VDD; bracketed search (regula
-  falsi / bisection). Minimum pulse widths (scalar, slew 0.05 ns): the
-  narrowest pulse that still captures/clears.
+  Setup / recovery / flop hold (`constraint_pushout`): smallest separation
+  for which Q reaches the expected value with at most the push-out of its
+  clock→Q (latch: D→Q) delay and keeps it; bisection on pass/fail to 1 ps or
+  0.1 % of the value (at most 40 halvings): near the threshold clock→Q moves
+  by only 0.85 ns per ns of later RESET_B release, which regula falsi on
+  the push-out metric did not resolve. Flop hold: D holds the value to
+  capture for the search range + 3 ramps (`hold_settle`) before the clock
+  edge. Latch hold / removal (`constraint_glitch`): Q stays within the glitch
+  limit of VDD; bracketed search (regula falsi / bisection). Minimum pulse
+  widths (`min_pulse_width_rule`, scalar, first slew index): the narrowest
+  pulse that still captures/clears.
+* `max_capacitance` (`liberty.py`, `max_capacitance_rule`): the largest load,
+  up to the last load index, at which every transition table of the output
+  (rise and fall, every arc, every slew row, linear in load between index
+  points) stays at or below `max_transition`, computed from the values as
+  written in the file; `tests/spec/compare.py` recomputes it from the file.
+  The Liberty header is a comment stating each convention of section 5.
 * A transient that fails (e.g. "timestep too small" at a metastable point
   of a constraint search) is run again with the max step divided by 8, then
   by 64; if it still fails, `characterize.py` stops with the cell, corner,

@@ -108,9 +108,17 @@ Level-shifter corners add the second supply and the lv models to the rows of the
 | `load_index` | 0.001, 0.0025, 0.005, 0.01, 0.02, 0.05, 0.1 | pF | output load index of every delay and energy table |
 | `constraint_index` | 0.05, 0.4, 3 | ns | related and constrained pin transitions of setup, hold, recovery, removal |
 | `max_transition` | 3.0 | ns | on every pin and as `default_max_transition`: the last slew index |
-| `max_capacitance_rule` | the last value of the output's load index | | every output's `max_capacitance`; a drive-N cell may scale its load index by N |
-| `internal_power_rule` | supply energy of the transition minus C_load x VDD^2 on a rising output, minus leakage over the window | | the energy an arc counts; a clock edge that changes no output is the clock pin's |
-| `leakage_rule` | per input state (and stored state), cell value the mean | | `leakage_power` groups and `cell_leakage_power` |
+| `max_capacitance_rule` | the largest load, up to the last load index, at which every arc of the output keeps its rise and fall transition at or below `max_transition` at every slew index, read from that corner's own transition tables (linear in load between index points) | | every output's `max_capacitance`; a drive-N cell may scale its load index by N |
+| `internal_power_rule` | supply energy of the transition minus C_load x VDD^2 of every output that rises, minus the static current over the window; an edge of a clock, enable or clear pin that changes no output is that pin's `rise_power` / `fall_power` (a clock or enable edge with the data 0 and a stored 0; a clear edge with the data 1 and a stored 0), and an arc from such a pin counts its energy minus the pin's for the same edge; Q and Q_N switching together count once, on Q; a table of an output edge that the arc never makes holds 0 | | the energy an arc counts, in pJ |
+| `leakage_rule` | static power drawn from VDD and from the inputs held at 1, per input state (and stored state), cell value the mean of the states; each state solved until two solutions with tolerances 10x apart agree within `leakage_converged` | | `leakage_power` groups and `cell_leakage_power` |
+| `leakage_converged` | 1 | % | two solutions of one leakage state, the second with abstol and gmin 10x smaller |
+| `pin_capacitance_rule` | charge the input source delivers over its edge divided by VDD, at `capacitance_slew`, every output at the first load index, the other inputs (and a stored value) in every state; the largest over those states; `capacitance` the mean of rise and fall | | `capacitance`, `rise_capacitance`, `fall_capacitance` of every input |
+| `arc_state_rule` | a combinational arc's delay, transition and energy tables hold the largest value over the states of the other inputs in which the related pin switches the output | | which state a table describes |
+| `window_converged` | 1 | % | every delay, transition and energy is measured in a window after its input edge long enough that a window twice as long moves it by less than this (or by less than 1 ps / `energy_floor`): the polymorphic cells' internal nodes recover for tens of ns after an edge |
+| `capacitance_slew` | 0.4 | ns | input transition of the pin-capacitance measurement |
+| `constraint_pushout` | 10 | % | setup, recovery and flop hold: the smallest offset at which the output reaches its new value with at most this push-out of its clock->Q (latch: D->Q) delay and keeps it |
+| `constraint_glitch` | 10 | % of VDD | latch hold and removal: the smallest offset at which the output stays within this of its held value |
+| `min_pulse_width_rule` | the narrowest pulse, at the first slew index, after which the output holds the value the pulse stores; a clock or enable pulse the larger over the two values it can store, a clear pulse the larger over the two clock levels | | `min_pulse_width_high` / `min_pulse_width_low` |
 
 ## 6. Verification limits
 
@@ -119,6 +127,10 @@ Level-shifter corners add the second supply and the lv models to the rows of the
 | `function_low` | 0.1 | of VDD | a 0 after extraction is below this fraction of the rail |
 | `function_high` | 0.9 | of VDD | a 1 after extraction is above this fraction of the rail |
 | `check_lib_tolerance` | 10 | % | Liberty value against an independent re-simulation of the extraction |
+| `leakage_floor` | 0.013 | pW | absolute floor of the leakage comparison: the kit's PSP103 model puts a fixed 1e-15 S between drain and source of every device (`GMIN 1E-15`, libs.tech/verilog-a/psp103/PSP103_macrodefs.include); a difference below one such conductance at the highest supply, 1e-15 S x (3.6 V)^2 = 0.013 pW, is below what the model represents |
+| `energy_floor` | 0.001 | pJ | absolute floor of the internal-energy comparison: the static current subtracted over an arc's window drifts (internal stack nodes settle for microseconds at 125 C), which leaves about 1 fJ unresolved in windows up to 320 ns; 1 fJ is a tenth of C x VDD^2 of the first load index at 3.0 V |
+| `check_lib_benches` | delay, constraint, static, limits | | the benches of `make check-lib` on a typ or slow Liberty file: every entry type |
+| `check_lib_benches_fast` | delay, static, limits | | on a fast file: every entry type but the constraints and pulse widths (the costliest searches), which are checked at typ and slow |
 | `spot_check_tolerance` | 2 | % | ngspice spot check of table points against the Liberty |
 | `min_access_points` | 2 | | on-grid access points of every signal pin |
 | `drc_violations_max` | 0 | | kit KLayout DRC with the extra rules on, per cell, per abutment part and per block |
@@ -307,7 +319,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | h | a cell's Metal1 tracks blocked so it cannot route | make faults | jwgen | built |
 | pin-swap | two input labels of an extracted netlist exchanged | make function | function-selftest | built |
 | point-cap | a transient's time-point cap one point short of what the run takes | make function | function-selftest (tests/function/test_point_cap.py) | built |
-| halved-delay | a delay of the typical Liberty halved | make check-lib-all | check-lib-selftest | built |
+| liberty-entry | one entry of one cell 11 % off (each entry type, both sides, typ and slow), a delay halved, a rise/fall pair swapped, a timing_sense flipped, a hold table in the setup table's place, an input capacitance doubled, two leakage states' `when` exchanged; 9 % off must pass | make check-lib-all | check-lib-selftest (tests/cases/libcheck_damage.txt) | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
