@@ -9,8 +9,12 @@
 KIT_STDCELL_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
 # The entry points run as sub-makes, three at a time: what they depend on (the library, the
-# extracted cells for check-lib and check-tamper) is brought up to date here first, once.
-faults: build/library.stamp $(DEVICE_CELLS:%=$(EXTRACT)/%.spice)
+# extracted cells for check-lib and check-tamper) is brought up to date here first, once.  The
+# Liberty cases (check-lib of a whole typical file) follow check-lib of the committed typical
+# file, whose decks they share through the deck cache: beside it they would simulate every
+# deck again.
+faults: build/library.stamp $(DEVICE_CELLS:%=$(EXTRACT)/%.spice) \
+        $(CHECK_LIB_OUT)/$(basename $(notdir $(shell $(PYTHON) signoff/spec.py corner typ liberty))).ok
 	$(PYTHON) tests/faults/run.py --jobs 3
 
 originality: build/library.stamp
