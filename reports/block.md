@@ -10,55 +10,55 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`; 
 
 | item | value |
 |---|---|
-| cells (without fill) | 1466 |
-| fill cells | 7314 |
+| cells (without fill) | 1463 |
+| fill cells | 7324 |
 | die / core (um) | 517.44 x 514.08 / 469.44 x 468.72 |
-| cell area (um2) | 122072.8 |
+| cell area (um2) | 122029.3 |
 | core utilization | 0.555 |
 | detailed-route DRC violations | 0 |
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
 | clock period (specification section 8) | 80.00 ns |
-| `make block` wall time | 2149 s |
+| `make block` wall time | 2118 s |
 
-Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 48, jw_buf_2 690, jw_buf_4 30, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 21, jw_inv_2 6, jw_inv_4 1, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 4, jw_nor2_2 1, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 64, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 126, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
+Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 50, jw_buf_2 685, jw_buf_4 30, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 21, jw_inv_2 6, jw_inv_4 1, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 3, jw_nor2_2 2, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 64, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 126, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
 
-Fill: jw_fill_1 474, jw_fill_2 419, jw_fill_4 6421
+Fill: jw_fill_1 474, jw_fill_2 433, jw_fill_4 6417
 
 Route checks (`flow/route_checks.py`):
 
 - route-checks: layers that carry global routing: Metal2 to Metal5
 - route-checks: Metal1: no global-routing resource (not a routing layer of the block: not checked)
-- route-checks: Metal2 global-route overflow: 0 (resource 43094, demand 2383) -> ok
-- route-checks: Metal3 global-route overflow: 0 (resource 84652, demand 5590) -> ok
-- route-checks: Metal4 global-route overflow: 0 (resource 69452, demand 1592) -> ok
+- route-checks: Metal2 global-route overflow: 0 (resource 43093, demand 2405) -> ok
+- route-checks: Metal3 global-route overflow: 0 (resource 84652, demand 5570) -> ok
+- route-checks: Metal4 global-route overflow: 0 (resource 69452, demand 1578) -> ok
 - route-checks: Metal5 global-route overflow: 0 (resource 83636, demand 0) -> ok
-- route-checks: pins without access point: 0 of 3443 standard-cell pins, 0 macro pins -> ok
+- route-checks: pins without access point: 0 of 3437 standard-cell pins, 0 macro pins -> ok
 - route-checks: library cells in the routed block: all present -> ok
 
 Layer capacitance of the estimates: `flow/layer_rc.tcl` against this run's fit (`flow/correlate_rc.py` on the max-rules extraction):
 
-    correlate_rc: Metal2 0.397 fF/um (16641 um routed); in use 0.392 fF/um
-    correlate_rc: Metal3 0.336 fF/um (38761 um routed); in use 0.330 fF/um
-    correlate_rc: Metal4 0.282 fF/um (11301 um routed); in use 0.309 fF/um
-    correlate_rc: Metal5 0.282 fF/um (564 um routed); in use 0.309 fF/um
-    correlate_rc: 1362 nets, total 22.86 pF extracted, 22.99 pF fitted; nets over 0.02 pF: extracted / fitted 5 % 0.42, median 0.88, 95 % 1.77, largest 2.50
+    correlate_rc: Metal2 0.421 fF/um (16548 um routed); in use 0.392 fF/um
+    correlate_rc: Metal3 0.326 fF/um (38321 um routed); in use 0.330 fF/um
+    correlate_rc: Metal4 0.289 fF/um (11430 um routed); in use 0.309 fF/um
+    correlate_rc: Metal5 0.289 fF/um (792 um routed); in use 0.309 fF/um
+    correlate_rc: 1359 nets, total 22.66 pF extracted, 23.00 pF fitted; nets over 0.02 pF: extracted / fitted 5 % 0.42, median 0.91, 95 % 1.78, largest 2.73
 
 ## Static timing (OpenSTA, routed netlist, OpenRCX parasitics per corner, derates)
 
 | corner | setup WNS (ns) | hold WNS (ns) | setup TNS (ns) | max slew violations | max capacitance violations | flop setup WNS (ns) |
 |---|---|---|---|---|---|---|
-| jolt_warden_fast_3p60V_m40C | 0.000 | 0.638 | 0.000 | 0 | 0 | 52.607 |
-| jolt_warden_slow_3p00V_125C | 0.000 | 1.840 | 0.000 | 0 | 0 | 21.987 |
-| jolt_warden_typ_3p30V_25C | 0.000 | 1.058 | 0.000 | 0 | 0 | 46.311 |
+| jolt_warden_fast_3p60V_m40C | 0.000 | 0.512 | 0.000 | 0 | 0 | 52.923 |
+| jolt_warden_slow_3p00V_125C | 0.000 | 1.508 | 0.000 | 0 | 0 | 22.011 |
+| jolt_warden_typ_3p30V_25C | 0.000 | 0.858 | 0.000 | 0 | 0 | 46.855 |
 
 ## What a user asks next (measured on this run)
 
 | corner | closes at (ns): 80 ns period - flop setup WNS | jw_pdff_1 per jw_pclkbuf_1: X max_capacitance / (CLK pin + routed wire per pin, worst net) |
 |---|---|---|
-| jolt_warden_fast_3p60V_m40C | 27.4 | 4 (0.1000 / (0.0073 + 0.0143) pF) |
-| jolt_warden_slow_3p00V_125C | 58.0 | 3 (0.1000 / (0.0070 + 0.0183) pF) |
-| jolt_warden_typ_3p30V_25C | 33.7 | 4 (0.1000 / (0.0071 + 0.0165) pF) |
+| jolt_warden_fast_3p60V_m40C | 27.1 | 4 (0.1000 / (0.0073 + 0.0143) pF) |
+| jolt_warden_slow_3p00V_125C | 58.0 | 3 (0.1000 / (0.0069 + 0.0183) pF) |
+| jolt_warden_typ_3p30V_25C | 33.1 | 4 (0.1000 / (0.0071 + 0.0165) pF) |
 
 The block drives 2 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell area, LEF sizes, before placement utilization):
 
@@ -67,9 +67,9 @@ The block drives 2 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell a
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.237; tapcell 0.336; pdn 0.338; global_placement 0.776; detailed_placement 71.656; repair_design 74.626; cts 78.177; global_route 145.185; detailed_route 165.638; fill 1086.762; write 1087.354; done 1088.337;
+floorplan 0.224; tapcell 0.295; pdn 0.297; global_placement 0.696; detailed_placement 68.893; repair_design 71.466; cts 74.478; global_route 146.495; detailed_route 164.17; fill 1038.372; write 1038.883; done 1040.161;
 
-kit DRC: 607 s. 
-kit LVS: 221 s. 
+kit DRC: 595 s. 
+kit LVS: 217 s. 
 
 

@@ -5,33 +5,36 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| jwf-liberty | 1 | 0 | 1 | 0 | 0 |
-| test-rules | 3 | 0 | 1 | 0 | 0 |
-| check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
-| test-canon | 1 | 0 | 12 | 12 | 12 |
-| test-gen | 1 | 23 | 26 | 3 | 4 |
-| check-cdl | 1 | 0 | 40 | 39 | 33 |
-| library (jwgen) | 4 | 0 | 46 | 46 | 204 |
-| test-unmet | 1 | 46 | 49 | 3 | 2 |
-| test-spec | 1 | 46 | 59 | 13 | 12 |
-| Magic extraction | 93 | 360 | 387 | 75 | 35 |
-| storage-bench | 2 | 385 | 441 | 56 | 17 |
-| datasheets | 3 | 427 | 462 | 35 | 9 |
-| originality | 1 | 1074 | 1078 | 4 | 1 |
-| function after extraction | 1 | 1078 | 1433 | 354 | 117 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 426 | 1488 | 1062 | 240 |
-| kit LVS per cell | 46 | 256 | 1762 | 798 | 368 |
-| tamper proofs | 5 | 386 | 1894 | 3232 | 3874 |
-| check-lef | 12 | 1013 | 2111 | 25 | 8 |
-| kit DRC per cell | 35 | 46 | 2149 | 2292 | 1720 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 2151 | 1134 | 767 |
-| check-lib (Liberty re-simulation) | 23 | 384 | 2201 | 640 | 346 |
-| check-tamper | 16 | 1131 | 2352 | 807 | 537 |
-| abutment row DRC | 1 | 359 | 2365 | 2007 | 1894 |
-| reports | 2 | 2365 | 2367 | 1 | 1 |
-| check-cell | 52 | 465 | 2433 | 4465 | 1440 |
-| faults | 1 | 462 | 2433 | 1970 | 2277 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 23 | 3555 | 3532 | 15997 |
-| test | 1 | 3555 | 3556 | 1 | 1 |
+| jwf-liberty | 1 | 1 | 1 | 0 | 0 |
+| test-rules | 3 | 1 | 1 | 0 | 0 |
+| check-cell-cdl | 1 | 1 | 2 | 1 | 1 |
+| test-canon | 1 | 1 | 15 | 14 | 13 |
+| test-gen | 1 | 30 | 33 | 3 | 5 |
+| check-cdl | 1 | 1 | 48 | 47 | 38 |
+| library (jwgen) | 4 | 1 | 59 | 58 | 240 |
+| test-unmet | 1 | 59 | 61 | 2 | 1 |
+| test-spec | 1 | 59 | 79 | 21 | 18 |
+| Magic extraction | 93 | 389 | 415 | 76 | 34 |
+| storage-bench | 2 | 410 | 464 | 54 | 17 |
+| datasheets | 3 | 446 | 484 | 38 | 8 |
+| originality | 1 | 484 | 490 | 6 | 1 |
+| function after extraction | 1 | 490 | 977 | 487 | 109 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 445 | 1463 | 1018 | 230 |
+| kit LVS per cell | 46 | 296 | 1762 | 710 | 322 |
+| tamper proofs | 5 | 411 | 1928 | 3163 | 3823 |
+| kit DRC per cell | 35 | 59 | 2119 | 2441 | 1687 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 2122 | 1102 | 689 |
+| abutment row DRC | 1 | 384 | 2434 | 2050 | 1730 |
+| reports | 2 | 2434 | 2436 | 2 | 1 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 1078 | 3432 | 2354 | 2650 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 1329 | 3536 | 2207 | 2824 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 977 | 3680 | 2703 | 3395 |
+| check-lef | 12 | 3709 | 4220 | 13 | 8 |
+| check-lib self-test (damaged Liberty copies) | 23 | 3680 | 4257 | 166 | 159 |
+| check-tamper | 16 | 3743 | 4396 | 466 | 491 |
+| check-cell | 52 | 3537 | 4469 | 2073 | 1250 |
+| faults | 1 | 3536 | 4469 | 933 | 1899 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 30 | 5798 | 5768 | 25085 |
+| test | 1 | 5798 | 5799 | 1 | 1 |
 
-Whole `make test`: **3556 s wall (59.3 min), 462 CPU-min**.
+Whole `make test`: **5799 s wall (96.6 min), 749 CPU-min**.

@@ -26,9 +26,9 @@ NETLIST=` (brownout, function; the damaged GDS is Magic-extracted first), jwgen 
 | d-a21oi | d | jw_a21oi_1 | the 3 RECT(s) of pin A1 moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-a21oi/jolt_warden.lef:31: jw_a21oi_1: pin A1 shapes differ from the GDS Metal1 of net A1: 0.1248 um^2 only in the LEF, 0.1248 um^2 only in the GDS |
 | d-mux2 | d | jw_mux2_1 | the 1 RECT(s) of pin S moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-mux2/jolt_warden.lef:947: jw_mux2_1: pin S shapes differ from the GDS Metal1 of net S: 0.1536 um^2 only in the LEF, 0.1536 um^2 only in the GDS |
 | d-pdlat | d | jw_pdlat_1 | the 2 RECT(s) of pin GATE moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-pdlat/jolt_warden.lef:2503: jw_pdlat_1: pin GATE shapes differ from the GDS Metal1 of net GATE: 0.1088 um^2 only in the LEF, 0.1088 um^2 only in the GDS |
-| e-a21oi | e | jw_a21oi_1 | jw_a21oi_1 B1->Y cell_rise[1][2] halved to 0.0869025 ns | check-lib | lib | lib | yes | FAIL jw_a21oi_1 B1->Y cell_rise [slew 0.1 ns, load 5 fF]: lib 0.0869 ns, spice 0.1738 ns (100.0 %, 3 vector(s)) |
-| e-dfrbp | e | jw_dfrbp_1 | jw_dfrbp_1 CLK->Q cell_rise[1][2] halved to 0.31341 ns | check-lib | lib | lib | yes | FAIL jw_dfrbp_1 CLK->Q cell_rise [slew 0.1 ns, load 5 fF]: lib 0.3134 ns, spice 0.627 ns (100.1 %, 1 vector(s)) |
-| e-pdff | e | jw_pdff_1 | jw_pdff_1 CLK->Q cell_rise[1][2] halved to 8.0159 ns | check-lib | lib | lib | yes | FAIL jw_pdff_1 CLK->Q cell_rise [slew 0.1 ns, load 5 fF]: lib 8.016 ns, spice 16.04 ns (100.1 %, 1 vector(s)) |
+| e-a21oi | e | jw_a21oi_1 | jw_a21oi_1 pin(Y)/timing[related_pin=A1]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_a21oi_1 cell_rise A1->Y [slew 0.1 ns, load 50 fF]: lib 0.4362 ns, spice 0.87359 ns (50.1 %) |
+| e-dfrbp | e | jw_dfrbp_1 | jw_dfrbp_1 pin(Q)/timing[related_pin=CLK]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_dfrbp_1 cell_rise CLK->Q [slew 0.1 ns, load 50 fF]: lib 0.50189 ns, spice 1.0045 ns (50.0 %) |
+| e-pdff | e | jw_pdff_1 | jw_pdff_1 pin(Q)/timing[related_pin=CLK]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_pdff_1 cell_rise CLK->Q [slew 0.1 ns, load 50 fF]: lib 8.2639 ns, spice 16.527 ns (50.0 %) |
 | f-pdlat | f | jw_pdlat_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (14.880, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 7.4 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: recovers to Q=0 Q_N=1 (got Q=3.30 Q_N=3.... / function: FAIL jw_pdlat_1 typ (build/faults/f-pdlat/extract/jw_pdlat_1.spice): vector 11 (GATE=0: closes holding 1): Q_N = 3.300 V at 1811 ns, model 0 (<= 0... |
 | f-pdff | f | jw_pdff_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (16.800, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 146.5 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 8.2 ns; / function: FAIL jw_pdff_1 typ (build/faults/f-pdff/extract/jw_pdff_1.spice): vector 11 (CLK=0: clock low, holds 1): Q = 0.000 V at 1811 ns, model 1 (>= 2.97 ... |
 | f-pclkbuf | f | jw_pclkbuf_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (34.080, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pclkbuf_1 mos_tt 25C A=1: X passes A for VDD >= 3 V (FALSE TRIGGER), held at 0 below VB=2.368 (reaction none, max X/VDD 1.00; X=0 from VDD nan ... / function: FAIL jw_pclkbuf_1 typ (build/faults/f-pclkbuf/extract/jw_pclkbuf_1.spice): vector 1 (A=1): X = 0.000 V at 41 ns, model 1 (>= 2.97 V) |
@@ -46,23 +46,23 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci   731 s] check-cell: 266 s wall, 49 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci   708 s] check-cell: 243 s wall, 46 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci   766 s] check-cell: 301 s wall, 57 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1085 s] check-cell: 375 s wall, 72 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1012 s] check-cell: 279 s wall, 51 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1042 s] check-cell: 274 s wall, 51 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  3620 s] check-cell: 82 s wall, 47 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  3618 s] check-cell: 81 s wall, 47 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  3626 s] check-cell: 88 s wall, 54 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  3747 s] check-cell: 127 s wall, 70 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  3709 s] check-cell: 88 s wall, 48 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  3718 s] check-cell: 91 s wall, 48 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
-| check-lib | jw_a21oi_1 | yes | [ci  1126 s] check-lib: 92 s wall, 33 s CPU |
-| check-lib | jw_dfrbp_1 | yes | [ci  1136 s] check-lib: 92 s wall, 35 s CPU |
-| check-lib | jw_pdff_1 | yes | [ci  1180 s] check-lib: 93 s wall, 36 s CPU |
-| check-tamper | jw_pdlat_1 | yes | [ci  1253 s] check-tamper: 122 s wall, 47 s CPU |
-| check-tamper | jw_pdff_1 | yes | [ci  1427 s] check-tamper: 285 s wall, 127 s CPU |
-| check-tamper | jw_pclkbuf_1 | yes | [ci  1215 s] check-tamper: 30 s wall, 12 s CPU |
-| check-cell | jw_dlhq_1 | yes | [ci  1416 s] check-cell: 200 s wall, 54 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  1448 s] check-cell: 193 s wall, 55 s CPU |
+| check-lib | jw_a21oi_1 | yes | check-lib: OK build/faults/control-lib-jw_a21oi_1/jolt_warden_typ_3p30V_25C.lib |
+| check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
+| check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
+| check-tamper | jw_pdlat_1 | yes | [ci  3788 s] check-tamper: 44 s wall, 44 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  3858 s] check-tamper: 108 s wall, 122 s CPU |
+| check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
+| check-cell | jw_dlhq_1 | yes | [ci  3860 s] check-cell: 89 s wall, 52 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  3885 s] check-cell: 96 s wall, 56 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
