@@ -410,7 +410,8 @@ class CellChar:
         # half of it), cut off before the bench's time 0. ngspice can fail to find the
         # operating point of jw_dfrbp_1 at the fast corner, -40 C, depending only on the
         # netlist's element order, even with the clear asserted; this way there is none to
-        # find, and every bench starts from Q=0.
+        # find, and every bench starts from Q=0.  The recovery search alone starts from its
+        # operating point (Deck from_op), the clear asserted: see CellChar.constraints.
         clr = self.info.get("clear_b")
         self.clear_pin = self.canon[clr.upper()] if clr else None
         self.clear_init = CLEAR_INIT if clr else 0.0
@@ -676,9 +677,9 @@ class CellChar:
 
     def pin_caps(self, H):
         """Input capacitances (specification section 5, pin_capacitance_rule): the charge the
-        input source delivers over its ramp (0 to 100 % of the linear edge) / VDD, at capacitance_slew, every output at the
-        first load index, with the other inputs (and, sequential, the stored value) in every
-        state; rise and fall each the largest over the states.  A sequential state is written
+        input source delivers over its ramp (0 to 100 % of the linear edge) / VDD, at
+        capacitance_slew, every output at the first load index, with the other inputs (and,
+        sequential, the stored value) in every state; rise and fall each the largest over the states.  A sequential state is written
         as for the leakage (capture the stored value, then the other inputs move to theirs);
         the pin then pulses away from its idle level and back (an active-low clear: 1 -> 0 ->
         1).  Returns {pin: {rise, fall}} in pF."""
@@ -689,6 +690,8 @@ class CellChar:
         t0 = DM + 0.2
         loads = {o: LOADS[0] for o in self.outputs}
         seq = self.kind in ("flop", "latch")
+        if seq:
+            clk, dpin, clr, q, qn = self.seq_roles()
         d = Deck(self, "pin capacitance")
         for p in self.inputs:
             others = [x for x in self.inputs if x != p]
@@ -700,7 +703,6 @@ class CellChar:
                     w[p] = Wave(0).to(T1, V, s).to(T1 + H, 0, s)
                     d.add(w, loads, pin=p, T1=T1, idle=0, tend=T1 + 2 * H)
                     continue
-                clk, dpin, clr, q, qn = self.seq_roles()
                 qv = bits[-1]
                 cv, dv, rv = vals.get(clk, 0), vals.get(dpin, 0), vals.get(clr, 1)
                 if clr and rv == 0 and qv == 1:

@@ -117,29 +117,6 @@ class Library:
         return "PWL(" + " ".join(f"{t:.6g}n {x * self.vdd:.6g}" for t, x in pts) + ")"
 
 
-class CaseFileError(Exception):
-    """A line of a case file that cannot be read; the message names file and line."""
-
-
-def read_case_file(path, fields):
-    """[{field: text, 'where': 'path:line'}] of the '|'-separated lines of a case file (# starts
-    a comment line); a line with another number of fields, or an id given twice, is a
-    CaseFileError naming its line."""
-    cases = []
-    for n, line in enumerate(open(path), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        f = [x.strip() for x in line.split("|")]
-        if len(f) != len(fields):
-            raise CaseFileError(f"{path}:{n}: {len(f)} fields, expected {len(fields)} "
-                                f"({' | '.join(fields)})")
-        c = dict(zip(fields, f), where=f"{path}:{n}")
-        if c["id"] in {x["id"] for x in cases}:
-            raise CaseFileError(f"{c['where']}: case id {c['id']} given twice")
-        cases.append(c)
-    return cases
-
-
 def pins(cell, direction):
     return [p.args[0] for p in cell.sub("pin") if p.attrs.get("direction") == direction]
 

@@ -184,6 +184,17 @@ def first_delay(text, cell):
     raise DamageError(f"{cell}: no cell_rise table")
 
 
+def damaged(text, cell, edits):
+    """text with every edit (path, operation, argument) of damage() made in turn; an edit
+    that changes nothing is a DamageError."""
+    for path, op, arg in edits:
+        new = damage(text, cell, path, op, arg)
+        if new == text:
+            raise DamageError(f"{cell} {path} {op} {arg or ''} changes nothing")
+        text = new
+    return text
+
+
 def main(argv):
     if len(argv) == 5 and argv[4] == "halve-delay":
         src, dst, cell = argv[1:4]
@@ -201,14 +212,9 @@ def main(argv):
     src, dst, cell, path, op = argv[1:6]
     arg = argv[6] if len(argv) == 7 else None
     try:
-        text = open(src).read()
-        new = damage(text, cell, path, op, arg)
+        new = damaged(open(src).read(), cell, [(path, op, arg)])
     except (OSError, DamageError, ValueError) as e:
         print(f"damage.py: {src}: {e}", file=sys.stderr)
-        return 1
-    if new == text:
-        print(f"damage.py: {src}: {cell} {path} {op} {arg or ''} changes nothing",
-              file=sys.stderr)
         return 1
     with open(dst, "w") as f:
         f.write(new)

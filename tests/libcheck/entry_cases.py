@@ -30,16 +30,13 @@ import argparse
 import concurrent.futures as cf
 import os
 import re
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
-sys.path.insert(0, os.path.join(ROOT, "signoff"))
 sys.path.insert(0, HERE)
-import common  # noqa: E402
+import cases as K  # noqa: E402
 import damage  # noqa: E402
-import spec  # noqa: E402
 
 FIELDS = ("id", "cell", "pin", "related", "entry", "change", "verdict")
 TIMING_TYPE = re.compile(r"^(setup|hold|recovery|removal)_(rising|falling)$")
@@ -59,8 +56,8 @@ class CaseError(Exception):
 
 def read_cases(path):
     try:
-        cases = common.read_case_file(path, FIELDS)
-    except common.CaseFileError as e:
+        cases = K.read_case_file(path, FIELDS)
+    except K.CaseFileError as e:
         raise CaseError(str(e)) from None
     for c in cases:
         if c["verdict"] not in ("fail", "pass", WORST_STATE):
@@ -139,35 +136,17 @@ def edits(c):
                     f"'swap', 'none'")
 
 
-def typical_liberty():
-    return os.path.join(ROOT, "views", "lib", spec.load().corner("typ")["liberty"])
-
-
-def check(lib, cell, out):
-    r = subprocess.run([sys.executable, os.path.join(HERE, "check_lib.py"), "--lib", lib,
-                        "--cells", cell, "--jobs", "1", "--out", out],
-                       capture_output=True, text=True)
-    log = r.stdout + r.stderr
-    return r.returncode, log, [l[5:] for l in log.splitlines()
-                               if l.startswith(f"FAIL {cell} ")]
-
-
 def run_case(c, src, out):
     d = os.path.join(out, c["id"])
     os.makedirs(d, exist_ok=True)
-    text = open(src).read()
     try:
-        for p, op, arg in c["edits"]:
-            new = damage.damage(text, c["cell"], p, op, arg)
-            if new == text:
-                return False, f"{p} {op} {arg} changes nothing"
-            text = new
+        text = damage.damaged(open(src).read(), c["cell"], c["edits"])
     except (damage.DamageError, ValueError) as e:
         return False, f"could not damage: {e}"
     bad = os.path.join(d, os.path.basename(src))
     with open(bad, "w") as f:
         f.write(text)
-    rc, log, fails = check(bad, c["cell"], os.path.join(d, "run"))
+    rc, log, fails = K.run_check(bad, c["cell"], os.path.join(d, "run"))
     open(os.path.join(d, "check_lib.log"), "w").write(log)
     if rc not in (0, 1):
         return False, f"check_lib.py stopped (exit {rc}): {log.strip().splitlines()[-1]}"
@@ -198,12 +177,12 @@ def main():
     except (OSError, CaseError) as e:
         print(f"entry_cases: {e}", file=sys.stderr)
         return 2
-    src = typical_liberty()
+    src = K.liberty_file("typ")
     # the control: every cell the cases damage passes as committed
     cells = sorted({c["cell"] for c in cases})
     bad = 0
     with cf.ThreadPoolExecutor(a.jobs) as ex:
-        ctl = {cell: ex.submit(check, src, cell, os.path.join(a.out, "control", cell))
+        ctl = {cell: ex.submit(K.run_check, src, cell, os.path.join(a.out, "control", cell))
                for cell in cells}
         for cell in cells:
             rc, log, fails = ctl[cell].result()
@@ -211,12 +190,9 @@ def main():
                 bad += 1
                 print(f"FAIL control {cell}: the committed file fails, so a damage proves "
                       f"nothing: {fails[0] if fails else log.strip()}")
-        futs = [(c, ex.submit(run_case, c, src, a.out)) for c in cases]
-        for c, f in futs:
-            ok, msg = f.result()
-            bad += not ok
-            print(f"{'ok  ' if ok else 'FAIL'} {c['id']} [{c['cell']} {c['entry']} "
-                  f"{c['change']}] must {c['verdict']}: {msg}", flush=True)
+        bad += K.run_cases(ex, cases, lambda c: run_case(c, src, a.out),
+                           lambda c: f"{c['id']} [{c['cell']} {c['entry']} {c['change']}] "
+                                     f"must {c['verdict']}")
     print(f"entry_cases: {'OK' if not bad else 'FAIL'} {a.cases}: {len(cases)} cases, "
           f"{len(cells)} controls, {bad} not as they must be")
     return 1 if bad else 0

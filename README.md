@@ -74,7 +74,7 @@ ORFS platform files) is used where the machine has it; `.ci/run` names each one 
 | `views/` | LEF, Liberty (typ / slow / fast), Verilog with specify blocks |
 | `flow/` | OpenROAD block flow (`make block`: place and route, the kit's OpenRCX extraction per corner, OpenSTA with section 8's derates, kit DRC and LVS), placement test |
 | `tests/function/` | post-layout proofs (`make function`, `make check-cdl`): every cell's extraction against its Verilog model at mos_tt and mos_ss; the hand-CDL truth tables |
-| `tests/libcheck/` | the library's independent check of every Liberty entry (`make check-lib LIB=<file>`, `make check-lib-all`): every arc's delays, transitions, sense and energy, every constraint and pulse width, pin capacitance, leakage and max_capacitance re-simulated on the extraction by its own benches, within the limits of specification sections 5 and 6; damaged copies (`tests/cases/libcheck_damage.txt`) must be caught |
+| `tests/libcheck/` | the library's independent check of every Liberty entry (`make check-lib LIB=<file>`, `make check-lib-all`): every arc's delays, transitions, sense and energy, every constraint and pulse width, pin capacitance, leakage and max_capacitance re-simulated on the extraction by its own benches, within the limits of specification sections 5 and 6; damaged copies (`tests/cases/libcheck_damage.txt`) must be caught, and the damages written as sentences in `tests/fixtures/c-lib-entries` and `../shared/cases/c-lib-entries` (`make check-lib-cases`) must give their verdicts |
 | `tests/faults/` | `make faults`: damaged copies of GDS, LEF, Liberty and cell files (KLayout damage scripts) through the entry points, report `reports/faults.md`; `make originality` |
 | `tests/cases/` | test inputs the project writes: fault catalogue, originality self-check, yosys mapping design, place-test netlist |
 | `tests/spec/` | `make test-spec`: SDC, Liberty, LEF, tracks, rules, CDL devices, bench operating points and the block flow's extraction and derates against `docs/specification.md`, and the damaged copies of `tests/cases/spec_damage.txt`; `make sdc` writes the two SDC files and `flow/extraction.tcl` from its section 8 |
