@@ -155,7 +155,7 @@ $(VIEWS_CHECK)/lib.stamp: $(CELLS:%=$(VIEWS_CHECK)/netlists/%.spice)
 $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 	$(CHAR_PYTHON) char/verilog.py --out $@ --lib $(VIEWS_CHECK)/lib/jolt_warden_typ_3p30V_25C.lib
 
-test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep tamper-iddq brownout views-test datasheets views-check block faults originality
+test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
 
 # ---- the one list of what is not met yet, and releases ----------------------------------

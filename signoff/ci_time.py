@@ -34,7 +34,7 @@ STAGES = [(r"^build/check_lib/%s\.ok$" % re.escape(c["liberty"][:-len(".lib")]),
     (r"^views-test", "views-test (OpenSTA, yosys, Verilog truth tables)"),
     (r"^build/char|^char|^datasheets", "datasheets"),
     (r"^faults|^build/faults", "faults"),
-    (r"^(brownout|threshold-spread|montecarlo|vb-sweep|tamper-iddq)$", "tamper proofs"),
+    (r"^(brownout|threshold-spread|montecarlo|vb-sweep|vb-converge|tamper-iddq)$", "tamper proofs"),
 ]
 
 

@@ -23,6 +23,8 @@ Subcommands (each is a make target, see tamper.mk):
 
 One single-threaded ngspice session per corner x temperature (x wave / MC seed), sessions in parallel,
 results cached by the sha256 of the deck (which includes the netlist text) under build/tamper/.
+Every deck runs with gmin = tamper_gmin and no other leak (OPTIONS); a deck that starts from an
+operating point finds it from a shunted starting guess (op_guess).
 Exit status is non-zero on any failed assertion.
 """
 import argparse, concurrent.futures as cf, hashlib, json, os, re, shutil, subprocess, sys, tempfile, time
@@ -39,7 +41,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = os.path.join(PDK_ROOT, "ihp-sg13g2")
 MODELS = os.path.join(KIT, "libs.tech", "ngspice", "models")
 S = spec.load()
-_UNIT = {"V": 1.0, "uA": 1e-6, "ns": 1e-9, "us": 1e-6, "%": 1.0, "": 1.0}
+_UNIT = {"V": 1.0, "mV": 1e-3, "uA": 1e-6, "ns": 1e-9, "us": 1e-6, "S": 1.0, "%": 1.0, "": 1.0}
 
 
 def _value(key):
@@ -72,6 +74,13 @@ VDD_NOM = _value("vdd_nominal")          # where every supply waveform starts (s
 # Limits (specification section 7)
 VB_MIN, VB_MAX = _value("vb_min"), _value("vb_max")
 VB_POINTS = int(S.number("vb_points"))
+VB_RES = _value("vb_resolution")         # upward / downward sweep, gmin and gmin / 10 agree within this
+# Solver options of every deck: gmin is tamper_gmin, and nothing else leaks (no rshunt).  The
+# gating node g is set by picoampere currents; ngspice's default gmin (1e-12 S) or a 1 TOhm
+# rshunt on every node adds a leak of that size and moves the DC VB by up to 100 mV.
+GMIN = _value("tamper_gmin")
+GMIN_CHECK = GMIN / 10
+OPTIONS = ".option reltol=1e-3 abstol=1e-12 gmin=%g method=gear" % GMIN
 V_RETAIN, V_DESTROY = _value("montecarlo_retain_vdd"), _value("montecarlo_destroy_vdd")
 MC_N = int(S.number("montecarlo_instances"))
 MC_PASS = _value("montecarlo_pass")      # percent destroyed at V_DESTROY and retained at V_RETAIN
@@ -138,16 +147,28 @@ class Nets:
         return "X%s %s %s" % (name, " ".join(conn[p.upper()] for p in ports), cell)
 
 
-def header(corner, nets, cells):
+def header(corner, nets, cells, options=OPTIONS):
     h = [".lib %s/cornerMOShv.lib %s" % (MODELS, corner)]
     for c in cells:
         h.append(nets.get(c)[0])
-    h.append(".option reltol=1e-3 abstol=1e-12 rshunt=1e12 method=gear")
+    h.append(options)
     return "\n".join(h)
 
 
-def ngspice(deck, tag, outs):
-    """run a deck (cached by its sha256); returns {out-name: array}."""
+class Run(dict):
+    """the output files of one ngspice run (name -> array) and the text of its log"""
+
+    def __init__(self, arrays, log):
+        dict.__init__(self, arrays)
+        self.log = log
+
+
+def ngspice(deck, tag, outs, op_temp=None, pseudo_fails=False):
+    """run a deck (cached by its sha256); returns a Run: {out-name: array, or the text of a
+    .txt} and .log.  op_temp: the deck starts from an operating point (op, tran) at this
+    temperature, found from op_guess; it must be a DC solution of its own (pseudo_fails)"""
+    if op_temp is not None:
+        deck, pseudo_fails = op_guess(deck, tag, op_temp), True
     key = hashlib.sha256(deck.encode()).hexdigest()[:16]
     d = os.path.join(BUILD, "runs", tag + "_" + key)
     if os.path.exists(os.path.join(d, "ok")):
@@ -167,9 +188,11 @@ def ngspice(deck, tag, outs):
             r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, env=env, capture_output=True, text=True)
             open(os.path.join(work, "log"), "w").write(r.stdout + r.stderr)
             bad = [o for o in outs if not os.path.exists(os.path.join(work, o))]
-            failed = bad or re.search(r"timestep too small|aborted|simulation interrupted", r.stdout + r.stderr, re.I)
+            pseudo = pseudo_fails and "Transient op started" in r.stdout + r.stderr
+            failed = bad or pseudo or re.search(r"timestep too small|aborted|simulation interrupted",
+                                                r.stdout + r.stderr, re.I)
             m = re.search(r"^(\s*tran \S+ \S+ 0 )(\d*\.?\d+)(n|p|u)\s*$", text, re.M)
-            if not (failed and re.search(r"timestep too small", r.stdout + r.stderr, re.I) and m):
+            if not (failed and not pseudo and re.search(r"timestep too small", r.stdout + r.stderr, re.I) and m):
                 break
             for o in outs:
                 if os.path.exists(os.path.join(work, o)):
@@ -179,15 +202,79 @@ def ngspice(deck, tag, outs):
             text = re.sub(r"^\s*tran \S+ \S+ 0 \S+\s*$", lambda _: new, text, count=1, flags=re.M)
         if failed:
             tail = "\n".join((r.stdout + r.stderr).strip().splitlines()[-15:])
-            raise RuntimeError("ngspice failed (%s%s): see %s/log\n%s" % (
-                tag, ", missing " + " ".join(bad) if bad else "", work, tail))
+            raise RuntimeError("ngspice failed (%s%s%s): see %s/log\n%s" % (
+                tag, ", missing " + " ".join(bad) if bad else "",
+                ", its operating point only by ngspice's pseudo-transient (no DC solution)" if pseudo else "",
+                work, tail))
         open(os.path.join(work, "ok"), "w").write("")
         try:
             os.rename(work, d)
         except OSError:             # another process published the same deck first
             shutil.rmtree(work)
         log("ran", tag)
-    return {o: np.loadtxt(os.path.join(d, o)) for o in outs}
+    return Run({o: open(os.path.join(d, o)).read() if o.endswith(".txt") else np.loadtxt(os.path.join(d, o))
+                for o in outs}, open(os.path.join(d, "log")).read())
+
+
+# The operating point a deck starts from.  Without a leak on its nodes, ngspice seldom finds the
+# operating point of a storage-cell deck by itself: Newton, gmin and source stepping fail on the
+# nodes that only leakage holds, and its last resort, a 10 us pseudo-transient ("Transient op"),
+# ends before the picoampere gating node has settled (milliseconds at -40 C), or fails.  So the
+# deck's operating point is first solved with a 1 TOhm shunt on every node (OP_GUESS_SHUNTS[0]),
+# where ngspice finds it, and that solution is only the deck's starting guess (.nodeset): from
+# there Newton solves the circuit without the shunt.  The shunt's own solution is far from the
+# circuit's (up to 1.65 V on a node that only leakage holds); the solution from the guess is
+# the circuit's: op_check solves it from a second guess, with a 100x stronger shunt, and the two
+# must agree within tamper_op_agree at every node.  A deck that still needs the pseudo-transient
+# fails (ngspice()).
+OP_GUESS_SHUNTS = (1e12, 1e10)          # ohm
+OP_AGREE = _value("tamper_op_agree")
+
+
+def op_nodes(text):
+    """{node: V as ngspice printed it} of `print all` after an op: node voltages, not branch
+    currents or device-internal nodes"""
+    out = {}
+    for line in text.splitlines():
+        name, eq, value = line.partition(" = ")
+        if eq and "#" not in name:
+            out[name.strip()] = value.strip()
+    return out
+
+
+def op_deck(deck, temp, extra):
+    """the deck's circuit with `extra` lines, solved for its operating point at temp"""
+    return "%s\n%s\n.control\noption temp=%s\nop\nprint all > {DIR}/op.txt\n.endc\n.end\n" % (
+        deck[:deck.index("\n.control")], extra, temp)
+
+
+def shunt_op(deck, tag, temp, shunt):
+    """{node: V}: the deck's operating point with a shunt on every node (op_nodes)"""
+    nodes = op_nodes(ngspice(op_deck(deck, temp, ".option rshunt=%g" % shunt), "%s_opguess%g" % (tag, shunt),
+                             ["op.txt"])["op.txt"])
+    if not nodes:
+        raise RuntimeError("%s: the operating point with rshunt=%g gave no node voltages" % (tag, shunt))
+    return nodes
+
+
+def nodeset(guess):
+    return "\n".join(".nodeset v(%s)=%s" % kv for kv in guess.items())
+
+
+def op_guess(deck, tag, temp, shunt=OP_GUESS_SHUNTS[0]):
+    """the deck with its starting guess (.nodeset lines): its operating point with the shunt"""
+    guess = shunt_op(deck, tag, temp, shunt)
+    return deck.replace("\n.control", "\n" + nodeset(guess) + "\n.control", 1)
+
+
+def op_check(deck, tag, temp):
+    """the deck's operating point as ngspice() solves it (op_guess), from both guesses: the
+    largest difference over its nodes [V] and the node"""
+    ops = []
+    for shunt in OP_GUESS_SHUNTS:
+        guided = op_deck(op_guess(deck, tag, temp, shunt), temp, "")
+        ops.append(op_nodes(ngspice(guided, "%s_opfrom%g" % (tag, shunt), ["op.txt"], pseudo_fails=True)["op.txt"]))
+    return max((abs(float(ops[0][n]) - float(ops[1][n])), n) for n in ops[0])
 
 
 def pool(fn, items, jobs):
@@ -206,7 +293,39 @@ def cross(x, y, lvl, falling=True, start=0.0):
 
 
 # ------------------------------------------------------------------ VB (DC)
-VB_DECK = """* VB of jw_pnornand_1: DC sweep of VDD, A=1 (=VDD), B=0; VB = highest VDD where Y crosses VDD/2
+# VB is a DC property, so it must not depend on how the solver reaches it.  Every point is swept
+# upward and downward twice: with the benches' OPTIONS, and bare, with no option but a 10x
+# smaller gmin (every other one at ngspice's default, so an aid added to OPTIONS is absent
+# there).  The four agree within vb_resolution, or the point fails (no one of them is picked).
+# Where a leak holds the DC solution (a larger gmin, an rshunt) the upward sweep keeps the old
+# state up to 100 mV longer.
+VB_OPTIONS = {"bench": OPTIONS, "bare": ".option gmin=%g" % GMIN_CHECK}
+VB_SWEEPS = (("up", "bench"), ("down", "bench"), ("up", "bare"), ("down", "bare"))
+VB_RANGE = (0.6, 3.6, 0.8)          # upward from, top, downward to [V]
+VB_STEP = 0.005
+# a sweep point that ngspice could not solve at all: Newton, gmin and source stepping and its
+# last resort, a pseudo-transient ("Transient op"), all failed.  A point the pseudo-transient
+# solved is kept (at -40 C and small gmin some are); a wrong one there would be one sweep's
+# alone and part the four sweeps, which the verdict catches.
+NOT_CONVERGED = re.compile(r"transient op failed|DC solution failed|iteration limit reached|"
+                           r"no convergence|singular matrix|timestep too small", re.I)
+
+
+def vb_control(temps, opts, probes):
+    """the .control lines of the upward and the downward sweep at every temperature"""
+    lo, top, down_to = VB_RANGE
+    sweep = {"up": "%g %g %g" % (lo, top, VB_STEP), "down": "%g %g %g" % (top, down_to, -VB_STEP)}
+    L = ["foreach t %s" % " ".join(str(t) for t in temps), "  option temp=$t"]
+    for way in ("up", "down"):
+        L += ["  dc vdd %s" % sweep[way], "  wrdata {DIR}/%s %s" % (vb_file("{$t}", way, opts), probes)]
+    return "\n".join(L + ["end"])
+
+
+def vb_file(t, way, opts):
+    return "vb_%s_%s_%s.dat" % (t, way, opts)
+
+
+VB_DECK = """* VB of jw_pnornand_1: DC sweeps of VDD, A=1 (=VDD), B=0; VB = highest VDD where Y >= VDD/2
 {HDR}
 vdd VDD 0 3.3
 vss VSS 0 0
@@ -214,32 +333,81 @@ ea A 0 VDD 0 1
 vb B 0 0
 {X}
 .control
-foreach t {TEMPS}
-  option temp=$t
-  dc vdd 0.6 3.6 0.005
-  wrdata {DIR}/vb_{{$t}}.dat v(Y)
-end
+{CONTROL}
 .endc
 .end
 """
 
 
 def vb_from(d):
+    """the highest VDD at which Y >= VDD/2, interpolated to where Y = VDD/2 above it (columns
+    VDD, Y, in either sweep order); nan if Y is below VDD/2 everywhere or still above it at the
+    top of the sweep"""
+    d = d[np.argsort(d[:, 0], kind="stable")]
     x, y = d[:, 0], d[:, 1]
     s = y - x / 2
-    idx = np.where(np.sign(s[:-1]) != np.sign(s[1:]))[0]
-    if not len(idx):
+    above = np.where(s >= 0)[0]
+    if not len(above) or above[-1] == len(x) - 1:
         return float("nan")
-    i = idx[-1]
+    i = above[-1]
     return float(x[i] + (x[i + 1] - x[i]) * s[i] / (s[i] - s[i + 1]))
 
 
-def vb_corner(nets, corner, temps=TEMPS, cell_path=None, tag=""):
+def vb_verdict(sweeps, converged=True):
+    """VB of one point from its four sweeps {(way, options): VB}: (the upward sweep with the
+    bench's options, None) when they agree within vb_resolution, else (that value, why not)"""
+    vals = [sweeps[k] for k in VB_SWEEPS]
+    vb = sweeps[VB_SWEEPS[0]]
+    if not converged:
+        return vb, "ngspice did not converge at some sweep point"
+    if not all(np.isfinite(vals)):
+        return vb, "no threshold in the %s" % ", ".join("%s sweep %s" % k for k, v in zip(VB_SWEEPS, vals)
+                                                         if not np.isfinite(v))
+    way = max(abs(sweeps[("up", o)] - sweeps[("down", o)]) for o in VB_OPTIONS)
+    opts = max(abs(sweeps[(w, "bench")] - sweeps[(w, "bare")]) for w in ("up", "down"))
+    why = []
+    if way > VB_RES:
+        why.append("upward and downward sweeps %.1f mV apart" % (1e3 * way))
+    if opts > VB_RES:
+        why.append("the bench's options and bare gmin %g S %.1f mV apart" % (GMIN_CHECK, 1e3 * opts))
+    return vb, ("; ".join(why) + " (vb_resolution %g mV, %s)" % (1e3 * VB_RES, _cite("vb_resolution"))
+                if why else None)
+
+
+def vb_sweeps(nets, corner, temps=TEMPS, tag=""):
+    """{t: {(way, options): VB}} of the extracted gate, and whether ngspice converged throughout"""
     X = nets.inst("jw_pnornand_1", "dut", dict(A="A", B="B", Y="Y", VDD="VDD", VSS="VSS"))
-    deck = VB_DECK.format(HDR=header(corner, nets, ["jw_pnornand_1"]), X=X,
-                          TEMPS=" ".join(str(t) for t in temps), DIR="{DIR}")
-    r = ngspice(deck, "vb%s_%s" % (tag, corner), ["vb_%d.dat" % t for t in temps])
-    return {t: vb_from(r["vb_%d.dat" % t]) for t in temps}
+    out, conv = {t: {} for t in temps}, True
+    for o, line in VB_OPTIONS.items():
+        deck = VB_DECK.format(HDR=header(corner, nets, ["jw_pnornand_1"], line), X=X,
+                              CONTROL=vb_control(temps, o, "v(Y)"))
+        r = ngspice(deck, "vb%s_%s_%s" % (tag, corner, o), [vb_file(t, w, o) for t in temps for w in ("up", "down")])
+        conv = conv and not NOT_CONVERGED.search(r.log)
+        for t in temps:
+            for w in ("up", "down"):
+                out[t][(w, o)] = vb_from(r[vb_file(t, w, o)])
+    return out, conv
+
+
+class VBs(dict):
+    """{t: VB} of one corner; .sweeps {t: {(way, options): VB}} behind each, .why {t: None or
+    why the point is not settled}"""
+
+    def __init__(self, sweeps):
+        dict.__init__(self)
+        self.sweeps, self.why = sweeps, {}
+
+
+def vb_corner(nets, corner, temps=TEMPS, tag=""):
+    """VBs {t: VB}; a point whose sweeps disagree fails the bench (check)"""
+    sw, conv = vb_sweeps(nets, corner, temps, tag)
+    out = VBs(sw)
+    for t in temps:
+        out[t], why = vb_verdict(sw[t], conv)
+        out.why[t] = why
+        check(why is None, "VB%s %s %d C %.3f V settled (%s)" % (
+            " " + tag if tag else "", corner, t, out[t], why or "four sweeps within %g mV" % (1e3 * VB_RES)))
+    return out
 
 
 # ------------------------------------------------------------------ storage cells under a supply waveform
@@ -287,27 +455,39 @@ def unpack(d, probes):
 
 
 # ------------------------------------------------------------------ tests
+# retention just above the VB window, destruction just below it (section 7: VB must lie between
+# vb_min and vb_max, a key bit keeps its data above VB and destroys itself below)
+HOLD_LEVELS = (VB_MAX, VB_MIN)
+
+
+def hold_deck(nets, corner, temp):
+    """latch and flop, both data, VDD from VDD_NOM to each of HOLD_LEVELS: (deck, probes, outs).
+    One session per corner x temperature; max step 20 ns: the states are static, edges are pwl
+    breakpoints (was 2 ns: 10x slower)"""
+    waves = ["pwl(0 %g 300n %g 1.3u %g)" % (VDD_NOM, VDD_NOM, lv) for lv in HOLD_LEVELS]
+    return seq_deck(nets, corner, [temp], waves, "3.3u", "2n", tmax="20n")
+
+
 def t_threshold_spread(a, nets):
     log("threshold-spread: VB on extracted jw_pnornand_1 + retention/destruction on extracted latch/flop")
     vbs = dict(zip(CORNERS, pool(lambda c: vb_corner(nets, c), CORNERS, a.jobs)))
-    # retention just above the VB window, destruction just below it (section 7: VB must lie
-    # between vb_min and vb_max, a key bit keeps its data above VB and destroys itself below)
-    levels = (VB_MAX, VB_MIN)
-    waves = ["pwl(0 %g 300n %g 1.3u %g)" % (VDD_NOM, VDD_NOM, lv) for lv in levels]
+    levels = HOLD_LEVELS
 
     def hold(ct):
-        # one session per corner x temperature (15, in parallel); max step 20 ns: the states are
-        # static, edges are pwl breakpoints (was 2 ns: 10x slower)
         c, t = ct
-        deck, probes, outs = seq_deck(nets, c, [t], waves, "3.3u", "2n", tmax="20n")
-        return ngspice(deck, "hold_%s_%d" % (c, t), outs), probes
+        deck, probes, outs = hold_deck(nets, c, t)
+        return ngspice(deck, "hold_%s_%d" % (c, t), outs, op_temp=t), probes, op_check(deck, "hold_%s_%d" % (c, t), t)
     cts = [(c, t) for c in CORNERS for t in TEMPS]
     holds = dict(zip(cts, pool(hold, cts, a.jobs)))
+    for (c, t), (_, _, (diff, node)) in holds.items():
+        check(diff <= OP_AGREE, "operating point of the %s %d C deck the same from both guesses: %.3f mV at most "
+              "(%s; tamper_op_agree %g mV, %s)" % (c, t, 1e3 * diff, node, 1e3 * OP_AGREE, _cite("tamper_op_agree")))
+    op_worst = max(d for _, _, d in holds.values())
     allv = [vbs[c][t] for c in CORNERS for t in TEMPS]
     rows, bad = [], []
     for c in CORNERS:
         for t in TEMPS:
-            r, probes = holds[(c, t)]
+            r, probes, _ = holds[(c, t)]
             x, v = unpack(r["tr_%d.dat" % t], probes)
             for wi, vt in enumerate(levels):
                 for dv in (0, 1):
@@ -324,21 +504,40 @@ def t_threshold_spread(a, nets):
     lo, hi = min(allv), max(allv)
     npts, ncases = len(allv), len(allv) * 8
     md = ["# Brown-out threshold spread (`make threshold-spread`)", "",
-          "VB = highest VDD at which Y of the **extracted** jw_pnornand_1 (A=1, B=0) crosses VDD/2 on a",
-          "DC sweep of VDD (0.6..3.6 V, 5 mV steps, interpolated); kit cornerMOShv.lib.  Corners: every",
-          "row of the corner table, built or planned, at each of tamper_temperatures (%s)." % _cite("tamper_temperatures"), "",
+          "VB = highest VDD at which Y of the **extracted** jw_pnornand_1 (A=1, B=0) is at or above VDD/2,",
+          "from a DC sweep of VDD upward (%g..%g V, %g mV steps, interpolated); kit cornerMOShv.lib, options"
+          % (VB_RANGE[0], VB_RANGE[1], 1e3 * VB_STEP),
+          "`%s` (gmin = tamper_gmin, no other leak)." % OPTIONS,
+          "Corners: every row of the corner table, built or planned, at each of tamper_temperatures (%s)."
+          % _cite("tamper_temperatures"), "",
           "| corner | %s |" % " | ".join("%d C" % t for t in TEMPS), "|---|%s" % ("---|" * len(TEMPS))]
     for c in CORNERS:
         md.append("| %s | %s |" % (c, " | ".join("%.3f" % vbs[c][t] for t in TEMPS)))
     md += ["", "min %.3f V, max %.3f V, spread %.3f V over %d points; margins: %.0f mV above vb_min = %g V,"
            " %.0f mV below vb_max = %g V (%s)." % (lo, hi, hi - lo, npts, 1e3 * (lo - VB_MIN), VB_MIN,
                                                   1e3 * (VB_MAX - hi), VB_MAX, _cite("vb_min")), "",
+           "Settling (%s): each point is also swept downward (%g..%g V), and both ways again bare, with"
+           % (_cite("vb_resolution"), VB_RANGE[1], VB_RANGE[2]),
+           "no option but gmin %g S (every other at ngspice's default); the four VB must agree within" % GMIN_CHECK,
+           "vb_resolution = %g mV.  Largest difference of the four [mV]:" % (1e3 * VB_RES), "",
+           "| spread [mV] | %s |" % " | ".join("%d C" % t for t in TEMPS), "|---|%s" % ("---|" * len(TEMPS))]
+    for c in CORNERS:
+        md.append("| %s | %s |" % (c, " | ".join("%.2f" % (1e3 * (max(vbs[c].sweeps[t].values()) - min(vbs[c].sweeps[t].values())))
+                                                  for t in TEMPS)))
+    unsettled = [(c, t) for c in CORNERS for t in TEMPS if vbs[c].why[t]]
+    md += ["", "**%s**" % ("all %d points settled" % npts if not unsettled else "not settled: " + ", ".join(
+               "%s %d C" % ct for ct in unsettled)), "",
            "Retention (VDD ramped %g -> %g V in 1 us, held 2 us) and destruction (-> %g V: Q = Q_N = 1)"
            % (VDD_NOM, VB_MAX, VB_MIN),
            "of the extracted jw_pdlat_1 and jw_pdff_1, both data values, GATE/CLK = 0, at all %d points: " % npts
-           + ("**all %d cases pass**." % ncases if not bad else "**%d of %d fail**: %s" % (len(bad), ncases, "; ".join(bad)))]
+           + ("**all %d cases pass**." % ncases if not bad else "**%d of %d fail**: %s" % (len(bad), ncases, "; ".join(bad))),
+           "", "Each of these decks starts from its operating point, solved without a shunt from the operating point",
+           "with a %g TOhm shunt on every node; solved from a second guess (a %g GOhm shunt) it differs by at most"
+           % (OP_GUESS_SHUNTS[0] / 1e12, OP_GUESS_SHUNTS[1] / 1e9),
+           "%.3f mV at any node of any of the %d decks (%s, tamper_op_agree %g mV, %s)." % (
+               1e3 * op_worst[0], npts, op_worst[1], 1e3 * OP_AGREE, _cite("tamper_op_agree"))]
     open(os.path.join(ROOT, "reports", "threshold_spread.md"), "w").write("\n".join(md) + "\n")
-    print("\n".join(md[5:5 + 2 + len(CORNERS) + 2]))
+    print("\n".join(md[next(i for i, l in enumerate(md) if l.startswith("| corner |")):-3]))
     for b in bad:
         print("   ", b)
     check(npts == VB_POINTS, "%d corner x temperature points, vb_points = %d (%s)" % (npts, VB_POINTS, _cite("vb_points")))
@@ -390,7 +589,7 @@ def brownout_bench(nets, corner, wave, temp, cells, clkbuf):
     deck, probes, outs = seq_deck(nets, corner, [temp], [w[0]], w[1], w[2], cells=cells, clkbuf=clkbuf)
     tag = "brownout_%s_%s_%d" % (wave, corner, temp) + ("" if clkbuf and len(cells) == 2 else "_" + "_".join(
         list(cells) + (["jw_pclkbuf_1"] if clkbuf else [])))
-    return ngspice(deck, tag, outs), probes
+    return ngspice(deck, tag, outs, op_temp=temp), probes
 
 
 def brownout_judge(x, v, w, c, t, vb, cells, clkbuf):
@@ -569,7 +768,7 @@ def t_iddq(a, nets):
         deck = IDDQ_DECK.format(CELL=cell, DV=dv, HDR=header(model, nets, [cell]), X=X, DIR="{DIR}",
                                 VDD="%g" % vdd, MODEL=model, TEMP=temp,
                                 KW="pwl(0 0 50n 0 51n 1 150n 1 151n 0)" if ck == "GATE" else "pwl(0 0 100n 0 101n 1 200n 1 201n 0)")
-        return ngspice(deck, "iddq_%s_%d" % (cell, dv), ["i.dat"])["i.dat"]
+        return ngspice(deck, "iddq_%s_%d" % (cell, dv), ["i.dat"], op_temp=temp)["i.dat"]
     L, P, combos = [], [], []
     for cell, pins in (("jw_pnornand_1", ("A", "B")), ("jw_pclkbuf_1", ("A",))):
         for k in range(2 ** len(pins)):
@@ -583,7 +782,7 @@ def t_iddq(a, nets):
             combos.append((cell, " ".join("%s=%d" % (p, b) for p, b in zip(pins, bits))))
     cdeck = COMB_IDDQ_DECK.format(HDR=header(model, nets, ["jw_pnornand_1", "jw_pclkbuf_1"]), X="\n".join(L),
                                   P=" ".join(P), DIR="{DIR}", VDD="%g" % vdd, MODEL=model, TEMP=temp)
-    out = pool(lambda j: one(j) if j else ngspice(cdeck, "iddq_comb", ["op.dat"])["op.dat"], jobs + [None], a.jobs)
+    out = pool(lambda j: one(j) if j else ngspice(cdeck, "iddq_comb", ["op.dat"], op_temp=temp)["op.dat"], jobs + [None], a.jobs)
     res, rows = {}, []
     for (cell, dv), d in zip(jobs, out[:-1]):
         m = d[:, 0] > 2.5e-6
@@ -620,7 +819,7 @@ def t_iddq(a, nets):
 MC_DECK = """* Monte Carlo (kit mismatch models): {N} extracted latches, D alternating, supply {V}
 .lib {MODELS}/cornerMOShv.lib {MODEL}_mismatch
 {NET}
-.option reltol=1e-3 abstol=1e-12 rshunt=1e12 method=gear seed={SEED}
+{OPTIONS} seed={SEED}
 vdd VDD 0 pwl(0 {VDD} 300n {VDD} {TR} {V})
 vgw gw 0 pwl(0 0 50n 0 51n 1 150n 1 151n 0)
 bg G 0 v=v(gw)*v(VDD)
@@ -640,13 +839,11 @@ MC_TR, MC_TSTOP = "0.8u", "1.8u"   # supply ramps from the typ VDD to the level 
 MCVB_DECK = """* Monte Carlo VB spread: {N} extracted jw_pnornand_1 (A=1, B=0), own mismatch each
 .lib {MODELS}/cornerMOShv.lib {MODEL}_mismatch
 {NET}
-.option reltol=1e-3 abstol=1e-12 rshunt=1e12 method=gear seed={SEED}
+{OPTIONS} seed={SEED}
 vdd VDD 0 {VDD}
 {X}
 .control
-option temp={TEMP}
-dc vdd 1.2 3.6 0.005
-wrdata {DIR}/vb.dat {P}
+{CONTROL}
 .endc
 .end
 """
@@ -658,10 +855,25 @@ def mc_vb(a, nets, n=25, seeds=(2000, 2001)):
     net = nets.get("jw_pnornand_1")[0]
     X = [nets.inst("jw_pnornand_1", "v%d" % i, dict(A="VDD", B="0", Y="y%d" % i, VDD="VDD", VSS="0")) for i in range(n)]
     P = " ".join("v(y%d)" % i for i in range(n))
-    decks = [MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), P=P, DIR="{DIR}",
-                              MODEL=TYP[0], VDD="%g" % TYP[1], TEMP=TYP[2]) for sd in seeds]
-    res = pool(lambda j: ngspice(decks[j], "mcvb_%d" % seeds[j], ["vb.dat"])["vb.dat"], range(len(seeds)), a.jobs)
-    return [[vb_from(d[:, [0, 2 * i + 1]]) for i in range(n)] for d in res]
+    t = TYP[2]
+    # one deck per seed and option set; a seed draws the same mismatch whatever the options
+    jobs = [(sd, o) for sd in seeds for o in VB_OPTIONS]
+    decks = {(sd, o): MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), OPTIONS=VB_OPTIONS[o],
+                                       MODEL=TYP[0], VDD="%g" % TYP[1], CONTROL=vb_control([t], o, P))
+             for sd, o in jobs}
+    res = dict(zip(jobs, pool(lambda j: ngspice(decks[j], "mcvb_%d_%s" % j, [vb_file(t, w, j[1]) for w in ("up", "down")]),
+                              jobs, a.jobs)))
+    vbs = []
+    for sd in seeds:
+        conv = not any(NOT_CONVERGED.search(res[(sd, o)].log) for o in VB_OPTIONS)
+        vbs.append([])
+        for i in range(n):
+            vb, why = vb_verdict({(w, o): vb_from(res[(sd, o)][vb_file(t, w, o)][:, [0, 2 * i + 1]])
+                                  for w, o in VB_SWEEPS}, conv)
+            check(why is None, "Monte Carlo VB seed %d copy %d %.3f V settled (%s)" % (
+                sd, i, vb, why or "four sweeps within %g mV" % (1e3 * VB_RES)))
+            vbs[-1].append(vb)
+    return vbs
 
 
 def t_montecarlo(a, nets):
@@ -677,13 +889,13 @@ def t_montecarlo(a, nets):
                 X.append(nets.inst("jw_pdlat_1", "m%d" % i, {"D": "D1" if dv else "0", "GATE": "G", "Q": "q%d" % i,
                                                                "Q_N": "qn%d" % i, "VDD": "VDD", "VSS": "0"}))
                 P += ["v(q%d)" % i, "v(qn%d)" % i]
-            deck = MC_DECK.format(N=N, V=V, MODELS=MODELS, NET=net, SEED=1000 + k, X="\n".join(X),
+            deck = MC_DECK.format(N=N, V=V, MODELS=MODELS, NET=net, SEED=1000 + k, X="\n".join(X), OPTIONS=OPTIONS,
                                   P=" ".join(P), DIR="{DIR}", TMAX=a.mc_tmax, TR=MC_TR, TSTOP=MC_TSTOP,
                                   MODEL=TYP[0], VDD="%g" % TYP[1], TEMP=TYP[2])
             jobs.append((V, k, deck))
     log("montecarlo: %d decks x %d latches (%s_mismatch, %d C)" % (len(jobs), N, TYP[0], TYP[2]))
     vbs = mc_vb(a, nets)
-    res = pool(lambda j: ngspice(j[2], "mc_%g_%d" % (j[0], j[1]), ["mc.dat"])["mc.dat"], jobs, a.jobs)
+    res = pool(lambda j: ngspice(j[2], "mc_%g_%d" % (j[0], j[1]), ["mc.dat"], op_temp=TYP[2])["mc.dat"], jobs, a.jobs)
     st = {V_DESTROY: [0, 0, 0, 0], V_RETAIN: [0, 0, 0, 0]}  # total, ok, flipped, other
     finals = []
     for (V, k, _), d in zip(jobs, res):
@@ -748,31 +960,38 @@ def t_montecarlo(a, nets):
         V_RETAIN, MC_PASS, _cite("montecarlo_pass"), 100.0 * r_[1] / r_[0], r_[1], r_[0]))
 
 
+def gating_netlist(w, n):
+    """the extraction of jw_pnornand_1 with both gating devices w um per finger x n fingers:
+    gating_variant.py of the hand-written cell -> jwgen -> Magic extraction, under
+    build/vb_sweep/ (kept while the cell file and jwgen are the same)"""
+    jwgen = os.path.join(ROOT, "gen", "target", "release", "jwgen")
+    rules = os.path.join(ROOT, "tech", "sg13g2_hv.rules")
+    d = os.path.join(ROOT, "build", "vb_sweep", "w%.2fx%d" % (w, n))
+    os.makedirs(d, exist_ok=True)
+    subprocess.run([sys.executable, os.path.join(HERE, "gating_variant.py"), "--cell", "jw_pnornand_1",
+                    "--outdir", d, "--wg", str(w), "--ngf", str(n)], check=True, capture_output=True)
+    cellf, cdl = os.path.join(d, "jw_pnornand_1.cell"), os.path.join(d, "jw_pnornand_1.cdl")
+    key = hashlib.sha256(open(cellf, "rb").read() + open(jwgen, "rb").read()).hexdigest()
+    stamp = os.path.join(d, "extract.key")
+    spice = os.path.join(d, "ext", "jw_pnornand_1.spice")
+    if not (os.path.exists(stamp) and open(stamp).read() == key and os.path.exists(spice)):
+        subprocess.run([jwgen, "--rules", rules, "--gds-dir", os.path.join(d, "gds"), cellf], check=True,
+                       capture_output=True, cwd=ROOT)
+        subprocess.run([os.path.join(ROOT, "signoff", "extract_cell.sh"), os.path.join(d, "gds", "jw_pnornand_1.gds"),
+                        "jw_pnornand_1", os.path.join(d, "ext"), cdl], check=True, capture_output=True)
+        open(stamp, "w").write(key)
+    log("extracted wg=%.2f x%d" % (w, n))
+    return spice
+
+
 def t_vb_sweep(a, nets):
     """gating pair width sweep; every point: gating_variant.py of the hand-written cell -> jwgen ->
     Magic extraction -> DC"""
     pts = [(w, n) for n in (1, 2) for w in (0.30, 0.36, 0.42, 0.48, 0.52)]
-    jwgen = os.path.join(ROOT, "gen", "target", "release", "jwgen")
-    rules = os.path.join(ROOT, "tech", "sg13g2_hv.rules")
 
     def one(p):
         w, n = p
-        d = os.path.join(ROOT, "build", "vb_sweep", "w%.2fx%d" % (w, n))
-        os.makedirs(d, exist_ok=True)
-        subprocess.run([sys.executable, os.path.join(HERE, "gating_variant.py"), "--cell", "jw_pnornand_1",
-                        "--outdir", d, "--wg", str(w), "--ngf", str(n)], check=True, capture_output=True)
-        cellf, cdl = os.path.join(d, "jw_pnornand_1.cell"), os.path.join(d, "jw_pnornand_1.cdl")
-        key = hashlib.sha256(open(cellf, "rb").read() + open(jwgen, "rb").read()).hexdigest()
-        stamp = os.path.join(d, "extract.key")
-        spice = os.path.join(d, "ext", "jw_pnornand_1.spice")
-        if not (os.path.exists(stamp) and open(stamp).read() == key and os.path.exists(spice)):
-            subprocess.run([jwgen, "--rules", rules, "--gds-dir", os.path.join(d, "gds"), cellf], check=True,
-                           capture_output=True, cwd=ROOT)
-            subprocess.run([os.path.join(ROOT, "signoff", "extract_cell.sh"), os.path.join(d, "gds", "jw_pnornand_1.gds"),
-                            "jw_pnornand_1", os.path.join(d, "ext"), cdl], check=True, capture_output=True)
-            open(stamp, "w").write(key)
-        log("extracted wg=%.2f x%d" % (w, n))
-        nn = Nets(["jw_pnornand_1=" + spice])
+        nn = Nets(["jw_pnornand_1=" + gating_netlist(w, n)])
         return {c: vb_corner(nn, c, [temp], tag="sw%.2fx%d" % (w, n))[temp] for c in models}
     # the built corners' models (typ first), all at the typ temperature
     models, temp = list(dict.fromkeys([TYP[0]] + BUILT_MODELS)), TYP[2]

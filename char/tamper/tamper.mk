@@ -6,8 +6,8 @@
 TAMPER_RUN := python3 char/tamper/run.py
 TAMPER_EXT := $(foreach c,jw_pnornand_1 jw_pclkbuf_1 jw_pdlat_1 jw_pdff_1,build/extract/$(c).spice)
 
-.PHONY: vb-sweep brownout threshold-spread montecarlo tamper-iddq tamper
-tamper: threshold-spread brownout montecarlo vb-sweep tamper-iddq
+.PHONY: vb-sweep vb-converge brownout threshold-spread montecarlo tamper-iddq tamper
+tamper: threshold-spread brownout montecarlo vb-sweep vb-converge tamper-iddq
 
 # VB at every corner of the corner table x tamper_temperatures; retention and destruction
 threshold-spread: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice build/extract/jw_pdff_1.spice
@@ -29,3 +29,18 @@ tamper-iddq: $(TAMPER_EXT)
 # -> DC at the typ temperature (build/vb_sweep/)
 vb-sweep: build/library.stamp
 	$(TAMPER_RUN) vb-sweep
+
+# VB of the bench against slow VDD ramps at every point of the spread, the known answers of
+# the case folder (the committed copy tests/fixtures/c-vb-converge, and VB_CASES beside the
+# clone when it differs; a missing folder is an error, not a skip) and the damaged benches of
+# tests/cases/vb_bench_damage.txt, threshold bench and operating point (tests/tamper/vb_converge.py);
+# first the verdicts themselves on made-up values (tests/tamper/test_vb_verdict.py)
+VB_CASES ?= ../shared/cases/c-vb-converge
+vb-converge: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice build/extract/jw_pdff_1.spice \
+    build/library.stamp
+	@[ -f $(VB_CASES)/README.md ] || { \
+	    echo "vb-converge: $(VB_CASES)/README.md: no such file (VB_CASES=<folder>)" >&2; exit 2; }
+	$(PYTHON) tests/tamper/test_vb_verdict.py
+	fixture=tests/fixtures/c-vb-converge; \
+	$(PYTHON) tests/tamper/vb_converge.py --cases $$fixture \
+	    $$(cmp -s $$fixture/README.md $(VB_CASES)/README.md || echo --cases $(VB_CASES))

@@ -33,7 +33,8 @@ make test     # generator tests, rules-file check, the specification against the
               # sign-off, function after extraction (tt, ss),
               # every Liberty entry type against an independent simulation (check-lib-all, with
               # its damaged copies and ../shared/cases/c-lib-entries), CDL truth tables, tamper
-              # proofs, view checks, block,
+              # proofs (VB against slow ramps, damaged benches and ../shared/cases/c-vb-converge:
+              # make vb-converge), view checks, block,
               # fault catalogue (make faults), originality against the kit cells, canonical
               # extraction (test-canon) and views-check
 make views-check   # LEF, Liberty (3 corners), Verilog rebuilt from nothing under build/views-check
@@ -75,6 +76,7 @@ ORFS platform files) is used where the machine has it; `.ci/run` names each one 
 | `flow/` | OpenROAD block flow (`make block`: place and route, the kit's OpenRCX extraction per corner, OpenSTA with section 8's derates, kit DRC and LVS), placement test |
 | `tests/function/` | post-layout proofs (`make function`, `make check-cdl`): every cell's extraction against its Verilog model at mos_tt and mos_ss; the hand-CDL truth tables |
 | `tests/libcheck/` | the library's independent check of every Liberty entry (`make check-lib LIB=<file>`, `make check-lib-all`): every arc's delays, transitions, sense and energy, every constraint and pulse width, pin capacitance, leakage and max_capacitance re-simulated on the extraction by its own benches, within the limits of specification sections 5 and 6; damaged copies (`tests/cases/libcheck_damage.txt`) must be caught, and the damages written as sentences in `tests/fixtures/c-lib-entries` and `../shared/cases/c-lib-entries` (`make check-lib-cases`) must give their verdicts |
+| `tests/tamper/` | `make vb-converge`: the threshold bench's VB (four DC sweeps that must agree, specification section 7 `vb_resolution`) against slow VDD ramps at every corner and temperature, the known answers of `tests/fixtures/c-vb-converge` and `../shared/cases/c-vb-converge`, damaged benches (`tests/cases/vb_bench_damage.txt`) and the verdicts on made-up values |
 | `tests/faults/` | `make faults`: damaged copies of GDS, LEF, Liberty and cell files (KLayout damage scripts) through the entry points, report `reports/faults.md`; `make originality` |
 | `tests/cases/` | test inputs the project writes: fault catalogue, originality self-check, yosys mapping design, place-test netlist |
 | `tests/spec/` | `make test-spec`: SDC, Liberty, LEF, tracks, rules, CDL devices, bench operating points and the block flow's extraction and derates against `docs/specification.md`, and the damaged copies of `tests/cases/spec_damage.txt`; `make sdc` writes the two SDC files and `flow/extraction.tcl` from its section 8 |

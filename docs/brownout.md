@@ -22,7 +22,23 @@ Make targets (char/tamper/tamper.mk): `threshold-spread`, `brownout`, `montecarl
 **extracted** netlists `build/extract/<cell>.spice` (one single-threaded ngspice session per
 corner x temperature for the transients, per corner for the DC sweeps, sessions in parallel,
 cached by deck hash in `build/tamper/runs/`, or `$JW_TAMPER_BUILD/runs/`).  `--plots` (brownout)
-needs matplotlib.
+needs matplotlib.  `vb-converge` (tests/tamper/vb_converge.py) measures VB a second way, on
+slow VDD ramps, at every corner and temperature, checks the known answers of
+`tests/fixtures/c-vb-converge` and `../shared/cases/c-vb-converge`, and runs the damaged benches
+of `tests/cases/vb_bench_damage.txt`.
+
+Solver settings (specification section 7).  The gating node `g` is set by picoampere currents,
+so anything the simulator adds to a node of that size moves VB: ngspice's default gmin (1e-12 S)
+or a 1 TOhm `rshunt` on every node, which earlier versions of the benches carried, raised VB by
+up to 100 mV (mos_ss -40 C: 2.627 V against the circuit's 2.527 V) and the width-sweep point
+W = 1.04 um by 60 mV.  Every tamper deck now runs with gmin = `tamper_gmin` (1e-15 S) and no
+other leak, and each VB is swept upward and downward, with the benches' options and bare (no
+option but a 10x smaller gmin): the four agree within `vb_resolution` (5 mV) or the point fails.
+A storage-cell deck's operating point is solved without a shunt from a starting guess (its
+operating point with a 1 TOhm shunt, where ngspice finds one; the shunt's own solution is up to
+1.65 V off on nodes that only leakage holds); from a second guess (10 GOhm) it agrees within
+`tamper_op_agree` (5 mV; ngspice's own tolerance is 3.3 mV at 3.3 V) at every node, checked at all 15 points, and a deck whose operating point
+needs ngspice's 10 us pseudo-transient (no DC solution for a node that settles in ms) fails.
 
 ## Circuit (revision 2)
 
@@ -114,28 +130,30 @@ All numbers below come from the make targets on the Magic R+C extracted netlists
 
 ### Threshold VB (`make threshold-spread`, reports/threshold_spread.md): PASS
 
-VB = highest VDD at which Y of the extracted jw_pnornand_1 (A=1, B=0) crosses VDD/2 on a DC
-sweep of VDD (5 mV steps, interpolated); every cornerMOShv corner of the corner table at each
-of the tamper temperatures (specification section 4).
+VB = highest VDD at which Y of the extracted jw_pnornand_1 (A=1, B=0) is at or above VDD/2 on
+a DC sweep of VDD (5 mV steps, interpolated); every cornerMOShv corner of the corner table at
+each of the tamper temperatures (specification section 4).  Upward and downward sweeps, with
+the benches' options and bare, agree within 0.1 mV at every point; slow ramps (3.3 -> 1.65 V
+and back in 200 ms, `make vb-converge`) agree within 2.1 mV.
 
 | corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| mos_tt | 2.472 | 2.368 | 2.182 |
-| mos_ss | 2.627 | 2.457 | 2.232 |
-| mos_ff | 2.353 | 2.278 | 2.157 |
-| mos_sf | 2.568 | 2.452 | 2.253 |
-| mos_fs | 2.377 | 2.282 | 2.107 |
+| mos_tt | 2.447 | 2.367 | 2.178 |
+| mos_ss | 2.527 | 2.443 | 2.232 |
+| mos_ff | 2.348 | 2.278 | 2.157 |
+| mos_sf | 2.523 | 2.447 | 2.252 |
+| mos_fs | 2.362 | 2.282 | 2.107 |
 
-**Chosen threshold: VB = 2.37 V (mos_tt 25 C)**, range 2.107..2.627 V (spread 520 mV) over 5
+**Chosen threshold: VB = 2.37 V (mos_tt 25 C)**, range 2.107..2.527 V (spread 420 mV) over 5
 corners x 3 temperatures: margins **457 mV** above the 1.65 V destruction level (vb_min) and
-**373 mV** below the 3.0 V retention level (vb_max; window of specification section 7).
+**473 mV** below the 3.0 V retention level (vb_max; window of specification section 7).
 Reason: centred in the window so that corners, temperature and mismatch (sigma 50 mV, below)
 all fit with margin on both sides.  Latch and flop, both data values, retain at 3.0 V and reach
 Q = Q_N = 1 at 1.65 V at all 15 points (vb_points; 120 cases).
 
 VB vs gating width (`make vb-sweep`, reports/vb_sweep.md, every point generated + extracted):
-VB(mos_tt, 25 C) falls from 2.368 V (W = 0.30 um, shipped) to 1.972 V (W = 1.04 um); it follows
-VB = 1.83 + 0.168/W (rms 11 mV) better than a straight line (rms 32 mV), unlike the near-linear
+VB(mos_tt, 25 C) falls from 2.367 V (W = 0.30 um, shipped) to 1.957 V (W = 1.04 um); it follows
+VB = 1.81 + 0.174/W (rms 11 mV) better than a straight line (rms 34 mV), unlike the near-linear
 45 nm relation of "Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch", Section IV.F.  The shipped W = 0.30 um (smallest of the sweep) gives the highest VB of the
 sweep, which is what centres it in the window; wider gating would move VB towards 1.65 V.
 
@@ -146,24 +164,28 @@ specification section 4); slow ramp (3.3 -> 1.0 V in 30 us, 5 us, back in 30 us)
 to 1.0 V (3 ns edges): ramp_time, dip_width, dip_level of specification section 7.
 
 * Entering the forbidden state: **passes everywhere.**  Dip reaction (VDD crossing VB -> Q and Q_N
-  > 0.9 VDD): latch 8.3..15.4 ns at mos_tt, 11.5..20.7 ns at mos_ss; flop 7.0..10.7 ns (tt),
-  9.2..13.5 ns (ss).  **Worst at mos_ss: 20.7 ns** (latch, 125 C; aim 20 ns, limit 100 ns, dip
+  > 0.9 VDD): latch 8.3..15.4 ns at mos_tt, 11.4..20.7 ns at mos_ss; flop 7.0..10.7 ns (tt),
+  9.1..13.5 ns (ss).  **Worst at mos_ss: 20.7 ns** (latch, 125 C; aim 20 ns, limit 100 ns, dip
   200 ns: dip_reaction_aim, dip_reaction_max, specification section 7).  Ramp (77 mV/us): latch
-  0.32..1.16 us, flop 0.0004..0.47 us after VB (limit 2 us, ramp_reaction_max); the flop's slave
-  coupling finger (MPCsx) took its mos_ss -40 C ramp reaction from 2.6 us to 0.47 us.
+  0.05..0.40 us, flop 0.002..0.27 us after VB (limit 2 us, ramp_reaction_max).  With the old
+  benches' 1 TOhm shunt the latch took 1.16 us and the flop 0.47 us at mos_ss -40 C (and the
+  flop 2.6 us before its slave got the coupling finger MPCsx): the shunt's leak on g, not the
+  cell.
   Data kept above VB in all cases (no false trigger); every row recovers to Q = 0, Q_N = 1.
-* Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.6 ns (tt) / 40.8..42.8 ns (ss) after VDD
+* Clock buffer (revision 3), dip: X < 0.1 VDD 21.7..25.5 ns (tt) / 40.8..42.9 ns (ss) after VDD
   crosses VB (was 34..63 ns); X stays 0 until VDD is back at 3.3 V (at -40 C the release comes
   several us after the end of the dip: the kicked g recovers through the pA divider).  Ramp:
-  X stops 47..140 mV *above* VB on the way down (before the storage cells trip) and is released
-  at 2.69..2.97 V on the way up, above VB everywhere.  No false trigger at VDD >= 3.0 V
+  X stops 50..237 mV *above* VB on the way down (before the storage cells trip) and is released
+  at 2.69..2.93 V on the way up, above VB everywhere.  No false trigger at VDD >= 3.0 V
   (no_reaction_vdd, specification section 7) anywhere.
 * **Finding 2 (circuit), fixed in revision 3: the clock buffer released X below VB on the slow
-  rising ramp** (old cell: up to 220 mV below VB, mos_ss -40 C: VB 2.627, release 2.406 V; cause: on
+  rising ramp** (old cell, measured with the old benches' 1 TOhm shunt: up to 220 mV below VB,
+  mos_ss -40 C: VB 2.627, release 2.406 V; cause: on
   a rising ramp the coupling capacitor MPC pushes ~1 nA into g, ~100x the divider current at -40 C,
   so g overshoots and the gating NMOS turns on early).  Keeper + kick capacitor above.
-  Slow check (1 ms ramps, extracted, all 5 corners x 3 T, scratch bench): X falls 27..52 mV above
-  VB and is released at 2.641..2.985 V, i.e. only 15 mV below 3.0 V at mos_ff 125 C.
+  Slow check (1 ms ramps, extracted, all 5 corners x 3 T, a scratch bench with the old 1 TOhm
+  shunt, not rerun): X fell 27..52 mV above VB and was released at 2.641..2.985 V, i.e. only
+  15 mV below 3.0 V at mos_ff 125 C.
 
 ### Monte Carlo (`make montecarlo`, reports/montecarlo.md): PASS
 
@@ -172,14 +194,14 @@ mos_tt_mismatch (per-device agauss delvto/factuo/dw/dl), 25 C, extracted latch, 
 3.0 V (100 %), 0 flips** ("Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch", Section V.D: 91 % destruction); required: montecarlo_instances = 200, all of
 them destroyed and retained (montecarlo_pass = 100 %, specification section 7).  Mismatch really
 differs per instance and per seed: VB of 50 extracted jw_pnornand_1 copies under the same models
-has mean 2.379 V, sigma 50 mV, range 2.243..2.502 V, no copy equal across seeds; 3-sigma margins
-580 mV (1.65 V) and 471 mV (3.0 V).
+has mean 2.376 V, sigma 50 mV, range 2.238..2.502 V, no copy equal across seeds; 3-sigma margins
+576 mV (1.65 V) and 473 mV (3.0 V).
 
 ### Static supply current (`make tamper-iddq`, reports/tamper_iddq.md): PASS (< 20 uA), aim 1 uA not met
 
 Limit and aim: holding_current_max and holding_current_aim, specification section 7.
-3.3 V, mos_tt, 25 C (the typ corner), extracted: jw_pdlat_1 2.377 uA holding 0 or 1; jw_pdff_1
-2.464 / 2.465 uA; jw_pnornand_1 0.087 uA (A = B) / 2.377 uA (A != B); jw_pclkbuf_1 2.377 uA for
+3.3 V, mos_tt, 25 C (the typ corner), extracted: jw_pdlat_1 2.376 uA holding 0 or 1; jw_pdff_1
+2.463 / 2.464 uA; jw_pnornand_1 0.087 uA (A = B) / 2.376 uA (A != B); jw_pclkbuf_1 2.377 uA for
 A = 0 and A = 1 (revision 3: the sense stage draws its header current whatever A; was 0.090 /
 2.364 uA at 27 C).
 These are the values for the Liberty leakage of the four cells.
@@ -201,12 +223,13 @@ These are the values for the Liberty leakage of the four cells.
 | 3 long drops, strong leak (4 fingers) | 2.90 | 2.46..3.20 (fails 3.0) | - | - |
 | 2 long drops, lg=0.45, 1-pmos header | 2.26 | 1.92..2.51 | ~4.6 uA (split headers) | - |
 | 2 long drops, 3-pmos header, lg=0.8 | 2.29 | 2.03..2.46 | 2.4 uA | - |
-| **2 long drops, 3-pmos header, lg=1.0 (chosen; extracted)** | 2.37 | 2.11..2.63 | **2.38 uA** | 76.80 um |
+| **2 long drops, 3-pmos header, lg=1.0 (chosen; extracted)** | 2.37 | 2.11..2.53 | **2.38 uA** | 76.80 um |
 | 2 long drops, 2 leak fingers, lg=1.0 | 2.29 | 1.97..2.47 | ~2.4 uA | smaller (-8 columns) |
 
 The rows before the chosen one were measured pre-layout at 27 C, before the specification set
-typical to 25 C; the 2 K step moves VB by 1..5 mV (extracted chosen cell: 2.367 V at 27 C, 2.368 V
-at 25 C), below the table's resolution.  The chosen row is the extracted cell at 25 C.
+typical to 25 C (the 2 K step moves VB by 1..5 mV), and with the old benches' 1 TOhm shunt on
+every node, which raised the -40 C points by up to 100 mV: their upper range ends are high by
+that much.  The chosen row is the extracted cell at 25 C with the current benches.
 
 Static current ~ 9 uA / (nph+1) (series long pmos in the fighting stage); 1 uA needs ~8
 series header devices per stage (area), and a weaker pull-up lowers VB and slows the
@@ -238,12 +261,10 @@ each), 200 MC points per level (the counts of specification sections 4 and 7).  
 the project's Python requirements should list it).
 
 ## Open problems
-* Clock buffer (rev 3): release margin to 3.0 V is thin (2.985 V mos_ff 125 C slow, 2.973 V mos_ss -40 C
-  ramp); area +52 % (8 extra long-device columns); after a dip at -40 C the clock restarts several us
-  after VDD is back.  Dip reaction 41..43 ns at mos_ss.
-* The same wiring capacitance that slowed the flop's slave (fixed with MPCsx) makes the extracted
-  latch trip ~90 mV below VB on the mos_ss -40 C ramp (1.16 us, inside the 2 us limit); an MPCx
-  finger on the latch would move it back, at the cost of a regeneration and re-characterization.
+* Clock buffer (rev 3): release margin to 3.0 V was thin on the old benches (2.985 V mos_ff 125 C
+  on a 1 ms ramp, a scratch bench not rerun without the shunt; 2.925 V mos_ss -40 C on the 30 us
+  ramp now); area +52 % (8 extra long-device columns); after a dip at -40 C the clock restarts
+  several us after VDD is back.  Dip reaction 41..43 ns at mos_ss.
 * Static current 2.4 uA/bit: the 1 uA goal needs a longer header stack (area) or a
   sub-threshold-biased pull-up with its own VB re-centring.
 * Liberty leakage of these cells is the characterized static power per state (views/lib,

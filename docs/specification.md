@@ -148,6 +148,9 @@ Against Physical Attacks Through Self-Destructive Polymorphic Latch" sets the pr
 | `vb_min` | 1.65 | V | VB at every corner and temperature of section 4's tamper spread is above this ... |
 | `vb_max` | 3.0 | V | ... and below this |
 | `vb_points` | 15 | | corner x temperature points of the spread (five cornerMOShv corners x three temperatures) |
+| `vb_resolution` | 5 | mV | VB of one corner and temperature from a DC sweep of VDD upward and one downward, each at `tamper_gmin` and at 10x smaller gmin, agree within this; else the threshold bench fails at that point (the sweep's step) |
+| `tamper_op_agree` | 5 | mV | a tamper deck starts from its operating point, solved without a shunt from a starting guess (its operating point with a 1 TOhm shunt on every node); solved from a second guess (a 10 GOhm shunt) it agrees within this at every node, at every corner and temperature of the spread (the retention and destruction decks); ngspice's own tolerance on a node is reltol 1e-3 of its voltage, 3.3 mV at 3.3 V |
+| `tamper_gmin` | 1e-15 | S | gmin of every tamper deck, and no other solver leak (no rshunt): ngspice's default gmin, 1e-12 S, is a leak of the size of the gating divider's picoampere currents and moves the DC VB by up to 100 mV (mos_ss -40 C) |
 | `montecarlo_instances` | 200 | | latch instances with the kit's mismatch models (mos_tt_mismatch) |
 | `montecarlo_destroy_vdd` | 1.65 | V | every instance destroyed at this VDD ... |
 | `montecarlo_retain_vdd` | 3.0 | V | ... and every instance retained at this one |
@@ -326,6 +329,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | pin-swap | two input labels of an extracted netlist exchanged | make function | function-selftest | built |
 | point-cap | a transient's time-point cap one point short of what the run takes | make function | function-selftest (tests/function/test_point_cap.py) | built |
 | liberty-entry | one entry of one cell 11 % off (each entry type, both sides, at typ; a delay, constraint, pulse width or capacitance at slow or fast alone), a delay halved, a rise/fall pair swapped, a timing_sense flipped, a hold table in the setup table's place, an input capacitance doubled, the smallest state's capacitance (the largest state first and last in the order of states) or delay in place of the largest, two leakage states' `when` exchanged; 9 % off must pass; the damages of tests/fixtures/c-lib-entries and the case folder beside the clone, written as sentences, each with its verdict | make check-lib-all | check-lib-selftest (tests/cases/libcheck_damage.txt), check-lib-cases (tests/libcheck/entry_cases.py) | built |
+| vb-settle | the tamper decks' gmin at ngspice's default (1e-12 S) or at 1e-13 S, a 1 TOhm rshunt on every node (a patch of a copy of char/tamper/run.py), each at mos_ss -40 C, must fail; gmin 1e-14 S and the rshunt at mos_ss 125 C must pass; made-up sweeps just past `vb_resolution` (each term, each side, one temperature of three), a ramp or the bench just past the case's tolerance; the known answers of tests/fixtures/c-vb-converge and the case folder beside the clone | make vb-converge | the threshold bench (char/tamper/run.py vb_corner; tests/cases/vb_bench_damage.txt), tests/tamper/test_vb_verdict.py, tests/tamper/vb_converge.py (slow VDD ramps) | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |

@@ -12,66 +12,66 @@ Max time step 0.25 ns (dip) / 20 ns (ramp).
 
 | wave | cell | corner | T | D | VB [V] | reaction [ns] | pass | after |
 |---|---|---|---|---|---|---|---|---|
-| dip | jw_pclkbuf_1 | mos_ss | -40 | A=1 | 2.627 | 40.8 | yes | X<=0.01 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pclkbuf_1 | mos_ss | 25 | A=1 | 2.457 | 42.8 | yes | X<=0.09 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pclkbuf_1 | mos_ss | 125 | A=1 | 2.232 | 41.7 | yes | X<=0.06 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pclkbuf_1 | mos_tt | -40 | A=1 | 2.472 | 21.7 | yes | X<=0.02 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pclkbuf_1 | mos_tt | 25 | A=1 | 2.368 | 24.1 | yes | X<=0.06 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pclkbuf_1 | mos_tt | 125 | A=1 | 2.182 | 25.6 | yes | X<=0.06 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
-| dip | jw_pdff_1 | mos_ss | -40 | 0 | 2.627 | 9.2 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_ss | -40 | 1 | 2.627 | 9.7 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_ss | 25 | 0 | 2.457 | 10.0 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_ss | 25 | 1 | 2.457 | 10.8 | yes | Q=0 Q_N=1 |
+| dip | jw_pclkbuf_1 | mos_ss | -40 | A=1 | 2.527 | 40.8 | yes | X<=0.07 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pclkbuf_1 | mos_ss | 25 | A=1 | 2.443 | 42.9 | yes | X<=0.04 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pclkbuf_1 | mos_ss | 125 | A=1 | 2.232 | 41.2 | yes | X<=0.02 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pclkbuf_1 | mos_tt | -40 | A=1 | 2.447 | 21.7 | yes | X<=0.06 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pclkbuf_1 | mos_tt | 25 | A=1 | 2.367 | 24.2 | yes | X<=0.01 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pclkbuf_1 | mos_tt | 125 | A=1 | 2.178 | 25.5 | yes | X<=0.02 VDD below VB; X=0 for VDD 1.000 (fall) .. 3.300 (rise) |
+| dip | jw_pdff_1 | mos_ss | -40 | 0 | 2.527 | 9.1 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_ss | -40 | 1 | 2.527 | 9.6 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_ss | 25 | 0 | 2.443 | 10.0 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_ss | 25 | 1 | 2.443 | 10.8 | yes | Q=0 Q_N=1 |
 | dip | jw_pdff_1 | mos_ss | 125 | 0 | 2.232 | 13.5 | yes | Q=0 Q_N=1 |
 | dip | jw_pdff_1 | mos_ss | 125 | 1 | 2.232 | 13.0 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | -40 | 0 | 2.472 | 7.0 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | -40 | 1 | 2.472 | 7.0 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | 25 | 0 | 2.368 | 8.2 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | 25 | 1 | 2.368 | 7.9 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | 125 | 0 | 2.182 | 10.7 | yes | Q=0 Q_N=1 |
-| dip | jw_pdff_1 | mos_tt | 125 | 1 | 2.182 | 9.4 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_ss | -40 | 0 | 2.627 | 13.7 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_ss | -40 | 1 | 2.627 | 11.5 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_ss | 25 | 0 | 2.457 | 15.0 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_ss | 25 | 1 | 2.457 | 12.0 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | -40 | 0 | 2.447 | 7.0 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | -40 | 1 | 2.447 | 7.0 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | 25 | 0 | 2.367 | 8.2 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | 25 | 1 | 2.367 | 7.9 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | 125 | 0 | 2.178 | 10.7 | yes | Q=0 Q_N=1 |
+| dip | jw_pdff_1 | mos_tt | 125 | 1 | 2.178 | 9.4 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_ss | -40 | 0 | 2.527 | 13.6 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_ss | -40 | 1 | 2.527 | 11.4 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_ss | 25 | 0 | 2.443 | 15.0 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_ss | 25 | 1 | 2.443 | 12.0 | yes | Q=0 Q_N=1 |
 | dip | jw_pdlat_1 | mos_ss | 125 | 0 | 2.232 | 20.7 | yes | Q=0 Q_N=1 |
 | dip | jw_pdlat_1 | mos_ss | 125 | 1 | 2.232 | 13.7 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | -40 | 0 | 2.472 | 10.3 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | -40 | 1 | 2.472 | 8.3 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | 25 | 0 | 2.368 | 11.7 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | 25 | 1 | 2.368 | 8.9 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | 125 | 0 | 2.182 | 15.4 | yes | Q=0 Q_N=1 |
-| dip | jw_pdlat_1 | mos_tt | 125 | 1 | 2.182 | 10.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pclkbuf_1 | mos_ss | -40 | A=1 | 2.627 | -1824.5 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.767 (fall) .. 2.973 (rise) |
-| ramp | jw_pclkbuf_1 | mos_ss | 25 | A=1 | 2.457 | -1654.1 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.584 (fall) .. 2.830 (rise) |
-| ramp | jw_pclkbuf_1 | mos_ss | 125 | A=1 | 2.232 | -727.5 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.288 (fall) .. 2.694 (rise) |
-| ramp | jw_pclkbuf_1 | mos_tt | -40 | A=1 | 2.472 | -1700.1 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.603 (fall) .. 2.786 (rise) |
-| ramp | jw_pclkbuf_1 | mos_tt | 25 | A=1 | 2.368 | -1093.8 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.451 (fall) .. 2.749 (rise) |
-| ramp | jw_pclkbuf_1 | mos_tt | 125 | A=1 | 2.182 | -613.6 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.229 (fall) .. 2.724 (rise) |
-| ramp | jw_pdff_1 | mos_ss | -40 | 0 | 2.627 | 466.0 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_ss | -40 | 1 | 2.627 | 446.0 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_ss | 25 | 0 | 2.457 | 17.3 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_ss | 25 | 1 | 2.457 | 17.3 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_ss | 125 | 0 | 2.232 | 164.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_ss | 125 | 1 | 2.232 | 200.5 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | -40 | 0 | 2.472 | 15.4 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | -40 | 1 | 2.472 | 0.4 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | 25 | 0 | 2.368 | 150.1 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | 25 | 1 | 2.368 | 113.4 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | 125 | 0 | 2.182 | 313.8 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdff_1 | mos_tt | 125 | 1 | 2.182 | 313.8 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | -40 | 0 | 2.627 | 1163.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | -40 | 1 | 2.627 | 1143.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | 25 | 0 | 2.457 | 415.0 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | 25 | 1 | 2.457 | 355.0 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | 125 | 0 | 2.232 | 383.5 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_ss | 125 | 1 | 2.232 | 349.8 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | -40 | 0 | 2.472 | 490.1 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | -40 | 1 | 2.472 | 440.1 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | 25 | 0 | 2.368 | 382.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | 25 | 1 | 2.368 | 322.2 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | 125 | 0 | 2.182 | 413.1 | yes | Q=0 Q_N=1 |
-| ramp | jw_pdlat_1 | mos_tt | 125 | 1 | 2.182 | 413.1 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | -40 | 0 | 2.447 | 10.3 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | -40 | 1 | 2.447 | 8.3 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | 25 | 0 | 2.367 | 11.7 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | 25 | 1 | 2.367 | 8.9 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | 125 | 0 | 2.178 | 15.4 | yes | Q=0 Q_N=1 |
+| dip | jw_pdlat_1 | mos_tt | 125 | 1 | 2.178 | 10.2 | yes | Q=0 Q_N=1 |
+| ramp | jw_pclkbuf_1 | mos_ss | -40 | A=1 | 2.527 | -3079.2 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.764 (fall) .. 2.925 (rise) |
+| ramp | jw_pclkbuf_1 | mos_ss | 25 | A=1 | 2.443 | -1821.7 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.582 (fall) .. 2.824 (rise) |
+| ramp | jw_pclkbuf_1 | mos_ss | 125 | A=1 | 2.232 | -718.1 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.287 (fall) .. 2.691 (rise) |
+| ramp | jw_pclkbuf_1 | mos_tt | -40 | A=1 | 2.447 | -2003.6 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.601 (fall) .. 2.757 (rise) |
+| ramp | jw_pclkbuf_1 | mos_tt | 25 | A=1 | 2.367 | -1084.1 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.451 (fall) .. 2.746 (rise) |
+| ramp | jw_pclkbuf_1 | mos_tt | 125 | A=1 | 2.178 | -657.4 | yes | X<=0.00 VDD below VB; X=0 for VDD 2.228 (fall) .. 2.723 (rise) |
+| ramp | jw_pdff_1 | mos_ss | -40 | 0 | 2.527 | 13.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_ss | -40 | 1 | 2.527 | 13.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_ss | 25 | 0 | 2.443 | 11.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_ss | 25 | 1 | 2.443 | 11.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_ss | 125 | 0 | 2.232 | 177.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_ss | 125 | 1 | 2.232 | 211.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | -40 | 0 | 2.447 | 2.0 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | -40 | 1 | 2.447 | 2.0 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | 25 | 0 | 2.367 | 165.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | 25 | 1 | 2.367 | 137.8 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | 125 | 0 | 2.178 | 270.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdff_1 | mos_tt | 125 | 1 | 2.178 | 270.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | -40 | 0 | 2.527 | 93.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | -40 | 1 | 2.527 | 53.1 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | 25 | 0 | 2.443 | 322.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | 25 | 1 | 2.443 | 262.3 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | 125 | 0 | 2.232 | 390.9 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_ss | 125 | 1 | 2.232 | 359.2 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | -40 | 0 | 2.447 | 274.7 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | -40 | 1 | 2.447 | 234.7 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | 25 | 0 | 2.367 | 399.6 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | 25 | 1 | 2.367 | 359.6 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | 125 | 0 | 2.178 | 361.6 | yes | Q=0 Q_N=1 |
+| ramp | jw_pdlat_1 | mos_tt | 125 | 1 | 2.178 | 361.6 | yes | Q=0 Q_N=1 |
 
 Worst dip reaction at mos_ss (latch/flop): 20.7 ns (aim 20 ns).
 

@@ -15,6 +15,6 @@ Pass (specification section 7): at least 200 instances, 100 % destroyed at 1.65 
 Protection Against Physical Attacks Through Self-Destructive Polymorphic Latch, Section V.D (Table IV): 91 % destruction at VDD/2 (45 nm, 200 points).
 
 Mismatch is really drawn per device and per instance: VB of 50 extracted jw_pnornand_1 copies
-(2 decks x 25, seeds 2000/2001, A=1 B=0, DC sweep, mos_tt_mismatch 25 C): mean 2.379 V, sigma 49.8 mV,
-min 2.243 V, max 2.502 V; distinct values per deck 21/22 of 25; copies equal across the two seeds: 0.
-Worst-case margins at 3 sigma (mos_tt 25 C only): 580 mV above 1.65 V, 471 mV below 3 V.
+(2 decks x 25, seeds 2000/2001, A=1 B=0, DC sweep, mos_tt_mismatch 25 C): mean 2.376 V, sigma 50.3 mV,
+min 2.238 V, max 2.502 V; distinct values per deck 21/23 of 25; copies equal across the two seeds: 0.
+Worst-case margins at 3 sigma (mos_tt 25 C only): 576 mV above 1.65 V, 473 mV below 3 V.

@@ -6,15 +6,15 @@ point at every input combination.  Requirement (specification section 7): holdin
 
 | cell | state | I(VDD) [uA] |
 |---|---|---|
-| jw_pdlat_1 | holding 0 (Q=0.00 Q_N=3.30) | 2.377 |
-| jw_pdlat_1 | holding 1 (Q=3.30 Q_N=0.00) | 2.377 |
-| jw_pdff_1 | holding 0 (Q=0.00 Q_N=3.30) | 2.464 |
-| jw_pdff_1 | holding 1 (Q=3.30 Q_N=0.00) | 2.465 |
+| jw_pdlat_1 | holding 0 (Q=0.00 Q_N=3.30) | 2.376 |
+| jw_pdlat_1 | holding 1 (Q=3.30 Q_N=0.00) | 2.376 |
+| jw_pdff_1 | holding 0 (Q=0.00 Q_N=3.30) | 2.463 |
+| jw_pdff_1 | holding 1 (Q=3.30 Q_N=0.00) | 2.464 |
 | jw_pnornand_1 | A=0 B=0 | 0.087 |
-| jw_pnornand_1 | A=0 B=1 | 2.377 |
+| jw_pnornand_1 | A=0 B=1 | 2.376 |
 | jw_pnornand_1 | A=1 B=0 | 2.376 |
 | jw_pnornand_1 | A=1 B=1 | 0.087 |
 | jw_pclkbuf_1 | A=0 | 2.377 |
 | jw_pclkbuf_1 | A=1 | 2.377 |
 
-Worst holding current: 2.465 uA per bit (limit 20 uA: met; aim 1 uA: not met; specification section 7).
+Worst holding current: 2.464 uA per bit (limit 20 uA: met; aim 1 uA: not met; specification section 7).
