@@ -34,10 +34,11 @@ vb-sweep: build/library.stamp
 # the case folder (the committed copy tests/fixtures/c-vb-converge, and VB_CASES beside the
 # clone when it differs; a missing folder is an error, not a skip) and the damaged benches of
 # tests/cases/vb_bench_damage.txt, threshold bench and operating point (tests/tamper/vb_converge.py);
-# first the verdicts themselves on made-up values (tests/tamper/test_vb_verdict.py)
+# first the verdicts themselves on made-up values (tests/tamper/test_vb_verdict.py).  After
+# vb-sweep: both build the gating variants under build/vb_sweep/.
 VB_CASES ?= ../shared/cases/c-vb-converge
 vb-converge: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice build/extract/jw_pdff_1.spice \
-    build/library.stamp
+    build/library.stamp vb-sweep
 	@[ -f $(VB_CASES)/README.md ] || { \
 	    echo "vb-converge: $(VB_CASES)/README.md: no such file (VB_CASES=<folder>)" >&2; exit 2; }
 	$(PYTHON) tests/tamper/test_vb_verdict.py
