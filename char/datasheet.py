@@ -83,6 +83,8 @@ def threshold_spread():
         cols = [c.strip() for c in line.strip().strip("|").split("|")]
         if cols and cols[0] == "corner":
             temps = [int(c.split()[0]) for c in cols[1:]]
+        elif temps and not line.startswith("|"):
+            break               # the end of the VB table; the report's other tables hold no VB
         elif cols and cols[0].startswith("mos_") and temps:
             for t, v in zip(temps, cols[1:]):
                 vb[(cols[0], t)] = float(v)
