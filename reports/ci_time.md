@@ -5,36 +5,36 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| jwf-liberty | 1 | 1 | 1 | 0 | 0 |
-| test-rules | 3 | 1 | 1 | 0 | 0 |
-| check-cell-cdl | 1 | 1 | 2 | 1 | 1 |
-| test-canon | 1 | 1 | 15 | 14 | 13 |
-| test-gen | 1 | 30 | 33 | 3 | 5 |
-| check-cdl | 1 | 1 | 48 | 47 | 38 |
-| library (jwgen) | 4 | 1 | 59 | 58 | 240 |
-| test-unmet | 1 | 59 | 61 | 2 | 1 |
-| test-spec | 1 | 59 | 79 | 21 | 18 |
-| Magic extraction | 93 | 389 | 415 | 76 | 34 |
-| storage-bench | 2 | 410 | 464 | 54 | 17 |
-| datasheets | 3 | 446 | 484 | 38 | 8 |
-| originality | 1 | 484 | 490 | 6 | 1 |
-| function after extraction | 1 | 490 | 977 | 487 | 109 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 445 | 1463 | 1018 | 230 |
-| kit LVS per cell | 46 | 296 | 1762 | 710 | 322 |
-| tamper proofs | 5 | 411 | 1928 | 3163 | 3823 |
-| kit DRC per cell | 35 | 59 | 2119 | 2441 | 1687 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 2122 | 1102 | 689 |
-| abutment row DRC | 1 | 384 | 2434 | 2050 | 1730 |
-| reports | 2 | 2434 | 2436 | 2 | 1 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 1078 | 3432 | 2354 | 2650 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 1329 | 3536 | 2207 | 2824 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 977 | 3680 | 2703 | 3395 |
-| check-lef | 12 | 3709 | 4220 | 13 | 8 |
-| check-lib self-test (damaged Liberty copies) | 23 | 3680 | 4257 | 166 | 159 |
-| check-tamper | 16 | 3743 | 4396 | 466 | 491 |
-| check-cell | 52 | 3537 | 4469 | 2073 | 1250 |
-| faults | 1 | 3536 | 4469 | 933 | 1899 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 30 | 5798 | 5768 | 25085 |
-| test | 1 | 5798 | 5799 | 1 | 1 |
+| jwf-liberty | 1 | 0 | 1 | 0 | 0 |
+| test-rules | 3 | 0 | 1 | 0 | 0 |
+| check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
+| test-canon | 1 | 0 | 9 | 8 | 8 |
+| test-gen | 1 | 17 | 18 | 2 | 3 |
+| check-cdl | 1 | 0 | 28 | 28 | 24 |
+| library (jwgen) | 4 | 0 | 34 | 33 | 148 |
+| test-unmet | 1 | 34 | 36 | 2 | 1 |
+| test-spec | 1 | 34 | 46 | 12 | 11 |
+| Magic extraction | 93 | 224 | 237 | 40 | 18 |
+| datasheets | 3 | 237 | 251 | 14 | 4 |
+| originality | 1 | 252 | 253 | 2 | 1 |
+| storage-bench | 2 | 235 | 256 | 21 | 7 |
+| function after extraction | 1 | 253 | 498 | 244 | 62 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 1036 | 1491 | 455 | 112 |
+| abutment row DRC | 1 | 222 | 1648 | 1426 | 937 |
+| reports | 2 | 1715 | 1716 | 1 | 0 |
+| kit LVS per cell | 46 | 174 | 1726 | 323 | 161 |
+| kit DRC per cell | 35 | 34 | 1843 | 1424 | 899 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1845 | 549 | 417 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 265 | 1869 | 1604 | 1223 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 498 | 1956 | 1458 | 1266 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 257 | 2008 | 1750 | 1547 |
+| tamper proofs | 8 | 235 | 2062 | 3608 | 4082 |
+| check-lef | 12 | 2042 | 2280 | 5 | 3 |
+| check-lib self-test (damaged Liberty copies) | 23 | 2008 | 2300 | 76 | 78 |
+| check-tamper | 16 | 2054 | 2372 | 195 | 221 |
+| check-cell | 52 | 1957 | 2412 | 1044 | 579 |
+| faults | 1 | 1956 | 2412 | 456 | 878 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 17 | 2979 | 2962 | 11108 |
+| test | 1 | 2979 | 2979 | 1 | 1 |
 
-Whole `make test`: **5799 s wall (96.6 min), 749 CPU-min**.
+Whole `make test`: **2979 s wall (49.7 min), 383 CPU-min**.
