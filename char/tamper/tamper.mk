@@ -43,5 +43,7 @@ vb-converge: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice bu
 	    echo "vb-converge: $(VB_CASES)/README.md: no such file (VB_CASES=<folder>)" >&2; exit 2; }
 	$(PYTHON) tests/tamper/test_vb_verdict.py
 	fixture=tests/fixtures/c-vb-converge; \
-	$(PYTHON) tests/tamper/vb_converge.py --cases $$fixture \
-	    $$(cmp -s $$fixture/README.md $(VB_CASES)/README.md || echo --cases $(VB_CASES))
+	if cmp -s $$fixture/README.md $(VB_CASES)/README.md; then \
+	    echo "vb-converge: $(VB_CASES)/README.md is the committed $$fixture/README.md"; more=; \
+	else more="--cases $(VB_CASES)"; fi; \
+	$(PYTHON) tests/tamper/vb_converge.py --cases $$fixture $$more

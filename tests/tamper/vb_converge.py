@@ -204,7 +204,7 @@ def run_damage(d, db, netlists):
     try:
         diff, node = db.op_check(deck, "opcase_%s_%s_%d" % (ident, c, t), t)
     except RuntimeError as e:
-        return "fail", str(e).splitlines()[0]
+        return "fail", str(e).splitlines()[0].split(": see ")[0]   # not the run directory: a report reads the same each run
     return ("fail" if diff > db.OP_AGREE else "pass"), "operating points from the two guesses %.3f mV apart (%s)" % (
         1e3 * diff, node)
 

@@ -42,6 +42,6 @@ Damaged benches (tests/cases/vb_bench_damage.txt): each must give its verdict.
 | rshunt-125 | vb: patch tests/cases/vb_rshunt.patch | mos_ss | 125 | VB 2.2325 V, settled | pass | pass |
 | op-control | op: none | mos_fs | 25 | operating points from the two guesses 1.575 mV apart (xf_1_1.a_1384_872.t0) | pass | pass |
 | op-shunt-kept | op: patch tests/cases/op_shunt_kept.patch | mos_ss | -40 | operating points from the two guesses 32.675 mV apart (xf_1_1.a_2067_1188.t8) | fail | fail |
-| op-no-guess | op: patch tests/cases/op_no_guess.patch | mos_fs | 25 | ngspice failed (opcase_op-no-guess_mos_fs_25_opfrom1e+12, its operating point only by ngspice's pseudo-transient (no DC solution)): see /tmp/ci/jw/build/vb_converge/op-no-guess/build/tamper/runs/opcase_op-no-guess_mos_fs_25_opfrom1e+12_1d43f5ce237859bb.l4z4lraw/log | fail | fail |
+| op-no-guess | op: patch tests/cases/op_no_guess.patch | mos_fs | 25 | ngspice failed (opcase_op-no-guess_mos_fs_25_opfrom1e+12, its operating point only by ngspice's pseudo-transient (no DC solution)) | fail | fail |
 
 **all pass**
