@@ -8,33 +8,33 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 | jwf-liberty | 1 | 0 | 1 | 0 | 0 |
 | test-rules | 3 | 0 | 1 | 0 | 0 |
 | check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
-| test-canon | 1 | 0 | 9 | 8 | 8 |
-| test-gen | 1 | 17 | 18 | 2 | 3 |
-| check-cdl | 1 | 0 | 28 | 28 | 24 |
-| library (jwgen) | 4 | 0 | 34 | 33 | 148 |
-| test-unmet | 1 | 34 | 36 | 2 | 1 |
-| test-spec | 1 | 34 | 46 | 12 | 11 |
-| Magic extraction | 93 | 224 | 237 | 40 | 18 |
-| datasheets | 3 | 237 | 251 | 14 | 4 |
-| originality | 1 | 252 | 253 | 2 | 1 |
-| storage-bench | 2 | 235 | 256 | 21 | 7 |
-| function after extraction | 1 | 253 | 498 | 244 | 62 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 1036 | 1491 | 455 | 112 |
-| abutment row DRC | 1 | 222 | 1648 | 1426 | 937 |
-| reports | 2 | 1715 | 1716 | 1 | 0 |
-| kit LVS per cell | 46 | 174 | 1726 | 323 | 161 |
-| kit DRC per cell | 35 | 34 | 1843 | 1424 | 899 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1845 | 549 | 417 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 265 | 1869 | 1604 | 1223 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 498 | 1956 | 1458 | 1266 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 257 | 2008 | 1750 | 1547 |
-| tamper proofs | 8 | 235 | 2062 | 3608 | 4082 |
-| check-lef | 12 | 2042 | 2280 | 5 | 3 |
-| check-lib self-test (damaged Liberty copies) | 23 | 2008 | 2300 | 76 | 78 |
-| check-tamper | 16 | 2054 | 2372 | 195 | 221 |
-| check-cell | 52 | 1957 | 2412 | 1044 | 579 |
-| faults | 1 | 1956 | 2412 | 456 | 878 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 17 | 2979 | 2962 | 11108 |
-| test | 1 | 2979 | 2979 | 1 | 1 |
+| test-canon | 1 | 0 | 7 | 7 | 6 |
+| test-gen | 1 | 15 | 18 | 2 | 3 |
+| check-cdl | 1 | 0 | 23 | 22 | 19 |
+| library (jwgen) | 4 | 0 | 30 | 29 | 121 |
+| test-unmet | 1 | 30 | 31 | 2 | 1 |
+| test-spec | 1 | 30 | 40 | 11 | 9 |
+| Magic extraction | 93 | 204 | 222 | 41 | 19 |
+| storage-bench | 2 | 219 | 243 | 24 | 8 |
+| datasheets | 3 | 243 | 257 | 14 | 5 |
+| originality | 1 | 257 | 260 | 3 | 1 |
+| function after extraction | 1 | 260 | 514 | 255 | 61 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 238 | 819 | 581 | 119 |
+| kit LVS per cell | 46 | 157 | 1373 | 344 | 179 |
+| kit DRC per cell | 35 | 30 | 1466 | 1388 | 897 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1468 | 584 | 418 |
+| abutment row DRC | 1 | 204 | 1588 | 1385 | 955 |
+| reports | 2 | 1588 | 1590 | 1 | 0 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 800 | 2102 | 1302 | 1360 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 806 | 2110 | 1305 | 1421 |
+| tamper proofs | 8 | 219 | 2169 | 3882 | 4110 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 515 | 2181 | 1667 | 1729 |
+| check-lef | 12 | 2199 | 2469 | 6 | 4 |
+| check-lib self-test (damaged Liberty copies) | 23 | 2181 | 2493 | 80 | 83 |
+| check-tamper | 16 | 2212 | 2561 | 205 | 226 |
+| check-cell | 52 | 2111 | 2597 | 1128 | 651 |
+| faults | 1 | 2110 | 2597 | 487 | 958 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 15 | 3167 | 3152 | 12165 |
+| test | 1 | 3167 | 3168 | 1 | 1 |
 
-Whole `make test`: **2979 s wall (49.7 min), 383 CPU-min**.
+Whole `make test`: **3168 s wall (52.8 min), 410 CPU-min**.
