@@ -74,7 +74,7 @@ VDD_NOM = _value("vdd_nominal")          # where every supply waveform starts (s
 # Limits (specification section 7)
 VB_MIN, VB_MAX = _value("vb_min"), _value("vb_max")
 VB_POINTS = int(S.number("vb_points"))
-VB_RES = _value("vb_resolution")         # upward / downward sweep, gmin and gmin / 10 agree within this
+VB_RES = _value("vb_resolution")         # the four sweeps of a VB point agree within this (vb_verdict)
 # Solver options of every deck: gmin is tamper_gmin, and nothing else leaks (no rshunt).  The
 # gating node g is set by picoampere currents; ngspice's default gmin (1e-12 S) or a 1 TOhm
 # rshunt on every node adds a leak of that size and moves the DC VB by up to 100 mV.
@@ -374,19 +374,34 @@ def vb_verdict(sweeps, converged=True):
                 if why else None)
 
 
-def vb_sweeps(nets, corner, temps=TEMPS, tag=""):
-    """{t: {(way, options): VB}} of the extracted gate, and whether ngspice converged throughout"""
-    X = nets.inst("jw_pnornand_1", "dut", dict(A="A", B="B", Y="Y", VDD="VDD", VSS="VSS"))
-    out, conv = {t: {} for t in temps}, True
-    for o, line in VB_OPTIONS.items():
-        deck = VB_DECK.format(HDR=header(corner, nets, ["jw_pnornand_1"], line), X=X,
-                              CONTROL=vb_control(temps, o, "v(Y)"))
-        r = ngspice(deck, "vb%s_%s_%s" % (tag, corner, o), [vb_file(t, w, o) for t in temps for w in ("up", "down")])
+def vb_runs(decks, tag, temps, copies=1):
+    """run the decks {options: deck} (vb_control's sweeps of `copies` gates): {t: [{(way,
+    options): VB} of each copy]}, and whether ngspice converged throughout"""
+    out, conv = {t: [{} for _ in range(copies)] for t in temps}, True
+    for o, deck in decks.items():
+        r = ngspice(deck, "%s_%s" % (tag, o), [vb_file(t, w, o) for t in temps for w in ("up", "down")])
         conv = conv and not NOT_CONVERGED.search(r.log)
         for t in temps:
             for w in ("up", "down"):
-                out[t][(w, o)] = vb_from(r[vb_file(t, w, o)])
+                for i in range(copies):
+                    out[t][i][(w, o)] = vb_from(r[vb_file(t, w, o)][:, [0, 2 * i + 1]])
     return out, conv
+
+
+def settled(what, sweeps, converged):
+    """vb_verdict of one point, checked (a point whose sweeps disagree fails the bench)"""
+    vb, why = vb_verdict(sweeps, converged)
+    check(why is None, "VB %s %.3f V settled (%s)" % (what, vb, why or "four sweeps within %g mV" % (1e3 * VB_RES)))
+    return vb, why
+
+
+def vb_sweeps(nets, corner, temps=TEMPS, tag=""):
+    """{t: {(way, options): VB}} of the extracted gate, and whether ngspice converged throughout"""
+    X = nets.inst("jw_pnornand_1", "dut", dict(A="A", B="B", Y="Y", VDD="VDD", VSS="VSS"))
+    decks = {o: VB_DECK.format(HDR=header(corner, nets, ["jw_pnornand_1"], line), X=X,
+                               CONTROL=vb_control(temps, o, "v(Y)")) for o, line in VB_OPTIONS.items()}
+    runs, conv = vb_runs(decks, "vb%s_%s" % (tag, corner), temps)
+    return {t: runs[t][0] for t in temps}, conv
 
 
 class VBs(dict):
@@ -403,10 +418,7 @@ def vb_corner(nets, corner, temps=TEMPS, tag=""):
     sw, conv = vb_sweeps(nets, corner, temps, tag)
     out = VBs(sw)
     for t in temps:
-        out[t], why = vb_verdict(sw[t], conv)
-        out.why[t] = why
-        check(why is None, "VB%s %s %d C %.3f V settled (%s)" % (
-            " " + tag if tag else "", corner, t, out[t], why or "four sweeps within %g mV" % (1e3 * VB_RES)))
+        out[t], out.why[t] = settled("%s%s %d C" % (tag + " " if tag else "", corner, t), sw[t], conv)
     return out
 
 
@@ -471,8 +483,6 @@ def hold_deck(nets, corner, temp):
 def t_threshold_spread(a, nets):
     log("threshold-spread: VB on extracted jw_pnornand_1 + retention/destruction on extracted latch/flop")
     vbs = dict(zip(CORNERS, pool(lambda c: vb_corner(nets, c), CORNERS, a.jobs)))
-    levels = HOLD_LEVELS
-
     def hold(ct):
         c, t = ct
         deck, probes, outs = hold_deck(nets, c, t)
@@ -489,7 +499,7 @@ def t_threshold_spread(a, nets):
         for t in TEMPS:
             r, probes, _ = holds[(c, t)]
             x, v = unpack(r["tr_%d.dat" % t], probes)
-            for wi, vt in enumerate(levels):
+            for wi, vt in enumerate(HOLD_LEVELS):
                 for dv in (0, 1):
                     for k in ("L", "F"):
                         n = "%s_%d_%d" % (k, wi, dv)
@@ -856,24 +866,15 @@ def mc_vb(a, nets, n=25, seeds=(2000, 2001)):
     X = [nets.inst("jw_pnornand_1", "v%d" % i, dict(A="VDD", B="0", Y="y%d" % i, VDD="VDD", VSS="0")) for i in range(n)]
     P = " ".join("v(y%d)" % i for i in range(n))
     t = TYP[2]
-    # one deck per seed and option set; a seed draws the same mismatch whatever the options
-    jobs = [(sd, o) for sd in seeds for o in VB_OPTIONS]
-    decks = {(sd, o): MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), OPTIONS=VB_OPTIONS[o],
-                                       MODEL=TYP[0], VDD="%g" % TYP[1], CONTROL=vb_control([t], o, P))
-             for sd, o in jobs}
-    res = dict(zip(jobs, pool(lambda j: ngspice(decks[j], "mcvb_%d_%s" % j, [vb_file(t, w, j[1]) for w in ("up", "down")]),
-                              jobs, a.jobs)))
-    vbs = []
-    for sd in seeds:
-        conv = not any(NOT_CONVERGED.search(res[(sd, o)].log) for o in VB_OPTIONS)
-        vbs.append([])
-        for i in range(n):
-            vb, why = vb_verdict({(w, o): vb_from(res[(sd, o)][vb_file(t, w, o)][:, [0, 2 * i + 1]])
-                                  for w, o in VB_SWEEPS}, conv)
-            check(why is None, "Monte Carlo VB seed %d copy %d %.3f V settled (%s)" % (
-                sd, i, vb, why or "four sweeps within %g mV" % (1e3 * VB_RES)))
-            vbs[-1].append(vb)
-    return vbs
+
+    def seed(sd):
+        # one deck per option set; a seed draws the same mismatch whatever the options
+        decks = {o: MCVB_DECK.format(N=n, MODELS=MODELS, NET=net, SEED=sd, X="\n".join(X), OPTIONS=line,
+                                     MODEL=TYP[0], VDD="%g" % TYP[1], CONTROL=vb_control([t], o, P))
+                 for o, line in VB_OPTIONS.items()}
+        runs, conv = vb_runs(decks, "mcvb_%d" % sd, [t], copies=n)
+        return [settled("Monte Carlo seed %d copy %d" % (sd, i), runs[t][i], conv)[0] for i in range(n)]
+    return pool(seed, seeds, a.jobs)
 
 
 def t_montecarlo(a, nets):

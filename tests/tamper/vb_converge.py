@@ -42,13 +42,6 @@ WORK = os.path.join(ROOT, "build", "vb_converge")
 DAMAGES = os.path.join(ROOT, "tests", "cases", "vb_bench_damage.txt")
 RAMP_TIME = 0.2          # s: VDD_NOM -> vb_min is 1.65 V in 200 ms, 8.25 mV/ms
 RAMP_POINTS = 2000       # time points of the ramp's output (0.8 mV of VDD apart)
-FAILS = []
-
-
-def check(ok, msg):
-    print(("PASS  " if ok else "FAIL  ") + msg, flush=True)
-    if not ok:
-        FAILS.append(msg)
 
 
 def load_bench(name, path=BENCH, spec=None):
@@ -218,6 +211,7 @@ def main():
     cases = [(c, read_case(os.path.join(c, "README.md"))) for c in a.cases]
     damages = read_damages()
     bench = load_bench("library")
+    check = bench.check      # this run's verdicts and the library bench's own go to bench.FAILS
     nets = bench.Nets([])
     points = [(c, t) for c in bench.CORNERS for t in bench.TEMPS]
 
@@ -286,10 +280,10 @@ def main():
            "| id | check: damage | corner | T [C] | measured | bench says | must |", "|---|---|---|---|---|---|---|"]
     for ident, dmg, c, t, seen, want, verdict in planted:
         md.append("| %s | %s | %s | %d | %s | %s | %s |" % (ident, dmg, c, t, seen, verdict, want))
-    md += ["", "**%s**" % ("all pass" if not FAILS else "%d FAILED" % len(FAILS))]
+    md += ["", "**%s**" % ("all pass" if not bench.FAILS else "%d FAILED" % len(bench.FAILS))]
     open(a.report, "w").write("\n".join(md) + "\n")
-    if FAILS:
-        print("%d FAILED" % len(FAILS))
+    if bench.FAILS:
+        print("%d FAILED" % len(bench.FAILS))
         sys.exit(1)
     print("all passed")
 
