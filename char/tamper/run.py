@@ -274,7 +274,20 @@ def op_check(deck, tag, temp):
     for shunt in OP_GUESS_SHUNTS:
         guided = op_deck(op_guess(deck, tag, temp, shunt), temp, "")
         ops.append(op_nodes(ngspice(guided, "%s_opfrom%g" % (tag, shunt), ["op.txt"], pseudo_fails=True)["op.txt"]))
-    return max((abs(float(ops[0][n]) - float(ops[1][n])), n) for n in ops[0])
+    return op_diff(*ops)
+
+
+def op_diff(a, b):
+    """the largest difference [V] between two operating points (op_nodes) and its node"""
+    return max((abs(float(a[n]) - float(b[n])), n) for n in a)
+
+
+def op_agreed(what, diff, node):
+    """op_check's verdict, checked: the operating point of `what` the same from both guesses"""
+    ok = diff <= OP_AGREE
+    check(ok, "operating point of %s the same from both guesses: %.3f mV at most (%s; tamper_op_agree %g mV, %s)"
+          % (what, 1e3 * diff, node, 1e3 * OP_AGREE, _cite("tamper_op_agree")))
+    return ok
 
 
 def pool(fn, items, jobs):
@@ -490,8 +503,7 @@ def t_threshold_spread(a, nets):
     cts = [(c, t) for c in CORNERS for t in TEMPS]
     holds = dict(zip(cts, pool(hold, cts, a.jobs)))
     for (c, t), (_, _, (diff, node)) in holds.items():
-        check(diff <= OP_AGREE, "operating point of the %s %d C deck the same from both guesses: %.3f mV at most "
-              "(%s; tamper_op_agree %g mV, %s)" % (c, t, 1e3 * diff, node, 1e3 * OP_AGREE, _cite("tamper_op_agree")))
+        op_agreed("the %s %d C deck" % (c, t), diff, node)
     op_worst = max(d for _, _, d in holds.values())
     allv = [vbs[c][t] for c in CORNERS for t in TEMPS]
     rows, bad = [], []

@@ -7,6 +7,8 @@ simulations.
       each term (upward against downward, the bench's options against bare) on each side;
       a sweep without a threshold; ngspice not converged.
   vb_corner: one temperature of several unsettled, the others settled: exactly that one fails.
+  op_diff, op_agreed (char/tamper/run.py): one node of three just past tamper_op_agree, each
+      side, fails; just inside passes.
   vb_from: the same VB from either sweep order; nan when Y is still high at the top.
   ramp_verdict, known_verdict (tests/tamper/vb_converge.py): one of four ramps off on each
       side; the bench or one ramp just past the known answer's tolerance.
@@ -74,6 +76,20 @@ def main():
                 vbs = b.vb_corner(None, "mos_ss", temps)
             expect(len(b.FAILS) == 1 and ("%d C" % t_bad) in b.FAILS[0] and [t for t in temps if vbs.why[t]] == [t_bad],
                    "one of three temperatures off by %+.2f mV (%d C): that point alone fails" % (sign * 1e3 * past, t_bad))
+
+    # op_diff and op_agreed: one node of several off by just more / less than tamper_op_agree
+    b = vb_converge.load_bench("op")
+    b.print = lambda *a, **k: None      # its PASS / FAIL lines
+    agree = b.OP_AGREE
+    ref = {"g": "1.000000e+00", "z": "3.300000e+00", "n1": "2.000000e-01"}
+    for node in ref:
+        for sign in (1, -1):
+            for d, ok in ((0.98 * agree, True), (1.02 * agree, False)):
+                other = dict(ref, **{node: "%.9e" % (float(ref[node]) + sign * d)})
+                diff, worst = b.op_diff(ref, other)
+                expect(worst == node and b.op_agreed("a deck", diff, worst) == ok,
+                       "operating points %+.2f mV apart at %s of 3 nodes: %s" % (
+                           sign * 1e3 * d, node, "the same" if ok else "not the same"))
 
     # vb_from
     x = np.arange(0.6, 3.6 + 1e-9, 0.005)

@@ -198,8 +198,8 @@ def run_damage(d, db, netlists):
         diff, node = db.op_check(deck, "opcase_%s_%s_%d" % (ident, c, t), t)
     except RuntimeError as e:
         return "fail", str(e).splitlines()[0].split(": see ")[0]   # not the run directory: a report reads the same each run
-    return ("fail" if diff > db.OP_AGREE else "pass"), "operating points from the two guesses %.3f mV apart (%s)" % (
-        1e3 * diff, node)
+    return ("pass" if db.op_agreed("the %s %d C deck" % (c, t), diff, node) else "fail"), \
+        "operating points from the two guesses %.3f mV apart (%s)" % (1e3 * diff, node)
 
 
 def main():

@@ -329,7 +329,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | pin-swap | two input labels of an extracted netlist exchanged | make function | function-selftest | built |
 | point-cap | a transient's time-point cap one point short of what the run takes | make function | function-selftest (tests/function/test_point_cap.py) | built |
 | liberty-entry | one entry of one cell 11 % off (each entry type, both sides, at typ; a delay, constraint, pulse width or capacitance at slow or fast alone), a delay halved, a rise/fall pair swapped, a timing_sense flipped, a hold table in the setup table's place, an input capacitance doubled, the smallest state's capacitance (the largest state first and last in the order of states) or delay in place of the largest, two leakage states' `when` exchanged; 9 % off must pass; the damages of tests/fixtures/c-lib-entries and the case folder beside the clone, written as sentences, each with its verdict | make check-lib-all | check-lib-selftest (tests/cases/libcheck_damage.txt), check-lib-cases (tests/libcheck/entry_cases.py) | built |
-| vb-settle | the tamper decks' gmin at ngspice's default (1e-12 S) or at 1e-13 S, a 1 TOhm rshunt on every node (a patch of a copy of char/tamper/run.py), each at mos_ss -40 C, must fail; gmin 1e-14 S and the rshunt at mos_ss 125 C must pass; made-up sweeps just past `vb_resolution` (each term, each side, one temperature of three), a ramp or the bench just past the case's tolerance; the known answers of tests/fixtures/c-vb-converge and the case folder beside the clone | make vb-converge | the threshold bench (char/tamper/run.py vb_corner; tests/cases/vb_bench_damage.txt), tests/tamper/test_vb_verdict.py, tests/tamper/vb_converge.py (slow VDD ramps) | built |
+| vb-settle | the tamper decks' gmin at ngspice's default (1e-12 S) or at 1e-13 S, a 1 TOhm rshunt on every node (a patch of a copy of char/tamper/run.py), each at mos_ss -40 C, must fail; gmin 1e-14 S and the rshunt at mos_ss 125 C must pass; made-up sweeps just past `vb_resolution` (each term, each side, one temperature of three), one operating-point node of three just past `tamper_op_agree` (each side), a ramp or the bench just past the case's tolerance; a storage-cell deck's operating point solved with the guess's shunt left in, or without a guess (ngspice's pseudo-transient); the known answers of tests/fixtures/c-vb-converge and the case folder beside the clone | make vb-converge | the threshold bench (char/tamper/run.py vb_corner; tests/cases/vb_bench_damage.txt), tests/tamper/test_vb_verdict.py, tests/tamper/vb_converge.py (slow VDD ramps) | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
