@@ -5,36 +5,36 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| jwf-liberty | 1 | 0 | 1 | 0 | 0 |
-| test-rules | 3 | 0 | 1 | 0 | 0 |
-| check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
-| test-canon | 1 | 0 | 7 | 7 | 6 |
-| test-gen | 1 | 15 | 18 | 2 | 3 |
-| check-cdl | 1 | 0 | 23 | 22 | 19 |
-| library (jwgen) | 4 | 0 | 30 | 29 | 121 |
-| test-unmet | 1 | 30 | 31 | 2 | 1 |
-| test-spec | 1 | 30 | 40 | 11 | 9 |
-| Magic extraction | 93 | 204 | 222 | 41 | 19 |
-| storage-bench | 2 | 219 | 243 | 24 | 8 |
-| datasheets | 3 | 243 | 257 | 14 | 5 |
-| originality | 1 | 257 | 260 | 3 | 1 |
-| function after extraction | 1 | 260 | 514 | 255 | 61 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 238 | 819 | 581 | 119 |
-| kit LVS per cell | 46 | 157 | 1373 | 344 | 179 |
-| kit DRC per cell | 35 | 30 | 1466 | 1388 | 897 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1468 | 584 | 418 |
-| abutment row DRC | 1 | 204 | 1588 | 1385 | 955 |
-| reports | 2 | 1588 | 1590 | 1 | 0 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 800 | 2102 | 1302 | 1360 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 806 | 2110 | 1305 | 1421 |
-| tamper proofs | 8 | 219 | 2169 | 3882 | 4110 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 515 | 2181 | 1667 | 1729 |
-| check-lef | 12 | 2199 | 2469 | 6 | 4 |
-| check-lib self-test (damaged Liberty copies) | 23 | 2181 | 2493 | 80 | 83 |
-| check-tamper | 16 | 2212 | 2561 | 205 | 226 |
-| check-cell | 52 | 2111 | 2597 | 1128 | 651 |
-| faults | 1 | 2110 | 2597 | 487 | 958 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 15 | 3167 | 3152 | 12165 |
-| test | 1 | 3167 | 3168 | 1 | 1 |
+| jwf-liberty | 1 | 1 | 1 | 0 | 0 |
+| test-rules | 3 | 1 | 1 | 0 | 0 |
+| check-cell-cdl | 1 | 1 | 2 | 1 | 1 |
+| test-canon | 1 | 1 | 8 | 8 | 7 |
+| test-gen | 1 | 17 | 19 | 2 | 3 |
+| check-cdl | 1 | 1 | 30 | 30 | 25 |
+| library (jwgen) | 4 | 1 | 36 | 35 | 152 |
+| test-unmet | 1 | 37 | 38 | 1 | 1 |
+| test-spec | 1 | 37 | 51 | 15 | 12 |
+| Magic extraction | 93 | 259 | 274 | 42 | 20 |
+| storage-bench | 2 | 273 | 295 | 22 | 8 |
+| datasheets | 3 | 295 | 307 | 12 | 5 |
+| originality | 1 | 311 | 313 | 2 | 1 |
+| function after extraction | 1 | 313 | 565 | 252 | 66 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 293 | 916 | 622 | 136 |
+| kit LVS per cell | 46 | 196 | 1573 | 431 | 219 |
+| abutment row DRC | 1 | 258 | 1810 | 1551 | 1068 |
+| reports | 2 | 1810 | 1811 | 1 | 0 |
+| kit DRC per cell | 35 | 37 | 1832 | 1700 | 1067 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1834 | 641 | 457 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 916 | 2363 | 1447 | 1478 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 916 | 2373 | 1457 | 1547 |
+| tamper proofs | 8 | 273 | 2408 | 4469 | 4713 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 565 | 2415 | 1850 | 1856 |
+| check-lef | 12 | 2458 | 2724 | 7 | 4 |
+| check-lib self-test (damaged Liberty copies) | 23 | 2415 | 2748 | 76 | 82 |
+| check-tamper | 16 | 2469 | 2810 | 202 | 218 |
+| check-cell | 52 | 2374 | 2843 | 1080 | 627 |
+| faults | 1 | 2373 | 2843 | 470 | 928 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 17 | 3382 | 3365 | 12481 |
+| test | 1 | 3382 | 3383 | 1 | 1 |
 
-Whole `make test`: **3168 s wall (52.8 min), 410 CPU-min**.
+Whole `make test`: **3383 s wall (56.4 min), 438 CPU-min**.

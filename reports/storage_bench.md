@@ -53,4 +53,4 @@ jw_dlhq_1: PASS (ngspice 3.9 s)
 | RESET_B->Q fall (CLK=1) | 237.3 |
 | RESET_B->Q fall (CLK=0) | 238.0 |
 
-jw_dfrbp_1: PASS (ngspice 10.5 s)
+jw_dfrbp_1: PASS (ngspice 9.2 s)

@@ -16,7 +16,7 @@ Rows: 48 (section 4: 5, section 7: 3, section 9: 3, section 10: 37).
 | 7 | static current of a key bit holding its data (aim) | <= 1 uA | 2.464 uA per bit | make tamper-iddq |
 | 9 | `make test` CPU time on a clean clone | <= 120 CPU-min | 410 CPU-min (reports/ci_time.md) | bash .ci/run |
 | 9 | whole-library generation (jwgen, median of 5) | < 1 s | 7.92 s | make bench |
-| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 3152 s (make views-check) | make views-check |
+| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 3365 s (make views-check) | make views-check |
 | 10 | cell jw_lsbufhv2lv_1: X = A, A on VDD, X on VDDL | built and proven | not built | make library |
 | 10 | cell jw_lsbuflv2hv_1: X = A, A on VDDL, X on VDD | built and proven | not built | make library |
 | 10 | cell jw_preg4s_1: 4-bit polymorphic scan register (area <= 287 um2/bit, <= 1 uA/bit, CLK->Q slow <= 15 ns) | built and proven | not built | make library |
