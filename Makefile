@@ -157,6 +157,32 @@ $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 
 test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
+	$(MAKE) --no-print-directory docs-check test-docs
+
+# The datasheets quote the tamper reports: in `make test`, which writes those reports again,
+# they are drawn after them (outside it, from the committed reports).
+ifneq ($(filter test,$(MAKECMDGOALS)),)
+datasheets: threshold-spread brownout
+endif
+
+# ---- figures in the documents -------------------------------------------------------------
+# A measured figure in README.md, char/README.md or docs/ stands in a figures block written
+# from its source (the LEF, a report, the hand CDL, the sizing bench); limits quoted with their
+# value and settings quoted from a file are compared with the specification and the file.
+# docs-check also draws reports/unmet.md, area.md, datasheets.md and compare_kit.md again from
+# their sources and compares (signoff/doc_figures.py).  test-docs: damaged copies
+# (tests/cases/doc_figures_damage.txt) must fail, and the case folders of c-doc-figures give
+# their verdicts (tests/docs/).
+.PHONY: docs docs-check test-docs
+DOC_CASES ?= $(abspath ../shared/cases/c-doc-figures)
+docs:
+	$(PYTHON) signoff/doc_figures.py --write
+docs-check:
+	$(PYTHON) signoff/doc_figures.py
+test-docs:
+	@[ -f $(DOC_CASES)/README.md ] || { \
+	    echo "test-docs: $(DOC_CASES)/README.md: no such file (DOC_CASES=<folder>)" >&2; exit 2; }
+	$(PYTHON) tests/docs/test_doc_figures.py --cases tests/fixtures/c-doc-figures --cases $(DOC_CASES)
 
 # ---- the one list of what is not met yet, and releases ----------------------------------
 # reports/unmet.md is drawn from docs/specification.md and read from the other reports, so it

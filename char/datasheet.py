@@ -20,6 +20,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, ".."))
+REPORTS = os.path.join(ROOT, "reports")
 sys.path.insert(0, HERE)
 sys.path.append(os.path.join(ROOT, "signoff"))
 import cells as C  # noqa: E402
@@ -76,7 +77,7 @@ def fo4_delay(lib, cell, pin="A", out="Y"):
 def threshold_spread():
     """{(corner, temp): VB} and (min, max, spread) from reports/threshold_spread.md."""
     vb, temps = {}, []
-    path = os.path.join(ROOT, "reports", "threshold_spread.md")
+    path = os.path.join(REPORTS, "threshold_spread.md")
     if not os.path.exists(path):
         return vb
     for line in open(path):
@@ -93,7 +94,7 @@ def threshold_spread():
 
 def brownout_rows(cell):
     """Rows of reports/brownout.md for one cell: (wave, corner, T, data, VB, reaction, pass)."""
-    path = os.path.join(ROOT, "reports", "brownout.md")
+    path = os.path.join(REPORTS, "brownout.md")
     rows = []
     if not os.path.exists(path):
         return rows
@@ -326,7 +327,11 @@ def main():
     ap.add_argument("--plots", default=os.path.join(ROOT, "build", "tamper", "plots"))
     ap.add_argument("--index", default=os.path.join(ROOT, "reports", "datasheets.md"))
     ap.add_argument("--compare-kit", default=os.path.join(ROOT, "reports", "compare_kit.md"))
+    ap.add_argument("--reports", default=None,
+                    help="folder of the tamper reports read (default reports/; a copy in the tests)")
     a = ap.parse_args()
+    global REPORTS
+    REPORTS = a.reports or REPORTS
     libs = {k: libparse.read(os.path.join(ROOT, "views", "lib", f)) for k, f, _ in CORNERS}
     sizes = lef_sizes(os.path.join(ROOT, "views", "lef", "jolt_warden.lef"))
     vb = threshold_spread()

@@ -2,7 +2,11 @@
 """reports/ci_time.md from the recipe timing log that `make test` writes under .ci/run
 (JW_TIMING_LOG, one line per recipe line: target, start, end, CPU s, exit code, make level).
 
-    ci_time.py LOG T0 T1 CPU_TOTAL NPROC
+    ci_time.py LOG T0 T1 CPU_TOTAL NPROC [STATUS]
+
+STATUS is `make test`'s exit code (0 when not given).  A failed run's whole time is written as
+failed, not as a figure: reports/unmet.md, drawn again from this file at the end of .ci/run,
+then says the CI budget was not measured instead of quoting a run that did not finish.
 
 Recipe lines of the top make (MAKELEVEL 1 in their environment) are grouped into stages by
 their target; a line's CPU includes everything it ran (sub-makes, simulators), so nested
@@ -45,9 +49,10 @@ def stage(target):
     return target
 
 
-def main(log, t0, t1, cpu_total):
+def main(log, t0, t1, cpu_total, nproc, status):
     rows = {}
-    for line in open(log):
+    lines = open(log) if os.path.exists(log) else []
+    for line in lines:
         target, start, end, cpu, rc, level = line.rstrip("\n").split("\t")
         if level != "1" or target == "$(shell)":  # recipes of the top make see MAKELEVEL 1
             continue
@@ -61,15 +66,20 @@ def main(log, t0, t1, cpu_total):
            "Written by `.ci/run` (signoff/ci_time.py) from the recipe timing log of `make test`.",
            "Stages run side by side (make -j%s); 'start' and 'end' count from the start of the run. "
            "check-cell, check-lef and check-tamper are the entry points `make faults` runs: their "
-           "time is inside the faults row too." % sys.argv[5],
+           "time is inside the faults row too." % nproc,
            "", "| stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |",
            "|---|---|---|---|---|---|"]
     for name, (s, e, busy, cpu, n) in sorted(rows.items(), key=lambda kv: kv[1][1]):
         out.append("| %s | %d | %.0f | %.0f | %.0f | %.0f |" % (name, n, s - t0, e - t0, busy, cpu))
-    out += ["", "Whole `make test`: **%.0f s wall (%.1f min), %.0f CPU-min**." % (
-        t1 - t0, (t1 - t0) / 60, cpu_total / 60)]
+    if status == 0:
+        out += ["", "Whole `make test`: **%.0f s wall (%.1f min), %.0f CPU-min**." % (
+            t1 - t0, (t1 - t0) / 60, cpu_total / 60)]
+    else:
+        out += ["", "Whole `make test`: **failed (exit %d)** after %.0f s wall, %.0f CPU-min: "
+                "no budget figure." % (status, t1 - t0, cpu_total / 60)]
     print("\n".join(out))
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), float(sys.argv[4]))
+    main(sys.argv[1], float(sys.argv[2]), float(sys.argv[3]), float(sys.argv[4]), sys.argv[5],
+         int(sys.argv[6]) if len(sys.argv) > 6 else 0)

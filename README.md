@@ -36,18 +36,38 @@ make test     # generator tests, rules-file check, the specification against the
               # proofs (VB against slow ramps, damaged benches and ../shared/cases/c-vb-converge:
               # make vb-converge), view checks, block,
               # fault catalogue (make faults), originality against the kit cells, canonical
-              # extraction (test-canon) and views-check
+              # extraction (test-canon), views-check, and last the figures of the documents
+              # and of the reports drawn from other files against their sources (docs-check;
+              # its damaged copies and ../shared/cases/c-doc-figures: test-docs)
 make views-check   # LEF, Liberty (3 corners), Verilog rebuilt from nothing under build/views-check
                    # (as long as a cold make char), equal to views/ byte for byte or names the line
+make docs          # write the figures blocks of the documents from their sources (the LEF, the
+                   # reports, the hand CDL, the sizing bench); `make docs-check` compares them
 make check-cell CELL=<name> GDS=<file>       # DRC, LVS, pin names (netgen), extraction, function
 make check-lef LEF=<file>                    # SIZE, pins, OBS against build/gds; pin access
 make check-tamper CELL=<jw_pdlat_1|jw_pdff_1|jw_pclkbuf_1> NETLIST=<spice>   # brown-out + function
 ```
 
-`.ci/run` checks the tools above, installs what a machine lacks, runs `make test` and prints
-`reports/unmet.md`, the one list of what the specification promises and the library does not
-have yet, each row naming its section (`make release` refuses while it holds a row). Under `.ci/run` every recipe line is timed (`signoff/timed_shell.sh`): lines of 30 s or
-more print their time as they finish, and `reports/ci_time.md` gets wall and CPU per stage.
+`.ci/run` checks the tools above, installs what a machine lacks, checks the committed documents
+and generated reports against the committed sources (`make docs-check`), runs `make test`,
+writes `reports/ci_time.md` (wall and CPU per stage: every recipe line is timed by
+`signoff/timed_shell.sh`, and lines of 30 s or more print their time as they finish), then
+draws `reports/unmet.md` again, so that the list quotes this run's times (or says the run
+failed), checks the documents and reports against this run's sources and prints the list: the
+one list of what the specification promises and the library does not have yet, each row naming
+its section (`make release` refuses while it holds a row).
+
+A measured figure in README.md, char/README.md or docs/ stands in a figures block
+(`<!-- figures: KIND ... -->`) that `make docs` writes from the source it names; a limit quoted
+with its value is written "`key` (value unit)"; settings quoted from a file follow
+`<!-- quotes: FILE -->`.  `make docs-check` (signoff/doc_figures.py) fails on any of them that
+differs from its source now, and on reports/unmet.md, area.md, datasheets.md or compare_kit.md
+differing from what their commands draw now.  Figures kept for the design record only are
+marked as history ("History" in docs/brownout.md).  Not checked: the method notes of
+char/README.md (run times and accuracies measured once, when the settings were chosen; they
+name no command that gives them again) and the coordinates of the drawing in docs/template.md
+(specification section 2's values are checked against the LEF and a drawn cell by `make
+test-spec`, the drawing is not).
 
 ### Packages the project installs, and from where
 | package | from | used by |
@@ -76,6 +96,7 @@ ORFS platform files) is used where the machine has it; `.ci/run` names each one 
 | `flow/` | OpenROAD block flow (`make block`: place and route, the kit's OpenRCX extraction per corner, OpenSTA with section 8's derates, kit DRC and LVS), placement test |
 | `tests/function/` | post-layout proofs (`make function`, `make check-cdl`): every cell's extraction against its Verilog model at mos_tt and mos_ss; the hand-CDL truth tables |
 | `tests/libcheck/` | the library's independent check of every Liberty entry (`make check-lib LIB=<file>`, `make check-lib-all`): every arc's delays, transitions, sense and energy, every constraint and pulse width, pin capacitance, leakage and max_capacitance re-simulated on the extraction by its own benches, within the limits of specification sections 5 and 6; damaged copies (`tests/cases/libcheck_damage.txt`) must be caught, and the damages written as sentences in `tests/fixtures/c-lib-entries` and `../shared/cases/c-lib-entries` (`make check-lib-cases`) must give their verdicts |
+| `tests/docs/` | `make test-docs`: damaged copies of the documents and reports (`tests/cases/doc_figures_damage.txt`) must fail `signoff/doc_figures.py`, and the items of `tests/fixtures/c-doc-figures` and `../shared/cases/c-doc-figures` give their verdicts |
 | `tests/tamper/` | `make vb-converge`: the threshold bench's VB (four DC sweeps that must agree, specification section 7 `vb_resolution`) against slow VDD ramps at every corner and temperature, the known answers of `tests/fixtures/c-vb-converge` and `../shared/cases/c-vb-converge`, damaged benches (`tests/cases/vb_bench_damage.txt`) and the verdicts on made-up values |
 | `tests/faults/` | `make faults`: damaged copies of GDS, LEF, Liberty and cell files (KLayout damage scripts) through the entry points, report `reports/faults.md`; `make originality` |
 | `tests/cases/` | test inputs the project writes: fault catalogue, originality self-check, yosys mapping design, place-test netlist |

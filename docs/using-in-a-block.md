@@ -40,8 +40,10 @@ your own design, copy `flow/orfs/constraint.sdc` and change what your design nee
 The tested file is `flow/orfs/config.mk`. Its jolt-warden settings are below, with `JW` set
 by hand (the file itself derives `JW` from its own path, and reads the views from a snapshot
 folder `JW_VIEWS` when `make orfs-block` gives one); the design part (`DESIGN_NAME`,
-`VERILOG_FILES`, `SDC_FILE`) is in the file.
+`VERILOG_FILES`, `SDC_FILE`) is in the file.  `make docs-check` compares every setting below
+with the file's (its own variables expanded).
 
+<!-- quotes: flow/orfs/config.mk -->
 ```make
 export PLATFORM = ihp-sg13g2
 JW       := /path/to/jolt-warden
@@ -100,9 +102,9 @@ down to Metal1).
 | variable | value | why it cannot stay at the platform default |
 |---|---|---|
 | `ADDITIONAL_LEFS`, `ADDITIONAL_TYP/SLOW/FAST_LIBS`, `ADDITIONAL_GDS`, `CORNERS` | the jolt-warden views | the platform knows only the kit's 1.2 V cells; the IHP platform reads extra Liberty per corner |
-| `PLACE_SITE` (override) | `jw_hv_site` | 3.78 um rows on a 0.96 um site, not the kit's `CoreSite` |
+| `PLACE_SITE` (override) | `jw_hv_site` | rows of `row_height` (3.78 um) on a `site_width` (0.96 um) site, not the kit's `CoreSite` |
 | `ADDITIONAL_SITES` | `jw_hv_site_2h` | rows for the double-height `jw_dfrbp_1` / `jw_pdff_1` |
-| `MAKE_TRACKS` | `tech/tracks.tcl` | tracks on the cells' grid (Metal1 at y = 0.21 + 0.42 j, Metal2 at x = 0.48 k); the platform's `make_tracks.tcl` puts Metal1 on a 0.48 um y pitch from 0, which misses the pin access points |
+| `MAKE_TRACKS` | `tech/tracks.tcl` | tracks on the cells' grid (Metal1 at y = `metal1_track_offset` (0.21 um) + `metal1_track_pitch` (0.42 um) x j, Metal2 at x = `metal2_track_pitch` (0.48 um) x k); the platform's `make_tracks.tcl` puts Metal1 on a 0.48 um y pitch from 0, which misses the pin access points |
 | `TIEHI/TIELO_CELL_AND_PORT`, `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL` (override) | `jw_tiehi`, `jw_tielo`, `jw_buf_2`, `jw_buf_4` | the platform names `sg13g2_*` cells |
 | `DONT_USE_CELLS` | `sg13g2_*` | keeps the 1.2 V cells out of a 3.3 V block |
 | `FILL_CELLS` | `jw_fill_4 jw_fill_2 jw_fill_1` | fill on jolt-warden rows |
@@ -158,8 +160,8 @@ non-`jw_*` instance appears). No platform file needs changing.
 The platform's own `pdn.tcl`, unchanged: `make block` sources
 `$FLOW_HOME/platforms/ihp-sg13g2/pdn.tcl` and calls `pdngen`; ORFS does the same by default.
 Its via stacks from TopMetal1 land on the Metal1 rails at any x. That is safe because no
-jolt-warden cell has Metal2 or Via1 within 0.43 um of a rail's centre (half the 0.44 um
-followpin plus M2.b), not even the double-height cells, whose nets cross the middle VDD rail
+jolt-warden cell has Metal2 or Via1 within `rail_keepout` (0.43 um) of a rail's centre (half
+the 0.44 um followpin plus M2.b), not even the double-height cells, whose nets cross the middle VDD rail
 on poly bridges under it (docs/template.md, "Rule: nothing over a rail but Metal1"); the
 generator refuses a cell that breaks this. Nothing else is needed: no channels, no placement
 blockages, no strap checks.
@@ -184,9 +186,9 @@ synthesis never picks them. Instantiate them in the RTL. Keep an ordinary buffer
 sitting between a `jw_pclkbuf_1` and the key flops it clocks: mark those nets `dont_touch`
 and leave them out of CTS (`clock_tree_synthesis -clk_nets` on the root clock only), as
 `flow/block.tcl` does; one `jw_pclkbuf_1` per 2 flops keeps the net short and its load
-inside the Liberty table on the kit's OpenRCX extraction (with 4, two of the 32 nets, whose
-84 um wide flops were placed apart, extracted at 0.14-0.16 pF against the 0.1 pF
-`max_capacitance`). In ORFS:
+inside the Liberty table on the kit's OpenRCX extraction (with 4 per buffer, an earlier run of
+`make block` had nets of wide flops placed apart extract above the X pin's `max_capacitance`;
+the block's figures per corner are in `reports/block.md`). In ORFS:
 `CTS_ARGS` with `-clk_nets clk`, and `flow/orfs/floorplan_pre.tcl` as `PRE_FLOORPLAN_TCL`
 (dont_touch on the nets only; `check_cells.tcl` checks after placement, CTS and at the end
 that every `jw_pdff_1` is still clocked straight from a `jw_pclkbuf_1`).
