@@ -157,7 +157,8 @@ $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 
 test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
-	$(MAKE) --no-print-directory docs-check test-docs
+	$(MAKE) --no-print-directory docs-check
+	$(MAKE) --no-print-directory test-docs
 
 # The datasheets quote the tamper reports: in `make test`, which writes those reports again,
 # they are drawn after them (outside it, from the committed reports).

@@ -132,7 +132,7 @@ class Sources:
             [os.path.join(self.root, "docs", "specification.md")]
         h = hashlib.sha256()
         for p in ins:
-            h.update(p.encode() + open(p, "rb").read())
+            h.update(os.path.relpath(p, self.root).encode() + open(p, "rb").read())
         run = os.path.join(self.root, "build", "docs", "vm")
         stamp = os.path.join(run, "vm.out")
         if not (os.path.exists(stamp) and open(stamp).readline().strip() == h.hexdigest()):
@@ -156,6 +156,9 @@ class Sources:
                             f"{', input stage' if m.group(3) else ''}", m.group(4)))
         if not out:
             raise DocError("char/sizing/vm.py printed no switching point")
+        bad = [n for n, v in out if v == "nan"]
+        if bad:
+            raise DocError(f"char/sizing/vm.py found no switching point for {', '.join(bad)}")
         self._cache["vm"] = out
         return out
 
