@@ -15,7 +15,8 @@ the limits).  What is checked:
 
   The check writes every block again from its source and names each line that differs (file,
   line, block, source, the document's text and the source's).  KINDS below says which source
-  each kind reads: the LEF, the reports of the tamper targets, the hand CDL, the sizing bench.
+  each kind reads: the LEF, the reports of the tamper targets, the hand CDL, the sizing bench,
+  the specification's corner table.
   A table of a kind's header outside a block (one copied by hand) is compared with the source
   too, and is an error even where its figures agree: nothing would keep it current.
 * Limits.  A limit of docs/specification.md quoted with its value, "`key` (value unit" or
@@ -333,6 +334,12 @@ def k_cdl_sizes(src, args):
     return table(["devices", "model", "w [um]", "l [um]"] + [f"{c}" for c in args], rows)
 
 
+def k_corners(src, args):
+    rows = [[f"{c['name']}", f"`{c['model']}`", f"{c['vdd']:.2f} V", f"{c['temp']:g} C",
+             c["liberty"]] for c in src.spec.corners("built")]
+    return table(["corner", "models", "VDD", "T", "Liberty (views/lib/)"], rows)
+
+
 def k_vm(src, args):
     return table(["netlist", "VM [V]"], [[n, v] for n, v in src.vm()])
 
@@ -354,6 +361,8 @@ KINDS = {
     "cdl-sizes": ("cells/<cell>.cdl (hand CDL)", k_cdl_sizes, None, None),
     "vm": ("char/sizing/vm.py (ngspice DC, typ corner)", k_vm, "| netlist | VM [V] |",
            lambda keys: []),
+    "corners": ("docs/specification.md section 4, the built corners", k_corners,
+                "| corner | models | VDD | T | Liberty (views/lib/) |", lambda keys: []),
 }
 
 

@@ -23,11 +23,19 @@ make views-test
 
 ## Corners
 
-| corner | models | VDD | T |
-|---|---|---|---|
-| typ  | `mos_tt` | 3.30 V | 25 °C |
-| slow | `mos_ss` | 3.00 V | 125 °C |
-| fast | `mos_ff` | 3.60 V | −40 °C |
+The built corners of `docs/specification.md` section 4 (`characterize.py` holds them in its
+`CORNERS`; `make test-spec` compares the Liberty files' operating conditions with the
+specification):
+
+<!-- figures: corners -->
+*Written by `make docs` from docs/specification.md section 4, the built corners.*
+
+| corner | models | VDD | T | Liberty (views/lib/) |
+|---|---|---|---|---|
+| typ | `mos_tt` | 3.30 V | 25 C | jolt_warden_typ_3p30V_25C.lib |
+| slow | `mos_ss` | 3.00 V | 125 C | jolt_warden_slow_3p00V_125C.lib |
+| fast | `mos_ff` | 3.60 V | -40 C | jolt_warden_fast_3p60V_m40C.lib |
+<!-- end figures -->
 
 ## Netlists
 
