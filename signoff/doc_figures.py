@@ -43,6 +43,9 @@ ROOT = os.path.abspath(os.path.join(HERE, ".."))
 sys.path.insert(0, HERE)
 import spec as specmod  # noqa: E402
 import unmet as unmetmod  # noqa: E402
+from unmet import md_cells  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "char"))
+from liberty import lef_sizes  # noqa: E402  (the LEF reader the datasheets use)
 
 LEF = os.path.join(ROOT, "views", "lef", "jolt_warden.lef")
 BEGIN = re.compile(r"^<!-- figures: (\S+)((?: [^ ]+)*) -->\s*$")
@@ -56,30 +59,17 @@ class DocError(Exception):
 
 # ---- markdown helpers ------------------------------------------------------------------------
 
-def cells(line):
-    return [c.strip() for c in line.strip().strip("|").split("|")]
-
-
 def norm(line):
     """A line as compared: table cells without their padding, no trailing blanks."""
     s = line.rstrip()
     if s.startswith("|"):
-        return "| " + " | ".join(cells(s)) + " |"
+        return "| " + " | ".join(md_cells(s)) + " |"
     return s
 
 
 def md_table(text, first):
     """(header cells, rows) of the first table of text whose header starts with `first`."""
-    head, rows = None, []
-    for line in text.splitlines():
-        if head is None:
-            if line.startswith("|") and cells(line)[0] == first:
-                head = cells(line)
-            continue
-        if not line.startswith("|"):
-            break
-        if not set(line.strip()) <= set("|-: "):
-            rows.append(cells(line))
+    head, rows = unmetmod.md_table(text, first)
     if head is None:
         raise DocError(f"no table headed '{first}'")
     return head, rows
@@ -117,11 +107,6 @@ class Sources:
 
     def report(self, name):
         return self.read(name, self.reports)
-
-    def lef_sizes(self):
-        text = self.read(os.path.relpath(LEF, ROOT))
-        return {m.group(1): (float(m.group(2)), float(m.group(3))) for m in re.finditer(
-            r"^MACRO (\S+)\n(?:(?!END \1).*\n)*?\s*SIZE ([\d.]+) BY ([\d.]+) ;", text, re.M)}
 
     def vm(self):
         """Switching points from char/sizing/vm.py, run once in build/docs/vm (cached by the
@@ -167,7 +152,7 @@ class Sources:
 # ---- the kinds of figures block: (source named in the block, its lines) ---------------------
 
 def k_lef_area(src, args):
-    sizes = src.lef_sizes()
+    sizes = lef_sizes(LEF)
     if not args:
         raise DocError("lef-area names no cell")
     rows = []
@@ -464,7 +449,7 @@ def hand_tables(src, path, lines):
         while j < len(lines) and lines[j].startswith("|"):
             j += 1
         have = lines[i:j]
-        keys = [cells(x)[0] for x in have[2:]]
+        keys = [md_cells(x)[0] for x in have[2:]]
         msgs.append(f"{path}:{i + 1}: a table of figures {kind} ({KINDS[kind][0]}) outside a "
                     f"figures block: copied by hand, nothing keeps it current (`make docs` "
                     f"writes it inside '<!-- figures: {kind} ... -->')")
@@ -473,9 +458,9 @@ def hand_tables(src, path, lines):
             want = table(head, rows)
         else:
             want = KINDS[kind][1](src, KINDS[kind][3](keys))
-        wrows = {cells(x)[0]: x for x in want[2:]}
+        wrows = {md_cells(x)[0]: x for x in want[2:]}
         for k, x in enumerate(have[2:]):
-            key = cells(x)[0]
+            key = md_cells(x)[0]
             if key not in wrows:
                 msgs.append(f"{path}:{i + 3 + k}: figures {kind}: row {key}: the source has no such row")
             elif norm(x) != norm(wrows[key]):

@@ -48,20 +48,30 @@ def use_reports(folder):
     REPORTS = folder
 
 
+def md_cells(line):
+    """The cell strings of one markdown table line."""
+    return [c.strip() for c in line.strip().strip("|").split("|")]
+
+
+def md_table(text, first_col_header):
+    """(header cells, rows) of the first markdown table whose header starts with the name;
+    (None, []) when there is none."""
+    head, rows = None, []
+    for line in text.splitlines():
+        if head is None:
+            if line.startswith("|") and md_cells(line)[0] == first_col_header:
+                head = md_cells(line)
+            continue
+        if not line.startswith("|"):
+            break
+        if not set(line) <= set("|-: "):
+            rows.append(md_cells(line))
+    return head, rows
+
+
 def md_rows(text, first_col_header):
     """Rows (lists of cell strings) of the markdown table whose header starts with the name."""
-    rows, inside = [], False
-    for line in text.splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")]
-        if line.startswith("|") and cols[0] == first_col_header:
-            inside = True
-            continue
-        if inside:
-            if not line.startswith("|"):
-                break
-            if not set(line) <= set("|-: "):
-                rows.append(cols)
-    return rows
+    return md_table(text, first_col_header)[1]
 
 
 def lef_macros():

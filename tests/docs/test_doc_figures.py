@@ -14,6 +14,8 @@
      reports/ whose ci_time.md has its wall time (0.1 min) or CPU time (1 CPU-min) changed
      either way must fail, the copy as it is must pass.
    An item that matches neither is an error: the case is not silently skipped.
+3. A failed run's reports/ci_time.md (signoff/ci_time.py given make test's exit status 1) must
+   leave both CI budget rows of the list "not measured"; a passed run's must be quoted.
 
 usage: tests/docs/test_doc_figures.py [--cases DIR]...      exit 1 when a case is not as expected
 Copies go to build/test-docs/.
@@ -145,19 +147,10 @@ def git_show(commit, rel):
     return r.stdout
 
 
-def area_rows(text):
-    """Cells of the area table (the lef-area block) of a document."""
-    lines = text.splitlines()
-    head = df.norm(df.KINDS["lef-area"][2])
-    for i, line in enumerate(lines):
-        if df.norm(line) == head:
-            rows = []
-            for x in lines[i + 2:]:
-                if not x.startswith("|"):
-                    break
-                rows.append(df.cells(x)[0])
-            return rows
-    return []
+def area_rows(text, rel):
+    """Cells of the area table of a document: the arguments of its lef-area block."""
+    return [c for kind, args, _, _ in df.blocks(text.splitlines(), rel) if kind == "lef-area"
+            for c in args]
 
 
 def old_document(src, name, n, text, work):
@@ -183,7 +176,7 @@ def old_document(src, name, n, text, work):
         with open(path, "w") as f:
             f.write(now)
         results.append(verdict(f"{name} item {n}: {rel} as it is", messages(src, [path]), "pass"))
-        cells = area_rows(now)
+        cells = area_rows(now, rel)
         if not cells:
             raise CaseError(f"{name}:{n}: {rel} has no area table to damage")
         for cell in cells:
@@ -219,6 +212,29 @@ def ci_time_item(name, n, work):
     return results
 
 
+def failed_run_cases():
+    """reports/ci_time.md of a failed make test (signoff/ci_time.py with its exit status) is no
+    figure: the list drawn from it says the two CI budget rows were not measured; a passed run
+    of the same times is quoted."""
+    results = []
+    for status in (0, 1):
+        reports = copy_reports(os.path.join(WORK, f"ci-status-{status}", "reports"))
+        r = subprocess.run([sys.executable, os.path.join(ROOT, "signoff", "ci_time.py"),
+                            os.path.join(WORK, "no-timing-log"), "0", "60", "600", "8", str(status)],
+                           capture_output=True, text=True, check=True)
+        with open(os.path.join(reports, "ci_time.md"), "w") as f:
+            f.write(r.stdout)
+        df.unmetmod.use_reports(reports)
+        _, L, _ = df.unmetmod.draw(df.Sources(reports=reports).spec)
+        ci = {row[1]: row[3] for row in L.met + L.unmet if row[4] == "bash .ci/run"}
+        want = ({"1.0 min (reports/ci_time.md)", "10 CPU-min (reports/ci_time.md)"} if status == 0
+                else {"not measured"})
+        ok = len(ci) == 2 and set(ci.values()) == want
+        results.append((ok, f"{'ok  ' if ok else 'FAIL'} ci_time.md of a make test that exited "
+                            f"{status}: the list's CI rows say {sorted(set(ci.values()))}"))
+    return results
+
+
 def case_folder(src, folder):
     readme = os.path.join(folder, "README.md")
     name = os.path.relpath(readme, ROOT) if readme.startswith(ROOT) else readme
@@ -246,7 +262,7 @@ def main():
     os.makedirs(WORK)
     try:
         src = df.Sources()
-        results = damage_cases(src)
+        results = damage_cases(src) + failed_run_cases()
         seen = {}
         for folder in a.cases:
             text = open(os.path.join(folder, "README.md")).read()

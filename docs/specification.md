@@ -342,4 +342,4 @@ are self-checks inside the make target named, which fails when its damage passes
 | spec-values | an SDC, Liberty or bench value just past section 4, 5 or 8 (a derate 0.01 either side, missing, partial or overridden included) | make test-spec | tests/spec/test_spec.py | built |
 | block-parasitics | a corner extracted with another corner's rules or by a wire estimate, a corner timed on another corner's SPEF, a derate set or unset outside the SDC | make test-spec | tests/spec/compare.py (flow/rcx.tcl, flow/sta.tcl run against recording stand-ins) | built |
 | unmet-catalogue | a planned cell marked built, a built one marked planned, a corner off its Liberty file | make test-unmet | signoff/unmet.py | built |
-| doc-figures | a figure of a document's figures block changed (each row of the area table one site wider and narrower, one last digit off, one VB point of fifteen 1 mV either way, one figure of every other block kind), a figures table copied by hand outside its block, a block of an unknown kind or without its end, a limit of this specification quoted 1 unit off either way or in another unit, a setting quoted from flow/orfs/config.mk changed, reports/ci_time.md's wall (0.1 min) or CPU time (1 CPU-min) changed either way after reports/unmet.md was drawn, a count or figure of a generated report changed, a threshold report changed under the datasheets; padding, an equal number written otherwise and a stage row of ci_time.md must pass; the items of tests/fixtures/c-doc-figures and the case folder beside the clone | make test-docs | signoff/doc_figures.py (tests/cases/doc_figures_damage.txt, tests/docs/test_doc_figures.py) | built |
+| doc-figures | a figure of a document's figures block changed (each row of the area table one site wider and narrower, one last digit off, one VB point of fifteen 1 mV either way, one figure of every other block kind), a figures table copied by hand outside its block, a block of an unknown kind or without its end, a limit of this specification quoted 1 unit off either way or in another unit, a setting quoted from flow/orfs/config.mk changed, reports/ci_time.md's wall (0.1 min) or CPU time (1 CPU-min) changed either way after reports/unmet.md was drawn, the ci_time.md of a failed make test (its CI rows must read not measured; a passed run's are quoted), a count or figure of a generated report changed, a threshold report changed under the datasheets; padding, an equal number written otherwise and a stage row of ci_time.md must pass; the items of tests/fixtures/c-doc-figures and the case folder beside the clone | make test-docs | signoff/doc_figures.py (tests/cases/doc_figures_damage.txt, tests/docs/test_doc_figures.py) | built |
