@@ -46,12 +46,12 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1970 s] check-cell: 33 s wall, 19 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1971 s] check-cell: 34 s wall, 19 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1977 s] check-cell: 40 s wall, 22 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  2024 s] check-cell: 54 s wall, 29 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  2009 s] check-cell: 38 s wall, 19 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  2016 s] check-cell: 39 s wall, 21 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  1979 s] check-cell: 41 s wall, 21 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  1981 s] check-cell: 43 s wall, 22 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  1989 s] check-cell: 51 s wall, 26 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  2032 s] check-cell: 53 s wall, 29 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  2024 s] check-cell: 43 s wall, 21 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  2029 s] check-cell: 40 s wall, 21 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
@@ -59,10 +59,10 @@ Undamaged copies through the same entry points (must pass):
 | check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
 | check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
 | check-tamper | jw_pdlat_1 | yes | check-tamper jw_pdlat_1: PASS |
-| check-tamper | jw_pdff_1 | yes | [ci  2075 s] check-tamper: 47 s wall, 55 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  2084 s] check-tamper: 42 s wall, 48 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  2083 s] check-cell: 43 s wall, 25 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  2088 s] check-cell: 43 s wall, 26 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  2089 s] check-cell: 40 s wall, 23 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  2097 s] check-cell: 42 s wall, 25 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
