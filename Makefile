@@ -57,16 +57,37 @@ drc: $(CELLS:%=$(SIGNOFF)/%/drc.ok)
 $(SIGNOFF)/%/drc.ok: build/library.stamp FORCE
 	@signoff/cached.sh $@ build/gds/$*.gds -- signoff/drc_cell.sh build/gds/$*.gds $* $(SIGNOFF)/$*
 
+# The LVS step (netlists and port order, signoff/lvs_cell.sh) is rerun when the layout, the
+# schematic, the cell's port order (its .cell) or the step itself changed.
+LVS_STEP := signoff/lvs_cell.sh signoff/port_order.py signoff/cell_vs_cdl.py
 lvs: $(DEVICE_CELLS:%=$(SIGNOFF)/%/lvs.ok) $(DEVICELESS:%=$(SIGNOFF)/%/lvs_context.ok)
 $(SIGNOFF)/%/lvs.ok: build/library.stamp FORCE
-	@signoff/cached.sh $@ build/gds/$*.gds cells/$*.cdl -- signoff/lvs_cell.sh build/gds/$*.gds cells/$*.cdl $* $(SIGNOFF)/$*
+	@signoff/cached.sh $@ build/gds/$*.gds cells/$*.cdl cells/$*.cell $(LVS_STEP) -- \
+	    signoff/lvs_cell.sh build/gds/$*.gds cells/$*.cdl $* $(SIGNOFF)/$*
 # A device-less cell is compared in a row between two inverters (signoff/lvs_context.py).
 $(SIGNOFF)/%/lvs_context.ok: build/library.stamp FORCE
 	@mkdir -p $(SIGNOFF)/$*/ctx
 	@klayout -b -r signoff/lvs_context.py -rd gds_dir=build/gds -rd cell=$* -rd out=$(SIGNOFF)/$*/ctx
-	@signoff/cached.sh $@ $(SIGNOFF)/$*/ctx/ctx_$*.gds $(SIGNOFF)/$*/ctx/ctx_$*.cdl -- \
+	@signoff/cached.sh $@ $(SIGNOFF)/$*/ctx/ctx_$*.gds $(SIGNOFF)/$*/ctx/ctx_$*.cdl cells/$*.cell $(LVS_STEP) -- \
 	    signoff/lvs_cell.sh $(SIGNOFF)/$*/ctx/ctx_$*.gds $(SIGNOFF)/$*/ctx/ctx_$*.cdl ctx_$* $(SIGNOFF)/$*
 	@cp $(SIGNOFF)/$*/ctx_$*.lvs.status $(SIGNOFF)/$*/$*.lvs.status
+
+# The LVS step's proof (tests/lvs/test_lvs.py): schematics with two ports of the .SUBCKT line
+# exchanged, or one device 1 nm past `lvs_wl_tolerance` either way (several cells, a device-less
+# one in its row included), must fail, a size moved by the tolerance itself must match; one
+# cell's ports out of order in the CDL, the LEF or the Verilog must fail signoff/port_order.py;
+# and the case folder gives its verdicts (the committed copy tests/fixtures/c-lvs-ports, and
+# LVS_CASES beside the clone when it differs; a missing folder is an error, not a skip).
+LVS_CASES ?= ../shared/cases/c-lvs-ports
+.PHONY: lvs-selftest
+lvs-selftest: build/library.stamp
+	@[ -f $(LVS_CASES)/README.md ] || { \
+	    echo "lvs-selftest: $(LVS_CASES)/README.md: no such file (LVS_CASES=<folder>)" >&2; exit 2; }
+	fixture=tests/fixtures/c-lvs-ports; \
+	if diff -rq $$fixture $(LVS_CASES) > /dev/null; then \
+	    echo "lvs-selftest: $(LVS_CASES) is the committed $$fixture"; more=; \
+	else more="--cases $(LVS_CASES)"; fi; \
+	$(PYTHON) tests/lvs/test_lvs.py --cases $$fixture $$more
 
 # The row is one 49 mm strip: its kit decks (rule tables) run 4 at a time (--mp 4), 410 s
 # against 1077 s one at a time.
@@ -155,7 +176,7 @@ $(VIEWS_CHECK)/lib.stamp: $(CELLS:%=$(VIEWS_CHECK)/netlists/%.spice)
 $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 	$(CHAR_PYTHON) char/verilog.py --out $@ --lib $(VIEWS_CHECK)/lib/jolt_warden_typ_3p30V_25C.lib
 
-test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
+test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs lvs-selftest abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
 	$(MAKE) --no-print-directory docs-check
 	$(MAKE) --no-print-directory test-docs

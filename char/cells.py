@@ -1,9 +1,10 @@
 """Logical description of the jolt-warden cells (shared by the characterizer,
 the Liberty writer, the Verilog generator and the view tests).
 
-Port order and the cell list come from the netlists (cells/*.cdl); this table
-gives what a netlist cannot: which ports are outputs, their functions
-(Liberty syntax), and the sequential structure.
+The cell list comes from the netlists (cells/*.cdl), the port order from the
+.cell files (signoff/port_order.py); this table gives what a netlist cannot:
+which ports are outputs, their functions (Liberty syntax), and the sequential
+structure.
 """
 
 import glob
@@ -78,18 +79,6 @@ def functions(cell):
 def inputs_from_ports(cell, ports):
     outs = {o.upper() for o in outputs(cell)}
     return [p for p in ports if p.upper() not in outs and p.upper() not in POWER]
-
-
-def subckt_ports(path, cell):
-    """Port names from the .SUBCKT line (cheap; no full parse)."""
-    with open(path) as f:
-        text = f.read()
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == cell:
-            return [x for x in t[2:] if "=" not in x and x != "/"]
-    raise ValueError(f"{path}: no .SUBCKT {cell}")
 
 
 def netlist_cells(netlist_dir, ext):

@@ -32,8 +32,8 @@ def um(text, where):
 
 
 def read_cell(path):
-    """-> (name, pins, {device: (model, d, g, s, b, w_nm, l_nm, line)})"""
-    name, pins, devices = None, [], {}
+    """-> (name, outputs, inputs (each as listed), {device: (model, d, g, s, b, w_nm, l_nm, line)})"""
+    name, inputs, outputs, devices = None, [], [], {}
     for n, raw in enumerate(open(path), 1):
         toks = raw.split("#", 1)[0].split()
         if not toks:
@@ -52,21 +52,21 @@ def read_cell(path):
                                 um(kv["w"], where), um(kv["l"], where), n)
         elif toks[0] == "cell":
             name = toks[1]
-        elif toks[0] in ("inputs", "outputs"):
-            pins += toks[1:]
+        elif toks[0] == "inputs":
+            inputs += toks[1:]
+        elif toks[0] == "outputs":
+            outputs += toks[1:]
         elif toks[0] not in CELL_KEYWORDS:
             raise InputError(f"{where}: statement '{toks[0]}' is not known to this check")
     if name is None:
         raise InputError(f"{path}: no 'cell' statement")
-    return name, pins, devices
+    return name, outputs, inputs, devices
 
 
-def read_cdl(path, cell):
-    """-> (ports, {device: (model, d, g, s, b, w_nm, l_nm, line)}) of .SUBCKT cell"""
-    ports, devices, inside = None, {}, False
-    lines = open(path).read().splitlines()
-    logical = []                      # (first line number, joined text) with '+' continuations
-    for n, raw in enumerate(lines, 1):
+def cdl_lines(path):
+    """-> [(first line number, text)] of a CDL: '+' continuations joined, comments dropped"""
+    logical = []
+    for n, raw in enumerate(open(path).read().splitlines(), 1):
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
@@ -74,7 +74,13 @@ def read_cdl(path, cell):
             logical[-1][1] += " " + s[1:]
         else:
             logical.append([n, s])
-    for n, text in logical:
+    return logical
+
+
+def read_cdl(path, cell):
+    """-> (ports, {device: (model, d, g, s, b, w_nm, l_nm, line)}) of .SUBCKT cell"""
+    ports, devices, inside = None, {}, False
+    for n, text in cdl_lines(path):
         toks = text.split()
         where = f"{path}:{n}"
         kw = toks[0].lower()
@@ -106,7 +112,8 @@ def compare(cell_path):
     cdl_path = cell_path[:-len(".cell")] + ".cdl"
     if not os.path.exists(cdl_path):
         raise InputError(f"{cell_path}: no hand CDL {cdl_path}")
-    name, pins, cdev = read_cell(cell_path)
+    name, outputs, inputs, cdev = read_cell(cell_path)
+    pins = outputs + inputs
     ports, ndev = read_cdl(cdl_path, name)
     diffs = []
     if sorted(pins + POWER) != sorted(ports):

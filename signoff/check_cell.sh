@@ -2,8 +2,9 @@
 # check_cell.sh <cell> <gds> <outdir>
 # Every check a cell's layout must pass, on any GDS given for it (a damaged copy included):
 #   drc       kit DRC, extra rules on, no density (drc_cell.sh)
-#   lvs       kit KLayout LVS against cells/<cell>.cdl (lvs_cell.sh); a device-less cell is
-#             compared in a row between two inverters (lvs_context.py), as in `make lvs`
+#   lvs       kit KLayout LVS against cells/<cell>.cdl, and its port order (lvs_cell.sh); a
+#             device-less cell is compared in a row between two inverters (lvs_context.py), as
+#             in `make lvs`
 #   pins      netgen on a Magic extraction against the CDL, pins paired by name (pins_cell.sh)
 #   extract   Magic R+C extraction (extract_cell.sh)
 #   function  the extracted netlist against the Verilog model at mos_tt (tests/function)

@@ -1,11 +1,17 @@
 #!/usr/bin/env bash
 # lvs_cell.sh <gds> <cdl> <topcell> <outdir>
-# Kit KLayout LVS (run_lvs.py, default options, no relaxations). run_lvs.py
-# exits 0 even on a mismatch, so the verdict is read from its log.
-# Writes <outdir>/<topcell>.lvs.status (match|mismatch); non-zero exit unless match.
+# The library's LVS step, two terms:
+#   netlists    kit KLayout LVS (run_lvs.py, default options, no relaxations: W and L of every
+#               device compared exactly, specification section 6 `lvs_wl_tolerance`).  run_lvs.py
+#               exits 0 even on a mismatch, so the verdict is read from its log.
+#   port order  the .SUBCKT line of every library cell in the schematic holds the cell's port
+#               order (signoff/port_order.py, `port_order`): KLayout pairs the top circuit's
+#               pins by topology and would match a schematic whose ports are listed out of order.
+# Writes <outdir>/<topcell>.lvs.status (match|mismatch); non-zero exit unless both terms hold.
 set -euo pipefail
 [ $# -eq 4 ] || { echo "usage: $0 <gds> <cdl> <topcell> <outdir>" >&2; exit 2; }
 gds=$(realpath "$1"); cdl=$(realpath "$2"); top=$3; out=$4
+here=$(cd "$(dirname "$0")" && pwd)
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk} PDK=ihp-sg13g2
 py=${KIT_PYTHON:-/opt/eda/bin/python}
 mkdir -p "$out"; out=$(realpath "$out")
@@ -19,19 +25,34 @@ t1=$(date +%s.%N)
 # run_lvs.py names its log after the layout file, not the top cell
 log="$run/$(basename "$gds" .gds).log"
 secs=$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b-a}')
+# The port order, before the verdict: a schematic out of order fails whatever KLayout says.
+ports_rc=0
+ports=$(python3 "$here/port_order.py" cdl "$cdl" 2>&1) || ports_rc=$?
+echo "$ports" > "$out/$top.ports.log"
+if [ $ports_rc -eq 2 ]; then
+    echo mismatch > "$status"; echo "$top: LVS: port order not checked: $ports" >&2; exit 3
+fi
 # Guard (cf. IHP-Open-PDK #1197): the sg13g2 deck has no check against an empty
 # layout netlist, so a match also needs the top cell in the extracted netlist.
 ext=""
 [ -d "$run" ] && ext=$(find "$run" -maxdepth 1 -name '*_extracted.cir' | sort | head -1)
+netlists=mismatch
 if [ -f "$log" ] && grep -q "Netlists match" "$log" && ! grep -q "Netlists don't match" "$log" \
    && [ -n "$ext" ] && grep -qi "^\.subckt $top\b" "$ext"; then
-    echo match > "$status"; echo "$top: LVS match (${secs} s)"; exit 0
+    netlists=match
+fi
+if [ $netlists = match ] && [ $ports_rc -eq 0 ]; then
+    echo match > "$status"; echo "$top: LVS match, netlists and port order (${secs} s)"; exit 0
 fi
 echo mismatch > "$status"
-if [ -f "$log" ] && grep -q "Netlists match" "$log"; then
+if [ $ports_rc -ne 0 ]; then
+    echo "$top: LVS MISMATCH (port order): $(echo "$ports" | head -1)" >&2
+    [ $netlists = match ] && exit 1
+fi
+if [ -f "$log" ] && grep -q "Netlists match" "$log" && ! grep -q "Netlists don't match" "$log"; then
     echo "$top: LVS reported a match but $top is missing from the extracted netlist: mismatch" >&2; exit 1
 fi
 if [ -f "$log" ] && grep -q "Netlists don't match" "$log"; then
-    echo "$top: LVS MISMATCH (${secs} s), see ${log%.log}.lvsdb" >&2; exit 1
+    echo "$top: LVS MISMATCH (netlists, ${secs} s), see ${log%.log}.lvsdb" >&2; exit 1
 fi
 echo "$top: LVS did not complete (run_lvs.py rc=$rc), see $out/$top.lvs.log" >&2; exit 3

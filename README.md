@@ -30,7 +30,10 @@ make          # build the library (GDS, LEF), its sign-off (kit DRC, kit LVS, ab
 make test     # generator tests, rules-file check, the specification against the views, SDC and
               # benches (test-spec), the unmet list's catalogue (test-unmet),
               # .cell against hand CDL (check-cell-cdl),
-              # sign-off, function after extraction (tt, ss),
+              # sign-off, the LVS step's damaged schematics (two ports of a .SUBCKT line
+              # exchanged, one W or L 1 nm past the tolerance, on several cells) and one cell's
+              # ports out of order in the CDL, LEF or Verilog, with ../shared/cases/c-lvs-ports
+              # (lvs-selftest), function after extraction (tt, ss),
               # every Liberty entry type against an independent simulation (check-lib-all, with
               # its damaged copies and ../shared/cases/c-lib-entries), CDL truth tables, tamper
               # proofs (VB against slow ramps, damaged benches and ../shared/cases/c-vb-converge:
@@ -43,7 +46,8 @@ make views-check   # LEF, Liberty (3 corners), Verilog rebuilt from nothing unde
                    # (as long as a cold make char), equal to views/ byte for byte or names the line
 make docs          # write the figures blocks of the documents from their sources (the LEF, the
                    # reports, the hand CDL, the sizing bench); `make docs-check` compares them
-make check-cell CELL=<name> GDS=<file>       # DRC, LVS, pin names (netgen), extraction, function
+make check-cell CELL=<name> GDS=<file>       # DRC, LVS (netlists, port order), pin names (netgen),
+                                             # extraction, function
 make check-lef LEF=<file>                    # SIZE, pins, OBS against build/gds; pin access
 make check-tamper CELL=<jw_pdlat_1|jw_pdff_1|jw_pclkbuf_1> NETLIST=<spice>   # brown-out + function
 ```

@@ -33,5 +33,9 @@ mos MP1 sg13_hv_pmos d=Y  g=B s=VDD b=VDD w=0.86 l=0.40 col=1
   need a blocked track, fails with the nets named and nothing written.
 * `width N` sets a device-less cell's width in sites (fill cells);
   `kind tap` marks the well-tap cell (extra substrate and well ties).
+* `outputs` and `inputs` set the cell's port order (specification section 6, `port_order`):
+  the outputs, then the inputs, as listed here, then VDD and VSS. The LEF writes its PINs in
+  it, the Verilog its module ports; the hand CDL's .SUBCKT line must hold it, and the LVS step
+  (`signoff/lvs_cell.sh`) fails a schematic that does not.
 * Every pin must be a net used by a device (except on tie/fill/tap cells),
   every net used must be declared (`inputs`, `outputs`, `nets`, `VDD`, `VSS`).

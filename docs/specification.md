@@ -136,6 +136,8 @@ Level-shifter corners add the second supply and the lv models to the rows of the
 | `check_lib_benches` | delay, constraint, static, limits | | the benches of `make check-lib` on every corner's Liberty file: every entry type |
 | `spot_check_tolerance` | 2 | % | ngspice spot check of table points against the Liberty |
 | `min_access_points` | 2 | | on-grid access points of every signal pin |
+| `port_order` | outputs, inputs, VDD, VSS | | every cell's ports in this order, its outputs and its inputs as its cells/<cell>.cell lists them: the hand CDL's .SUBCKT line (checked by the LVS step, signoff/lvs_cell.sh, in every schematic it is given), the LEF MACRO's PINs and the Verilog module's ports (VDD, VSS under USE_POWER_PINS); a block netlist that instantiates a cell by position connects by it, and neither LVS tool pairs pins by position |
+| `lvs_wl_tolerance` | 0 | nm | W and L of every device in the LVS step: the kit's KLayout LVS deck sets no tolerance for MOS devices, so they are compared exactly; the pins step (netgen with the kit's setup) allows 1 % and is not the size check |
 | `drc_violations_max` | 0 | | kit KLayout DRC with the extra rules on, per cell, per abutment part and per block |
 | `views_rebuild` | byte-equal | | LEF, Liberty and Verilog rebuilt from nothing equal `views/` |
 | `kit_copies_max` | 0 | | cells whose Activ, GatPoly and Metal1 equal a kit cell's |
@@ -335,6 +337,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | liberty-entry | one entry of one cell 11 % off (each entry type, both sides, at typ; a delay, constraint, pulse width or capacitance at slow or fast alone), a delay halved, a rise/fall pair swapped, a timing_sense flipped, a hold table in the setup table's place, an input capacitance doubled, the smallest state's capacitance (the largest state first and last in the order of states) or delay in place of the largest, two leakage states' `when` exchanged; 9 % off must pass; the damages of tests/fixtures/c-lib-entries and the case folder beside the clone, written as sentences, each with its verdict | make check-lib-all | check-lib-selftest (tests/cases/libcheck_damage.txt), check-lib-cases (tests/libcheck/entry_cases.py) | built |
 | vb-settle | the tamper decks' gmin at ngspice's default (1e-12 S) or at 1e-13 S, a 1 TOhm rshunt on every node (a patch of a copy of char/tamper/run.py), each at mos_ss -40 C, must fail; gmin 1e-14 S and the rshunt at mos_ss 125 C must pass; made-up sweeps just past `vb_resolution` (each term, each side, one temperature of three), one operating-point node of three just past `tamper_op_agree` (each side), a ramp or the bench just past the case's tolerance; a storage-cell deck's operating point solved with the guess's shunt left in, or without a guess (ngspice's pseudo-transient); the known answers of tests/fixtures/c-vb-converge and the case folder beside the clone | make vb-converge | the threshold bench (char/tamper/run.py vb_corner; tests/cases/vb_bench_damage.txt), tests/tamper/test_vb_verdict.py, tests/tamper/vb_converge.py (slow VDD ramps) | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
+| lvs-ports | two ports of a cell's .SUBCKT line exchanged (two inputs, an output and an input, Q and Q_N, VDD and VSS; on 6 cells, the tap in its row included) or one device's W or L `lvs_wl_tolerance` + 1 nm up or down (on 5 cells) must fail the LVS step, and name the term that fails; a W or L moved by the tolerance itself (written in nm) and an undamaged copy must match; one cell's ports out of order in its CDL, in the LEF (two pins, or VDD and VSS) or in the Verilog (two ports, or VDD, VSS first) while the other cells hold; the items of tests/fixtures/c-lvs-ports and the case folder beside the clone | make lvs-selftest | signoff/lvs_cell.sh (port order, netlists), signoff/port_order.py (tests/cases/lvs_damage.txt, tests/lvs/test_lvs.py) | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
 | route-log | a detailed-route violation, an overflow on a routing layer, demand on a layer without routing resource, a routing layer without resource, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |

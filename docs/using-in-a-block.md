@@ -24,6 +24,11 @@ copy: `config.mk`, `constraint.sdc` and the hooks below. The power grid is the p
 | routing tracks | `tech/tracks.tcl` |
 | constraints (SDC) of the test block | `flow/key_bank.sdc` (`make block`), `flow/orfs/constraint.sdc` (ORFS) |
 
+Every view that lists a cell's ports lists them in one order, specification section 6
+(`port_order`): the outputs, then the inputs, then VDD and VSS (in the Verilog, VDD and VSS come
+last under USE_POWER_PINS). A netlist that instantiates a cell by position may rely on it: the
+library's LVS step fails a schematic whose .SUBCKT line is out of this order.
+
 ## Constraints
 
 Both SDC files of the test block are written by `make sdc` (`flow/write_sdc.py`) from
