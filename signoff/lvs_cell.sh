@@ -25,7 +25,7 @@ t1=$(date +%s.%N)
 # run_lvs.py names its log after the layout file, not the top cell
 log="$run/$(basename "$gds" .gds).log"
 secs=$(awk -v a="$t0" -v b="$t1" 'BEGIN{printf "%.1f", b-a}')
-# The port order, before the verdict: a schematic out of order fails whatever KLayout says.
+# The port order: a schematic out of order fails whatever KLayout says.
 ports_rc=0
 ports=$(python3 "$here/port_order.py" cdl "$cdl" 2>&1) || ports_rc=$?
 echo "$ports" > "$out/$top.ports.log"
