@@ -46,13 +46,13 @@ if [ $netlists = match ] && [ $ports_rc -eq 0 ]; then
 fi
 echo mismatch > "$status"
 if [ $ports_rc -ne 0 ]; then
-    echo "$top: LVS MISMATCH (port order): $(echo "$ports" | head -1)" >&2
+    echo "$top: LVS MISMATCH in the port order: $(echo "$ports" | head -1)" >&2
     [ $netlists = match ] && exit 1
 fi
 if [ -f "$log" ] && grep -q "Netlists match" "$log" && ! grep -q "Netlists don't match" "$log"; then
     echo "$top: LVS reported a match but $top is missing from the extracted netlist: mismatch" >&2; exit 1
 fi
 if [ -f "$log" ] && grep -q "Netlists don't match" "$log"; then
-    echo "$top: LVS MISMATCH (netlists, ${secs} s), see ${log%.log}.lvsdb" >&2; exit 1
+    echo "$top: LVS MISMATCH in the netlists (${secs} s), see ${log%.log}.lvsdb" >&2; exit 1
 fi
 echo "$top: LVS did not complete (run_lvs.py rc=$rc), see $out/$top.lvs.log" >&2; exit 3

@@ -244,7 +244,7 @@ def lvs(c, cdl):
     else:
         gds, top = os.path.join(GDS_DIR, c.cell + ".gds"), c.cell
     rc, out = run([LVS, gds, cdl, top, os.path.join(c.dir, "lvs")])
-    terms = [t for t in ("netlists", "port order") if f"LVS MISMATCH ({t}" in out]
+    terms = [t for t in ("netlists", "port order") if f"LVS MISMATCH in the {t}" in out]
     if rc == 0 and "LVS match" in out:
         return "match", out.splitlines()[-1]
     if rc == 1 and terms:
