@@ -5,36 +5,37 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| jwf-liberty | 1 | 1 | 1 | 0 | 0 |
-| test-rules | 3 | 1 | 1 | 0 | 0 |
-| check-cell-cdl | 1 | 1 | 1 | 1 | 1 |
-| test-canon | 1 | 1 | 8 | 8 | 7 |
-| test-gen | 1 | 18 | 20 | 2 | 3 |
-| check-cdl | 1 | 1 | 28 | 28 | 24 |
-| library (jwgen) | 4 | 1 | 33 | 32 | 138 |
-| test-unmet | 1 | 33 | 34 | 1 | 1 |
-| test-spec | 1 | 33 | 43 | 10 | 10 |
-| Magic extraction | 93 | 186 | 203 | 43 | 19 |
-| storage-bench | 2 | 202 | 224 | 23 | 8 |
-| originality | 1 | 237 | 239 | 2 | 1 |
-| function after extraction | 1 | 239 | 476 | 237 | 63 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 221 | 745 | 524 | 115 |
-| kit LVS per cell | 46 | 138 | 1259 | 340 | 173 |
-| datasheets | 3 | 1267 | 1276 | 9 | 4 |
-| kit DRC per cell | 35 | 33 | 1432 | 1204 | 821 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1435 | 574 | 420 |
-| abutment row DRC | 1 | 186 | 1476 | 1289 | 917 |
-| reports | 2 | 1476 | 1477 | 1 | 0 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 744 | 1925 | 1181 | 1185 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 745 | 1936 | 1191 | 1246 |
-| tamper proofs | 8 | 202 | 1966 | 3626 | 3758 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 476 | 1989 | 1514 | 1548 |
-| check-lef | 12 | 2025 | 2286 | 6 | 4 |
-| check-lib self-test (damaged Liberty copies) | 23 | 1989 | 2305 | 85 | 84 |
-| check-tamper | 16 | 2039 | 2365 | 196 | 214 |
-| check-cell | 52 | 1937 | 2400 | 1059 | 604 |
-| faults | 1 | 1936 | 2400 | 463 | 899 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 18 | 2953 | 2935 | 11369 |
-| test | 3 | 2953 | 2964 | 12 | 26 |
+| jwf-liberty | 1 | 0 | 1 | 0 | 0 |
+| test-rules | 3 | 0 | 1 | 0 | 0 |
+| check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
+| test-canon | 1 | 0 | 6 | 6 | 6 |
+| test-gen | 1 | 13 | 14 | 1 | 2 |
+| check-cdl | 1 | 0 | 22 | 22 | 17 |
+| library (jwgen) | 4 | 0 | 25 | 25 | 110 |
+| test-unmet | 1 | 25 | 27 | 1 | 1 |
+| test-spec | 1 | 25 | 34 | 8 | 8 |
+| Magic extraction | 93 | 188 | 204 | 42 | 17 |
+| storage-bench | 2 | 202 | 222 | 19 | 7 |
+| lvs-selftest | 2 | 186 | 352 | 166 | 112 |
+| originality | 1 | 352 | 354 | 2 | 1 |
+| function after extraction | 1 | 355 | 592 | 238 | 59 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 222 | 764 | 543 | 116 |
+| kit LVS per cell | 46 | 141 | 1366 | 331 | 164 |
+| datasheets | 3 | 1379 | 1389 | 11 | 5 |
+| kit DRC per cell | 35 | 25 | 1586 | 1335 | 919 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1589 | 580 | 447 |
+| abutment row DRC | 1 | 187 | 1590 | 1404 | 931 |
+| reports | 2 | 1591 | 1592 | 2 | 0 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 755 | 2145 | 1391 | 1395 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 765 | 2157 | 1392 | 1449 |
+| tamper proofs | 8 | 203 | 2165 | 3979 | 4036 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 592 | 2231 | 1639 | 1779 |
+| check-lef | 12 | 2241 | 2515 | 8 | 4 |
+| check-lib self-test (damaged Liberty copies) | 23 | 2231 | 2535 | 93 | 92 |
+| check-tamper | 16 | 2261 | 2614 | 236 | 253 |
+| check-cell | 52 | 2158 | 2656 | 1102 | 638 |
+| faults | 1 | 2157 | 2656 | 500 | 982 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 13 | 3282 | 3268 | 12641 |
+| test | 3 | 3282 | 3296 | 15 | 29 |
 
-Whole `make test`: **2964 s wall (49.4 min), 380 CPU-min**.
+Whole `make test`: **3296 s wall (54.9 min), 421 CPU-min**.

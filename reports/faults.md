@@ -13,16 +13,16 @@ NETLIST=` (brownout, function; the damaged GDS is Magic-extracted first), jwgen 
 | a-m1-pdlat | a | jw_pdlat_1 | Metal1 edge at (60.150, 1.625) moved 0.005 um towards its neighbour: space 0.175 um, rule metal1.space 0.180 um | check-cell | drc | drc | yes | drc: jw_pdlat_1: 1 DRC violations  M1.b 1 |
 | a-poly-pdlat | a | jw_pdlat_1 | GatPoly edge at (25.185, 1.620) moved 0.300 um towards its neighbour: space 0.175 um, rule gatpoly.space 0.180 um | check-cell | drc | drc | yes | drc: jw_pdlat_1: 1 DRC violations  Gat.b 1 |
 | a-poly-pdff | a | jw_pdff_1 | GatPoly edge at (0.630, 4.560) moved 0.005 um towards its neighbour: space 0.175 um, rule gatpoly.space 0.180 um | check-cell | drc | drc | yes | drc: jw_pdff_1: 1 DRC violations  Gat.b 1 |
-| b-a21oi | b | jw_a21oi_1 | removed the only Cont (0.960, 1.470) of a gate of B1 | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/b-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-a21oi/check/pins/netgen.out / function: Warning: singular matrix: check node xdut.a_147_80# Warning: singular matrix: check node xdut.a_147_80# |
-| b-nand2 | b | jw_nand2_1 | removed the only Cont (0.960, 1.470) of a gate of A | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_nand2_1: LVS MISMATCH, see build/faults/b-nand2/check/lvs/jw_nand2_1.lvsdb / pins: jw_nand2_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-nand2/check/pins/netgen.out / function: FAIL jw_nand2_1 typ (build/faults/b-nand2/check/extract/jw_nand2_1.spice): vector 2 (A=1 B=1): Y = 3.300 V at 62 ns, model 0 (<= 0.33 V) |
-| b-pdlat | b | jw_pdlat_1 | removed the only Cont (1.920, 1.470) of a gate of D | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/b-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/b-pdlat/check/pins/netgen.out / function: Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP |
-| c-swap-mux2 | c | jw_mux2_1 | labels A0 and S exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_mux2_1: LVS MISMATCH, see build/faults/c-swap-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: S->A0 A0->S), see build/faults/c-swap-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-swap-mux2/check/extract/jw_mux2_1.spice): vector 1 (A0=0 A1=0 S=1): X = 3.300 V at 41 ns, model 0 (<= 0.33 V) F... |
-| c-swap-a21oi | c | jw_a21oi_1 | labels A1 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-swap-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A1 A1->B1), see build/faults/c-swap-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-swap-a21oi/check/extract/jw_a21oi_1.spice): vector 1 (A1=0 A2=0 B1=1): Y = 3.300 V at 41 ns, model 0 (<= 0.33 ... |
-| c-swap-o21ai | c | jw_o21ai_1 | labels A2 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_o21ai_1: LVS MISMATCH, see build/faults/c-swap-o21ai/check/lvs/jw_o21ai_1.lvsdb / pins: jw_o21ai_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A2 A2->B1), see build/faults/c-swap-o21ai/check/pins/netgen.out / function: FAIL jw_o21ai_1 typ (build/faults/c-swap-o21ai/check/extract/jw_o21ai_1.spice): vector 4 (A1=1 A2=1 B1=0): Y = 0.000 V at 104 ns, model 1 (>= 2.97... |
-| c-swap-pdff | c | jw_pdff_1 | labels D and CLK exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_pdff_1: LVS MISMATCH, see build/faults/c-swap-pdff/check/lvs/jw_pdff_1.lvsdb / pins: jw_pdff_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->CLK CLK->D), see build/faults/c-swap-pdff/check/pins/netgen.out / function: FAIL jw_pdff_1 typ (build/faults/c-swap-pdff/check/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0... |
-| c-cut-a21oi | c | jw_a21oi_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (1.680, 2.730) | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH, see build/faults/c-cut-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Netlists do not match., see build/faults/c-cut-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-cut-a21oi/check/extract/jw_a21oi_1.spice): vector 7 (A1=1 A2=0 B1=0): Y = -0.104 V at 167 ns, model 1 (>= 2.97 V) |
-| c-cut-mux2 | c | jw_mux2_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.720, 0.630) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_mux2_1: 3 DRC violations  M1.a 2 M1.b 1 / lvs: jw_mux2_1: LVS MISMATCH, see build/faults/c-cut-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Netlists do not match., see build/faults/c-cut-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-cut-mux2/check/extract/jw_mux2_1.spice): vector 2 (A0=0 A1=1 S=1): X = -0.000 V at 62 ns, model 1 (>= 2.97 V) |
-| c-cut-pdlat | c | jw_pdlat_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.480, 0.840) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_pdlat_1: 4 DRC violations  Cnt.h 1 M1.c 1 M1.c1 1 M1.d 1 / lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/c-cut-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/c-cut-pdlat/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/c-cut-pdlat/check/extract/jw_pdlat_1.spice): vector 9 (D=1: holds 0 against D=1): Q = 3.300 V at 1509 ns, model ... |
+| b-a21oi | b | jw_a21oi_1 | removed the only Cont (0.960, 1.470) of a gate of B1 | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH in the netlists, see build/faults/b-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-a21oi/check/pins/netgen.out / function: Warning: singular matrix: check node xdut.a_147_80# Warning: singular matrix: check node xdut.a_147_80# |
+| b-nand2 | b | jw_nand2_1 | removed the only Cont (0.960, 1.470) of a gate of A | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_nand2_1: LVS MISMATCH in the netlists, see build/faults/b-nand2/check/lvs/jw_nand2_1.lvsdb / pins: jw_nand2_1: pins: netgen: Top level cell failed pin matching., see build/faults/b-nand2/check/pins/netgen.out / function: FAIL jw_nand2_1 typ (build/faults/b-nand2/check/extract/jw_nand2_1.spice): vector 2 (A=1 B=1): Y = 3.300 V at 62 ns, model 0 (<= 0.33 V) |
+| b-pdlat | b | jw_pdlat_1 | removed the only Cont (1.920, 1.470) of a gate of D | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH in the netlists, see build/faults/b-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/b-pdlat/check/pins/netgen.out / function: Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP Warning: singular matrix: check node n.xdut.x21.nsg13_hv_nmos#GP |
+| c-swap-mux2 | c | jw_mux2_1 | labels A0 and S exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_mux2_1: LVS MISMATCH in the netlists, see build/faults/c-swap-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: S->A0 A0->S), see build/faults/c-swap-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-swap-mux2/check/extract/jw_mux2_1.spice): vector 1 (A0=0 A1=0 S=1): X = 3.300 V at 41 ns, model 0 (<= 0.33 V) F... |
+| c-swap-a21oi | c | jw_a21oi_1 | labels A1 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH in the netlists, see build/faults/c-swap-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A1 A1->B1), see build/faults/c-swap-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-swap-a21oi/check/extract/jw_a21oi_1.spice): vector 1 (A1=0 A2=0 B1=1): Y = 3.300 V at 41 ns, model 0 (<= 0.33 ... |
+| c-swap-o21ai | c | jw_o21ai_1 | labels A2 and B1 exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_o21ai_1: LVS MISMATCH in the netlists, see build/faults/c-swap-o21ai/check/lvs/jw_o21ai_1.lvsdb / pins: jw_o21ai_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: B1->A2 A2->B1), see build/faults/c-swap-o21ai/check/pins/netgen.out / function: FAIL jw_o21ai_1 typ (build/faults/c-swap-o21ai/check/extract/jw_o21ai_1.spice): vector 4 (A1=1 A2=1 B1=0): Y = 0.000 V at 104 ns, model 1 (>= 2.97... |
+| c-swap-pdff | c | jw_pdff_1 | labels D and CLK exchanged | check-cell | pins,function | lvs,pins,function | yes | lvs: jw_pdff_1: LVS MISMATCH in the netlists, see build/faults/c-swap-pdff/check/lvs/jw_pdff_1.lvsdb / pins: jw_pdff_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->CLK CLK->D), see build/faults/c-swap-pdff/check/pins/netgen.out / function: FAIL jw_pdff_1 typ (build/faults/c-swap-pdff/check/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0... |
+| c-cut-a21oi | c | jw_a21oi_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (1.680, 2.730) | check-cell | lvs,function | lvs,pins,function | yes | lvs: jw_a21oi_1: LVS MISMATCH in the netlists, see build/faults/c-cut-a21oi/check/lvs/jw_a21oi_1.lvsdb / pins: jw_a21oi_1: pins: netgen: Netlists do not match., see build/faults/c-cut-a21oi/check/pins/netgen.out / function: FAIL jw_a21oi_1 typ (build/faults/c-cut-a21oi/check/extract/jw_a21oi_1.spice): vector 7 (A1=1 A2=0 B1=0): Y = -0.104 V at 167 ns, model 1 (>= 2.97 V) |
+| c-cut-mux2 | c | jw_mux2_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.720, 0.630) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_mux2_1: 3 DRC violations  M1.a 2 M1.b 1 / lvs: jw_mux2_1: LVS MISMATCH in the netlists, see build/faults/c-cut-mux2/check/lvs/jw_mux2_1.lvsdb / pins: jw_mux2_1: pins: netgen: Netlists do not match., see build/faults/c-cut-mux2/check/pins/netgen.out / function: FAIL jw_mux2_1 typ (build/faults/c-cut-mux2/check/extract/jw_mux2_1.spice): vector 2 (A0=0 A1=1 S=1): X = -0.000 V at 62 ns, model 1 (>= 2.97 V) |
+| c-cut-pdlat | c | jw_pdlat_1 | cut a 0.20 um gap across the inner-net Metal1 wire at (0.480, 0.840) | check-cell | lvs,function | drc,lvs,pins,function | yes | drc: jw_pdlat_1: 4 DRC violations  Cnt.h 1 M1.c 1 M1.c1 1 M1.d 1 / lvs: jw_pdlat_1: LVS MISMATCH in the netlists, see build/faults/c-cut-pdlat/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Netlists do not match., see build/faults/c-cut-pdlat/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/c-cut-pdlat/check/extract/jw_pdlat_1.spice): vector 9 (D=1: holds 0 against D=1): Q = 3.300 V at 1509 ns, model ... |
 | d-a21oi | d | jw_a21oi_1 | the 3 RECT(s) of pin A1 moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-a21oi/jolt_warden.lef:31: jw_a21oi_1: pin A1 shapes differ from the GDS Metal1 of net A1: 0.1248 um^2 only in the LEF, 0.1248 um^2 only in the GDS |
 | d-mux2 | d | jw_mux2_1 | the 1 RECT(s) of pin S moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-mux2/jolt_warden.lef:947: jw_mux2_1: pin S shapes differ from the GDS Metal1 of net S: 0.1536 um^2 only in the LEF, 0.1536 um^2 only in the GDS |
 | d-pdlat | d | jw_pdlat_1 | the 2 RECT(s) of pin GATE moved +0.96 um in x | check-lef | lef | lef | yes | build/faults/d-pdlat/jolt_warden.lef:2503: jw_pdlat_1: pin GATE shapes differ from the GDS Metal1 of net GATE: 0.1088 um^2 only in the LEF, 0.1088 um^2 only in the GDS |
@@ -34,9 +34,9 @@ NETLIST=` (brownout, function; the damaged GDS is Magic-extracted first), jwgen 
 | f-pclkbuf | f | jw_pclkbuf_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (34.080, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pclkbuf_1 mos_tt 25C A=1: X passes A for VDD >= 3 V (FALSE TRIGGER), held at 0 below VB=2.367 (reaction none, max X/VDD 1.00; X=0 from VDD nan ... / function: FAIL jw_pclkbuf_1 typ (build/faults/f-pclkbuf/extract/jw_pclkbuf_1.spice): vector 1 (A=1): X = 0.000 V at 41 ns, model 1 (>= 2.97 V) |
 | g-pdlat | g | jw_pdlat_1 | labels D and GATE exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 366.3 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 NEVER;FAIL... / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, model 1 (>= 2.9... |
 | g-pdff | g | jw_pdff_1 | labels D and CLK exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 742.3 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 97.7 ns; / function: FAIL jw_pdff_1 typ (build/faults/g-pdff/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0 (<= 0.33 V... |
-| g-pdlat-cell | g | jw_pdlat_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH, see build/faults/g-pdlat-cell/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: GATE->D D->GATE), see build/faults/g-pdlat-cell/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat-cell/check/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, mode... |
-| g-dlhq | g | jw_dlhq_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dlhq_1: LVS MISMATCH, see build/faults/g-dlhq/check/lvs/jw_dlhq_1.lvsdb / pins: jw_dlhq_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->GATE GATE->D), see build/faults/g-dlhq/check/pins/netgen.out / function: FAIL jw_dlhq_1 typ (build/faults/g-dlhq/check/extract/jw_dlhq_1.spice): vector 11 (GATE=0: closes holding 1): Q = 0.000 V at 251 ns, model 1 (>= 2... |
-| g-dfrbp | g | jw_dfrbp_1 | labels D and CLK exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dfrbp_1: LVS MISMATCH, see build/faults/g-dfrbp/check/lvs/jw_dfrbp_1.lvsdb / pins: jw_dfrbp_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: CLK->D D->CLK), see build/faults/g-dfrbp/check/pins/netgen.out / function: FAIL jw_dfrbp_1 typ (build/faults/g-dfrbp/check/extract/jw_dfrbp_1.spice): vector 20 (CLK=1: rising edge captures 1): Q = 0.000 V at 440 ns, model... |
+| g-pdlat-cell | g | jw_pdlat_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH in the netlists, see build/faults/g-pdlat-cell/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: GATE->D D->GATE), see build/faults/g-pdlat-cell/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat-cell/check/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, mode... |
+| g-dlhq | g | jw_dlhq_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dlhq_1: LVS MISMATCH in the netlists, see build/faults/g-dlhq/check/lvs/jw_dlhq_1.lvsdb / pins: jw_dlhq_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->GATE GATE->D), see build/faults/g-dlhq/check/pins/netgen.out / function: FAIL jw_dlhq_1 typ (build/faults/g-dlhq/check/extract/jw_dlhq_1.spice): vector 11 (GATE=0: closes holding 1): Q = 0.000 V at 251 ns, model 1 (>= 2... |
+| g-dfrbp | g | jw_dfrbp_1 | labels D and CLK exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dfrbp_1: LVS MISMATCH in the netlists, see build/faults/g-dfrbp/check/lvs/jw_dfrbp_1.lvsdb / pins: jw_dfrbp_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: CLK->D D->CLK), see build/faults/g-dfrbp/check/pins/netgen.out / function: FAIL jw_dfrbp_1 typ (build/faults/g-dfrbp/check/extract/jw_dfrbp_1.spice): vector 20 (CLK=1: rising edge captures 1): Q = 0.000 V at 440 ns, model... |
 | h-xor2 | h | jw_xor2_1 | block Metal1 tracks 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-xor2/jw_xor2_1.cell: unroutable: nets X, p1 still overlap after 27 passes |
 | h-mux2 | h | jw_mux2_1 | block Metal1 tracks 3 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-mux2/jw_mux2_1.cell: unroutable: nets n2, sb, y still overlap after 26 passes |
 | h-dfrbp | h | jw_dfrbp_1 | block Metal1 tracks 4 5 | jwgen | jwgen | jwgen | yes | jwgen: error: build/faults/h-dfrbp/jw_dfrbp_1.cell: unroutable: nets VSS, a1, a2, a3, cn, cp, m1, m2 still overlap after 41 passes |
@@ -46,12 +46,12 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1979 s] check-cell: 41 s wall, 21 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1981 s] check-cell: 43 s wall, 22 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1989 s] check-cell: 51 s wall, 26 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  2032 s] check-cell: 53 s wall, 29 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  2024 s] check-cell: 43 s wall, 21 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  2029 s] check-cell: 40 s wall, 21 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  2195 s] check-cell: 38 s wall, 21 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  2196 s] check-cell: 38 s wall, 21 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  2202 s] check-cell: 44 s wall, 25 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  2259 s] check-cell: 64 s wall, 34 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  2241 s] check-cell: 44 s wall, 23 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  2250 s] check-cell: 48 s wall, 24 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
@@ -59,10 +59,10 @@ Undamaged copies through the same entry points (must pass):
 | check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
 | check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
 | check-tamper | jw_pdlat_1 | yes | check-tamper jw_pdlat_1: PASS |
-| check-tamper | jw_pdff_1 | yes | [ci  2084 s] check-tamper: 42 s wall, 48 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  2308 s] check-tamper: 44 s wall, 48 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  2089 s] check-cell: 40 s wall, 23 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  2097 s] check-cell: 42 s wall, 25 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  2317 s] check-cell: 43 s wall, 23 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  2318 s] check-cell: 35 s wall, 21 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
