@@ -32,13 +32,18 @@ echo "$ports" > "$out/$top.ports.log"
 if [ $ports_rc -eq 2 ]; then
     echo mismatch > "$status"; echo "$top: LVS: port order not checked: $ports" >&2; exit 3
 fi
+# KLayout's verdict, read once from its log: match, mismatch, or none (it did not finish).
+said=none
+if [ -f "$log" ]; then
+    if grep -q "Netlists don't match" "$log"; then said=mismatch
+    elif grep -q "Netlists match" "$log"; then said=match; fi
+fi
 # Guard (cf. IHP-Open-PDK #1197): the sg13g2 deck has no check against an empty
 # layout netlist, so a match also needs the top cell in the extracted netlist.
 ext=""
 [ -d "$run" ] && ext=$(find "$run" -maxdepth 1 -name '*_extracted.cir' | sort | head -1)
 netlists=mismatch
-if [ -f "$log" ] && grep -q "Netlists match" "$log" && ! grep -q "Netlists don't match" "$log" \
-   && [ -n "$ext" ] && grep -qi "^\.subckt $top\b" "$ext"; then
+if [ $said = match ] && [ -n "$ext" ] && grep -qi "^\.subckt $top\b" "$ext"; then
     netlists=match
 fi
 if [ $netlists = match ] && [ $ports_rc -eq 0 ]; then
@@ -49,10 +54,8 @@ if [ $ports_rc -ne 0 ]; then
     echo "$top: LVS MISMATCH in the port order: $(echo "$ports" | head -1)" >&2
     [ $netlists = match ] && exit 1
 fi
-if [ -f "$log" ] && grep -q "Netlists match" "$log" && ! grep -q "Netlists don't match" "$log"; then
-    echo "$top: LVS reported a match but $top is missing from the extracted netlist: mismatch" >&2; exit 1
-fi
-if [ -f "$log" ] && grep -q "Netlists don't match" "$log"; then
-    echo "$top: LVS MISMATCH in the netlists (${secs} s), see ${log%.log}.lvsdb" >&2; exit 1
-fi
+case $said in
+    match) echo "$top: LVS reported a match but $top is missing from the extracted netlist: mismatch" >&2; exit 1 ;;
+    mismatch) echo "$top: LVS MISMATCH in the netlists (${secs} s), see ${log%.log}.lvsdb" >&2; exit 1 ;;
+esac
 echo "$top: LVS did not complete (run_lvs.py rc=$rc), see $out/$top.lvs.log" >&2; exit 3

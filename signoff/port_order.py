@@ -62,11 +62,13 @@ def library_cells(cells_dir=CELLS_DIR):
     return sorted(os.path.basename(p)[:-len(".cell")] for p in glob.glob(os.path.join(cells_dir, "*.cell")))
 
 
-def differs(where, what, cell, ports, ref):
-    """None when ports == ref, else one line naming the first position that differs"""
-    if ports == ref:
+def differs(where, what, cell, ports, ref, fold=False):
+    """None when ports == ref (fold: in any letter case), else one line naming the first position
+    that differs"""
+    key = str.upper if fold else str
+    if list(map(key, ports)) == list(map(key, ref)):
         return None
-    i = next((k for k, (a, b) in enumerate(zip(ports, ref)) if a.upper() != b.upper()), min(len(ports), len(ref)))
+    i = next((k for k, (a, b) in enumerate(zip(ports, ref)) if key(a) != key(b)), min(len(ports), len(ref)))
     return (f"{where}: {what} {cell} has ports {' '.join(ports)}; the cell's order is {' '.join(ref)} "
             f"(port {i + 1}: {ports[i] if i < len(ports) else 'none'} where {ref[i] if i < len(ref) else 'none'} belongs)")
 
@@ -92,10 +94,9 @@ def check_cdl(path, cells_dir=CELLS_DIR):
         if name.upper() not in library:
             continue
         found += 1
-        cell = library[name.upper()]
-        ref = reference(cell, cells_dir)
-        if [p.upper() for p in ports] != [p.upper() for p in ref]:
-            diffs.append(differs(f"{path}:{n}", ".SUBCKT", name, ports, ref))
+        d = differs(f"{path}:{n}", ".SUBCKT", name, ports, reference(library[name.upper()], cells_dir), fold=True)
+        if d:
+            diffs.append(d)
     if not found:
         raise InputError(f"{path}: no .SUBCKT of a library cell (cells/*.cell) to check")
     return diffs
@@ -125,16 +126,16 @@ def verilog_modules(path):
     text = open(path).read()
     mods = {}
     for m in re.finditer(r"^module\s+(\w+)\s*\((.*?)\);", text, re.M | re.S):
-        header = m.group(2)
+        header, line = m.group(2), text.count("\n", 0, m.start()) + 1
         if re.search(r"`(?!ifdef USE_POWER_PINS\b|endif\b)\w+", header):
-            raise InputError(f"{path}:{text.count(chr(10), 0, m.start()) + 1}: module {m.group(1)}: "
+            raise InputError(f"{path}:{line}: module {m.group(1)}: "
                              f"a directive other than `ifdef USE_POWER_PINS / `endif in the port list")
         defined = re.sub(r"`ifdef USE_POWER_PINS|`endif", " ", header)
         undefined = re.sub(r"`ifdef USE_POWER_PINS.*?`endif", " ", header, flags=re.S)
 
         def names(t):
             return [p.strip() for p in t.split(",") if p.strip()]
-        mods[m.group(1)] = (names(defined), names(undefined), text.count("\n", 0, m.start()) + 1)
+        mods[m.group(1)] = (names(defined), names(undefined), line)
     return mods
 
 

@@ -29,6 +29,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), 
 sys.path.insert(0, os.path.join(ROOT, "signoff"))
 import port_order  # noqa: E402
 import spec  # noqa: E402
+from cell_vs_cdl import read_cell  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "lvs_damage.txt")
 WORK = os.path.join(ROOT, "build", "lvs-selftest")
@@ -47,7 +48,7 @@ class CaseError(Exception):
 
 
 def deviceless(cell):
-    return not any(l.startswith("mos") for l in open(os.path.join(ROOT, "cells", cell + ".cell")))
+    return not read_cell(os.path.join(ROOT, "cells", cell + ".cell"))[3]
 
 
 # ------------------------------------------------------------------ damages
