@@ -81,13 +81,8 @@ $(SIGNOFF)/%/lvs_context.ok: build/library.stamp FORCE
 LVS_CASES ?= ../shared/cases/c-lvs-ports
 .PHONY: lvs-selftest
 lvs-selftest: build/library.stamp
-	@[ -f $(LVS_CASES)/README.md ] || { \
-	    echo "lvs-selftest: $(LVS_CASES)/README.md: no such file (LVS_CASES=<folder>)" >&2; exit 2; }
-	fixture=tests/fixtures/c-lvs-ports; \
-	if diff -rq $$fixture $(LVS_CASES) > /dev/null; then \
-	    echo "lvs-selftest: $(LVS_CASES) is the committed $$fixture"; more=; \
-	else more="--cases $(LVS_CASES)"; fi; \
-	$(PYTHON) tests/lvs/test_lvs.py --cases $$fixture $$more
+	cases=$$(signoff/case_folders.sh $@ tests/fixtures/c-lvs-ports $(LVS_CASES)); \
+	$(PYTHON) tests/lvs/test_lvs.py $$cases
 
 # The row is one 49 mm strip: its kit decks (rule tables) run 4 at a time (--mp 4), 410 s
 # against 1077 s one at a time.
@@ -176,7 +171,7 @@ $(VIEWS_CHECK)/lib.stamp: $(CELLS:%=$(VIEWS_CHECK)/netlists/%.spice)
 $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 	$(CHAR_PYTHON) char/verilog.py --out $@ --lib $(VIEWS_CHECK)/lib/jolt_warden_typ_3p30V_25C.lib
 
-test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs lvs-selftest abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test datasheets views-check block faults originality
+test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs lvs-selftest abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test verilog-timing verilog-timing-selftest datasheets views-check block faults originality
 	$(MAKE) --no-print-directory unmet
 	$(MAKE) --no-print-directory docs-check
 	$(MAKE) --no-print-directory test-docs

@@ -10,6 +10,8 @@
 #   make char-verilog         views/verilog/jolt_warden.v
 #   make views-test           OpenSTA read, yosys mapping, Verilog truth tables,
 #                             ngspice spot check
+#   make verilog-timing       the Verilog's specify values against the typical Liberty
+#   make verilog-timing-selftest   its damaged copies and case folders
 #   CHAR_ARGS=--force         ignore the cache;  CHAR_ARGS=--cells=jw_inv_1,...
 #
 # Requires python3 with numpy, ngspice (libngspice.so), sta, yosys, iverilog.
@@ -67,6 +69,24 @@ views-test: $(DEVICE_CELLS:%=$(EXTRACT)/%.spice)
 	$(CHAR_PYTHON) tests/views/spot_check.py || rc=1; \
 	if [ $$rc -eq 0 ]; then echo "views-test: OK"; else echo "views-test: FAIL"; fi; \
 	exit $$rc
+
+# Every specify path delay and timing-check limit of views/verilog/jolt_warden.v against the
+# typical Liberty entry it comes from (signoff/verilog_timing.py; specification section 6,
+# `verilog_timing_rule`): views-check rebuilds the file with the same writer and cannot see the
+# writer's own faults.  Its proof (tests/views/test_verilog_timing.py): one value of one cell
+# damaged (tests/cases/verilog_timing_damage.txt: rise and fall exchanged, another corner's
+# file, another point, one check holding another's value, a negative limit not written 0,
+# 1.1 ps past the tolerance either way and 0.9 ps inside it, a statement missing or without
+# its arc, a second Liberty group, the writer patched) must fail naming that cell and statement,
+# and the case folder gives its verdicts (the committed copy tests/fixtures/c-verilog-delays,
+# and VERILOG_CASES beside the clone when it differs; a missing folder is an error, not a skip).
+VERILOG_CASES ?= ../shared/cases/c-verilog-delays
+.PHONY: verilog-timing verilog-timing-selftest
+verilog-timing:
+	$(CHAR_PYTHON) signoff/verilog_timing.py
+verilog-timing-selftest:
+	cases=$$(signoff/case_folders.sh $@ tests/fixtures/c-verilog-delays $(VERILOG_CASES)); \
+	$(CHAR_PYTHON) tests/views/test_verilog_timing.py $$cases
 
 # One page per cell under build/datasheets/ (layout pictures rendered from the GDS by KLayout,
 # brown-out plots from `make brownout` when present); reports/datasheets.md and

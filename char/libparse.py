@@ -116,8 +116,10 @@ def interp(xs, x):
     return i, i + 1, (x - xs[i]) / (xs[i + 1] - xs[i])
 
 
-def table_at(lib, g, x1, x2):
-    """Value of a 1-D or 2-D Liberty table at (x1 = slew, x2 = load), bilinear."""
+def table_at(lib, g, slew, load):
+    """Value of a 1-D or 2-D Liberty table at the point (slew, load), bilinear: each variable
+    takes the load if it is a capacitance and the slew otherwise (an input transition, or the
+    related and the constrained pin's transitions of a constraint table)."""
     tpl = lib.one("lu_table_template", g.args[0]) if g.args else None
 
     def index(k):
@@ -126,18 +128,17 @@ def table_at(lib, g, x1, x2):
         if tpl is not None and k in tpl.complex:
             return floats(tpl.complex[k][0][0])
         return None
+
+    def point(k):
+        var = tpl.attrs.get(f"variable_{k}", "") if tpl is not None else ""
+        return load if "capacitance" in var else slew
     vals = table(g)
     i1, i2 = index("index_1"), index("index_2")
-    var1 = tpl.attrs.get("variable_1", "") if tpl is not None else ""
+    a, b, t = interp(i1, point(1))
     if i2 is None:                                  # 1-D
-        xs, x = i1, (x2 if "capacitance" in var1 else x1)
         row = vals[0]
-        a, b, t = interp(xs, x)
         return row[a] + t * (row[b] - row[a])
-    if "capacitance" in var1:                       # kit order: load first
-        x1, x2 = x2, x1
-    a, b, t = interp(i1, x1)
-    c, d, u = interp(i2, x2)
+    c, d, u = interp(i2, point(2))
     top = vals[a][c] + u * (vals[a][d] - vals[a][c])
     bot = vals[b][c] + u * (vals[b][d] - vals[b][c])
     return top + t * (bot - top)

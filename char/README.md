@@ -6,8 +6,8 @@
 | `spice.py` | netlist loader (hand CDL or Magic-extracted SPICE), the libngspice (ctypes) session and the session pool |
 | `cells.py` | which ports are outputs, functions (Liberty syntax), sequential structure, `dont_use` |
 | `liberty.py` | `views/lib/jolt_warden_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib` |
-| `verilog.py` | `views/verilog/jolt_warden.v` |
-| `char.mk` | `make char`, `make char-typ`, `make char-lib`, `make char-verilog`, `make views-test` |
+| `verilog.py` | `views/verilog/jolt_warden.v`: path delays and timing checks from the typical Liberty at the point and by the rule of specification section 6 (`verilog_slew`, `verilog_load`, `verilog_timing_rule`), checked value by value by `make verilog-timing` (`signoff/verilog_timing.py`) |
+| `char.mk` | `make char`, `make char-typ`, `make char-lib`, `make char-verilog`, `make views-test`, `make verilog-timing` (and its `-selftest`) |
 
 Needs python3 with numpy (`pip install numpy`), ngspice built with the shared
 library (`libngspice.so`, found next to the `ngspice` binary or `$LIBNGSPICE`),
@@ -165,7 +165,9 @@ through; any other device model is an error.
   Liberty). The extracted netlists are themselves the same bytes for the
   same GDS (`signoff/extract_cell.sh`, `signoff/canon_spice.py`);
   `make views-check` rebuilds LEF, Liberty and Verilog from nothing and
-  compares them with `views/`.
+  compares them with `views/`. The rebuild runs the same writers, so it
+  cannot see their own faults: `make verilog-timing` reads every specify
+  value of the Verilog against its Liberty entry on its own.
 * Cache key: sha256 of the netlist file, bench parameters, corner, the
   cell's entry in `cells.py` and the source of `characterize.py`,
   `spice.py` and `cells.py` without its `CELLS` table (adding or editing one

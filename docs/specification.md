@@ -138,6 +138,10 @@ Level-shifter corners add the second supply and the lv models to the rows of the
 | `min_access_points` | 2 | | on-grid access points of every signal pin |
 | `port_order` | outputs, inputs, VDD, VSS | | every cell's ports in this order, its outputs and its inputs as its cells/<cell>.cell lists them: the hand CDL's .SUBCKT line (checked by the LVS step, signoff/lvs_cell.sh, in every schematic it is given), the LEF MACRO's PINs and the Verilog module's ports (VDD, VSS under USE_POWER_PINS); a block netlist that instantiates a cell by position connects by it, and neither LVS tool pairs pins by position |
 | `lvs_wl_tolerance` | 0 | nm | W and L of every device in the LVS step: the kit's KLayout LVS deck sets no tolerance for MOS devices, so they are compared exactly; the pins step (netgen with the kit's setup) allows 1 % and is not the size check |
+| `verilog_slew` | 0.2 | ns | input transition at which the Verilog models' specify values are read from the typical corner's Liberty: every path delay's input, and both the related and the constrained pin of a timing check |
+| `verilog_load` | 0.01 | pF | output load of every path delay of the Verilog models |
+| `verilog_timing_rule` | a path `(a *> y)` or `(a => y)` is (`cell_rise`, `cell_fall`) of pin y's timing groups related to a of timing_type combinational; `(posedge a => ...)` / `(negedge a => ...)` those of rising_edge / falling_edge, or of clear / preset where that edge of a forces y (a clear forces y low, a preset high; positive_unate moves y with a); the largest over those groups, 0 for a table none of them has. `$setup(d, edge c, ...)` / `$hold(edge c, d, ...)`: pin d's setup_ / hold_ group related to c, rising for posedge c, falling for negedge; `$recovery(edge r, edge c, ...)` / `$removal(...)`: pin r's recovery_ / removal_ group related to c; of a group the `rise_constraint` for posedge d (r), the `fall_constraint` for negedge, the larger of the two for d without an edge; a negative constraint is written 0 (Verilog's $setup, $hold, $recovery and $removal take no negative limit). `$width(posedge p, ...)` is `min_pulse_width_high` of p, negedge `min_pulse_width_low`. Every delay arc, constraint group and pulse width of the Liberty has its statement | | which Liberty entry each specify value of views/verilog/jolt_warden.v is (signoff/verilog_timing.py) |
+| `verilog_tolerance` | 1 | ps | every specify value against its Liberty entry: the file writes 3 decimals of ns, a rounding of 0.5 ps at most |
 | `drc_violations_max` | 0 | | kit KLayout DRC with the extra rules on, per cell, per abutment part and per block |
 | `views_rebuild` | byte-equal | | LEF, Liberty and Verilog rebuilt from nothing equal `views/` |
 | `kit_copies_max` | 0 | | cells whose Activ, GatPoly and Metal1 equal a kit cell's |
@@ -338,6 +342,7 @@ are self-checks inside the make target named, which fails when its damage passes
 | vb-settle | the tamper decks' gmin at ngspice's default (1e-12 S) or at 1e-13 S, a 1 TOhm rshunt on every node (a patch of a copy of char/tamper/run.py), each at mos_ss -40 C, must fail; gmin 1e-14 S and the rshunt at mos_ss 125 C must pass; made-up sweeps just past `vb_resolution` (each term, each side, one temperature of three), one operating-point node of three just past `tamper_op_agree` (each side), a ramp or the bench just past the case's tolerance; a storage-cell deck's operating point solved with the guess's shunt left in, or without a guess (ngspice's pseudo-transient); the known answers of tests/fixtures/c-vb-converge and the case folder beside the clone | make vb-converge | the threshold bench (char/tamper/run.py vb_corner; tests/cases/vb_bench_damage.txt), tests/tamper/test_vb_verdict.py, tests/tamper/vb_converge.py (slow VDD ramps) | built |
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | lvs-ports | two ports of a cell's .SUBCKT line exchanged (two inputs, an output and an input, Q and Q_N, VDD and VSS; on 6 cells, the tap in its row included) or one device's W or L `lvs_wl_tolerance` + 1 nm up or down (on 5 cells) must fail the LVS step, and name the term that fails; a W or L moved by the tolerance itself (written in nm) and an undamaged copy must match; one cell's ports out of order in its CDL, in the LEF (two pins, or VDD and VSS) or in the Verilog (two ports, or VDD, VSS first) while the other cells hold; the items of tests/fixtures/c-lvs-ports and the case folder beside the clone | make lvs-selftest | signoff/lvs_cell.sh (port order, netlists), signoff/port_order.py (tests/cases/lvs_damage.txt, tests/lvs/test_lvs.py) | built |
+| verilog-timing | one specify value of one cell, the other 30 as built: rise and fall exchanged (a combinational, a clock and a latch-data path), halved, read from the slow or the fast Liberty or at another slew or load, a $setup holding the $hold value ($hold the setup's, $width high the low's, $recovery the removal's), a negative constraint not written 0, `verilog_tolerance` + 0.1 ps up or down (a rise, a fall, a limit; the tolerance - 0.1 ps must pass); a statement missing, one without a Liberty arc, an edge turned, the header's slew or load; the Liberty with a second group of an arc 10 % larger (10 % smaller must pass); the writer with rise and fall exchanged or a constraint's constrained pin read at the load (patches of a copy); the items of tests/fixtures/c-verilog-delays and the case folder beside the clone, as they are and their damage made on the committed models | make verilog-timing-selftest | signoff/verilog_timing.py (tests/cases/verilog_timing_damage.txt, tests/views/test_verilog_timing.py) | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
 | route-log | a detailed-route violation, an overflow on a routing layer, demand on a layer without routing resource, a routing layer without resource, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
