@@ -5,37 +5,39 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
+| verilog-timing | 1 | 0 | 1 | 0 | 0 |
 | jwf-liberty | 1 | 0 | 1 | 0 | 0 |
 | test-rules | 3 | 0 | 1 | 0 | 0 |
 | check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
-| test-canon | 1 | 0 | 7 | 6 | 6 |
-| test-gen | 1 | 16 | 18 | 2 | 3 |
-| check-cdl | 1 | 0 | 20 | 19 | 18 |
-| library (jwgen) | 4 | 0 | 32 | 31 | 131 |
-| test-unmet | 1 | 32 | 33 | 1 | 1 |
-| test-spec | 1 | 32 | 42 | 10 | 10 |
-| Magic extraction | 93 | 207 | 224 | 43 | 16 |
-| storage-bench | 2 | 222 | 242 | 20 | 7 |
-| lvs-selftest | 2 | 206 | 383 | 177 | 122 |
-| originality | 1 | 383 | 385 | 2 | 1 |
-| function after extraction | 1 | 385 | 613 | 227 | 63 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 242 | 742 | 500 | 110 |
-| kit LVS per cell | 46 | 156 | 1230 | 332 | 164 |
-| datasheets | 3 | 1239 | 1249 | 10 | 4 |
-| abutment row DRC | 1 | 206 | 1403 | 1196 | 857 |
-| reports | 2 | 1403 | 1404 | 1 | 0 |
-| kit DRC per cell | 35 | 32 | 1411 | 1307 | 837 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1413 | 527 | 407 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 742 | 1860 | 1118 | 1101 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 752 | 1862 | 1110 | 1143 |
-| tamper proofs | 8 | 222 | 1876 | 3463 | 3643 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 613 | 1942 | 1329 | 1423 |
-| check-lef | 12 | 1934 | 2174 | 5 | 3 |
-| check-lib self-test (damaged Liberty copies) | 23 | 1937 | 2190 | 81 | 74 |
-| check-tamper | 16 | 1949 | 2238 | 176 | 183 |
-| check-cell | 52 | 1862 | 2269 | 924 | 524 |
-| faults | 1 | 1862 | 2269 | 408 | 777 |
-| views-check (extraction and characterization from nothing, byte compare) | 3 | 16 | 2737 | 2720 | 10306 |
-| test | 3 | 2737 | 2748 | 11 | 25 |
+| test-canon | 1 | 0 | 5 | 5 | 5 |
+| verilog-timing-selftest | 1 | 0 | 7 | 6 | 6 |
+| test-gen | 1 | 13 | 14 | 1 | 2 |
+| check-cdl | 1 | 0 | 19 | 19 | 16 |
+| library (jwgen) | 4 | 0 | 25 | 24 | 105 |
+| test-unmet | 1 | 25 | 26 | 1 | 1 |
+| test-spec | 1 | 25 | 34 | 9 | 8 |
+| Magic extraction | 93 | 192 | 211 | 47 | 18 |
+| storage-bench | 2 | 210 | 230 | 20 | 7 |
+| lvs-selftest | 1 | 190 | 364 | 173 | 121 |
+| originality | 1 | 364 | 366 | 2 | 1 |
+| function after extraction | 1 | 366 | 593 | 227 | 61 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 230 | 722 | 492 | 109 |
+| kit LVS per cell | 46 | 141 | 1197 | 352 | 174 |
+| datasheets | 3 | 1206 | 1217 | 11 | 4 |
+| abutment row DRC | 1 | 191 | 1389 | 1198 | 866 |
+| reports | 2 | 1389 | 1390 | 1 | 0 |
+| kit DRC per cell | 35 | 25 | 1400 | 1245 | 797 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1402 | 509 | 398 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 717 | 1850 | 1133 | 1150 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 721 | 1869 | 1148 | 1196 |
+| tamper proofs | 8 | 210 | 1926 | 3498 | 3603 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 593 | 1962 | 1369 | 1478 |
+| check-lef | 12 | 1956 | 2229 | 7 | 4 |
+| check-lib self-test (damaged Liberty copies) | 23 | 1958 | 2250 | 94 | 85 |
+| check-tamper | 16 | 1974 | 2314 | 197 | 220 |
+| check-cell | 52 | 1870 | 2348 | 1097 | 618 |
+| faults | 1 | 1869 | 2348 | 479 | 919 |
+| views-check (extraction and characterization from nothing, byte compare) | 3 | 13 | 2832 | 2819 | 10836 |
+| test | 3 | 2832 | 2842 | 10 | 25 |
 
-Whole `make test`: **2748 s wall (45.8 min), 354 CPU-min**.
+Whole `make test`: **2842 s wall (47.4 min), 366 CPU-min**.
