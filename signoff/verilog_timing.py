@@ -211,9 +211,8 @@ class Liberty:
                                  f"'{var}', which `verilog_timing_rule` does not place")
             if idx is None:
                 raise InputError(f"{self.path}: table {table.kind} has no index_{k}")
-            axes.append(([float(v) for v in idx[0][0].replace('"', "").split(",")], x))
-        rows = [[float(v) for v in r.replace('"', "").split(",")]
-                for r in table.complex["values"][0]]
+            axes.append((libparse.floats(idx[0][0]), x))
+        rows = [libparse.floats(r) for r in table.complex["values"][0]]
         if len(axes) == 1:
             return _linear(axes[0][0], rows[0], axes[0][1])
         if len(axes) != 2:

@@ -14,6 +14,7 @@ findings must name the cell and the statement its change names.  Exit 1 when a v
 differs, 2 on a case line or folder this test does not understand.
 """
 import argparse
+import functools
 import os
 import re
 import shlex
@@ -35,6 +36,13 @@ WRITER_DIRS = ("char", "signoff")      # what char/verilog.py imports, copied fo
 OPS = {"none": 0, "writer": 0, "patch": 1, "empty": 0, "header": 2, "swap": 2, "halve": 2,
        "offset": 4, "corner": 3, "point": 4, "copy": 3, "unclamp": 2, "drop": 2, "add": 2,
        "edge": 2, "lib-group": 5}
+
+
+# ops whose first argument is the damaged cell, and of those the ones that change a value of
+# the statement their second argument names (every finding names the cell, and that statement)
+CELL_OPS = ("swap", "halve", "offset", "corner", "point", "copy", "unclamp", "drop", "add",
+            "edge", "lib-group")
+VALUE_OPS = ("swap", "halve", "offset", "corner", "point", "unclamp")
 
 
 class CaseError(Exception):
@@ -64,18 +72,14 @@ def read_cases(path):
 
 # ---- damages ------------------------------------------------------------------------------
 
-def find(lines, cell, head):
-    """(index of the line of cell's specify statement starting with head, its Statement)"""
-    inside, hits = False, []
-    for i, ln in enumerate(lines):
-        m = re.match(r"^\s*module\s+(\w+)", ln)
-        if m:
-            inside = m.group(1) == cell
-        elif inside and norm(ln).startswith(norm(head)):
-            hits.append(i)
+def find(path, cell, head):
+    """(index of the line of cell's specify statement starting with head, its Statement), read
+    by the check's own reader"""
+    models, _, _ = VT.read_models(path)
+    hits = [st for st in models.get(cell, (0, []))[1] if st.text.startswith(norm(head))]
     if len(hits) != 1:
         raise CaseError(f"{len(hits)} statements of {cell} start with '{head}'")
-    return hits[0], VT.parse_statement(cell, hits[0] + 1, norm(lines[hits[0]]).rstrip(";"))
+    return hits[0].line - 1, hits[0]
 
 
 def rewrite(st, rise=None, fall=None, limit=None):
@@ -92,12 +96,17 @@ def liberty_of(corner):
     return os.path.join(ROOT, "views", "lib", spec.load().corner(corner)["liberty"])
 
 
+@functools.lru_cache(maxsize=None)
+def liberty(path):
+    return VT.Liberty(path)
+
+
 def exact(cell, st, lib_path, slew=None, load=None):
     """the statement's Liberty entry, at the specification's point or at another one"""
     pt = VT.Point()
     if slew is not None:
         pt.slew, pt.load = slew, load
-    lib = VT.Liberty(lib_path)
+    lib = liberty(lib_path)
     want = VT.expected(lib.cells()[cell], st, lib, pt)
     if isinstance(want, str):
         raise CaseError(want)
@@ -166,8 +175,7 @@ def apply(case, where):
     vlog = os.path.join(ROOT, "views", "verilog", "jolt_warden.v")
     lines = open(vlog).read().split("\n")
     lib = None
-    names = [a[0]] if op in ("swap", "halve", "offset", "corner", "point", "copy", "unclamp",
-                             "drop", "add", "edge", "lib-group") else []
+    names = ([a[0]] if op in CELL_OPS else []) + ([a[1]] if op in VALUE_OPS else [])
     if op in ("writer", "patch"):
         return writer_copy(where, a[0] if op == "patch" else None), None, names
     if op == "empty":
@@ -177,9 +185,9 @@ def apply(case, where):
             raise CaseError(f"the header has no '{a[0]}'")
         lines[:10] = [ln.replace(a[0], a[1]) for ln in lines[:10]]
         names = ["the header"]
-    elif op in ("swap", "halve", "offset", "corner", "point", "unclamp", "edge", "drop"):
+    elif op in VALUE_OPS + ("edge", "drop"):
         cell, head = a[0], a[1]
-        i, st = find(lines, cell, head)
+        i, st = find(vlog, cell, head)
         if op == "swap":
             lines[i] = rewrite(st, st.fall, st.rise)
         elif op == "halve" and st.kind == "path":
@@ -212,28 +220,22 @@ def apply(case, where):
             del lines[i]
     elif op == "copy":
         cell = a[0]
-        _, src = find(lines, cell, a[1])
-        i, dst = find(lines, cell, a[2])
+        _, src = find(vlog, cell, a[1])
+        i, dst = find(vlog, cell, a[2])
         if src.kind == "path" or dst.kind == "path":
             raise CaseError("copy takes two timing checks")
         lines[i] = rewrite(dst, limit=src.limit)
         names.append(a[2])
     elif op == "add":
-        cell = a[0]
-        at = next((j for j, ln in enumerate(lines) if re.match(r"^\s*module\s+%s\b" % cell, ln)),
-                  None)
-        j = next((j for j in range(at or 0, len(lines)) if lines[j].strip() == "specify"), None) \
-            if at is not None else None
-        if j is None:
-            raise CaseError(f"{cell} has no specify block")
-        lines.insert(j + 1, "    " + a[1])
+        stmts = VT.read_models(vlog)[0].get(a[0], (0, []))[1]
+        if not stmts:
+            raise CaseError(f"{a[0]} has no specify statement")
+        lines.insert(stmts[0].line - 1, "    " + a[1])
     elif op == "lib-group":
         cell, pin, related, ttype, factor = a[0], a[1], a[2], a[3], float(a[4])
         lib = os.path.join(where, "typ.lib")
         with open(lib, "w") as f:
             f.write(add_group(open(liberty_of("typ")).read(), cell, pin, related, ttype, factor))
-    if op in ("swap", "halve", "offset", "corner", "point", "unclamp"):
-        names.append(a[1])
     out = os.path.join(where, "jolt_warden.v")
     with open(out, "w") as f:
         f.write("\n".join(lines))
@@ -331,14 +333,14 @@ def port(label, copy, damage, where):
     (rise and fall exchanged, or each value scaled by the copy's over the old; an old 0 gives
     the copy's value)"""
     cell, head, old = damage
-    lines = open(copy).read().split("\n")
-    _, damaged = find(lines, cell, head)
+    _, damaged = find(copy, cell, head)
     new = [damaged.rise, damaged.fall] if damaged.kind == "path" else [damaged.limit]
     if len(old) != len(new):
         raise CaseError(f"{label}: the README quotes {len(old)} values of '{head}', the "
                         f"copy's statement has {len(new)}")
-    ours = open(os.path.join(ROOT, "views", "verilog", "jolt_warden.v")).read().split("\n")
-    i, st = find(ours, cell, head)
+    committed = os.path.join(ROOT, "views", "verilog", "jolt_warden.v")
+    ours = open(committed).read().split("\n")
+    i, st = find(committed, cell, head)
     cur = [st.rise, st.fall] if st.kind == "path" else [st.limit]
     if len(new) == 2 and new == old[::-1] and new != old:
         made = cur[::-1]
