@@ -46,12 +46,12 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1917 s] check-cell: 47 s wall, 23 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1918 s] check-cell: 47 s wall, 24 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1920 s] check-cell: 50 s wall, 25 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1973 s] check-cell: 56 s wall, 30 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1955 s] check-cell: 37 s wall, 20 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1957 s] check-cell: 36 s wall, 20 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  1888 s] check-cell: 46 s wall, 23 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  1884 s] check-cell: 43 s wall, 22 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  1892 s] check-cell: 51 s wall, 26 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1942 s] check-cell: 57 s wall, 30 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1933 s] check-cell: 45 s wall, 23 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1936 s] check-cell: 43 s wall, 21 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
@@ -59,10 +59,10 @@ Undamaged copies through the same entry points (must pass):
 | check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
 | check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
 | check-tamper | jw_pdlat_1 | yes | check-tamper jw_pdlat_1: PASS |
-| check-tamper | jw_pdff_1 | yes | [ci  2021 s] check-tamper: 47 s wall, 52 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1988 s] check-tamper: 40 s wall, 47 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  2030 s] check-cell: 42 s wall, 24 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  2034 s] check-cell: 41 s wall, 24 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1995 s] check-cell: 38 s wall, 22 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  2007 s] check-cell: 43 s wall, 25 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |
