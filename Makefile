@@ -90,6 +90,15 @@ ABUT_DRC_MP ?= 4
 abut: $(SIGNOFF)/abut_row/abut.ok
 $(SIGNOFF)/abut_row/abut.ok: build/library.stamp FORCE
 	@DRC_MP=$(ABUT_DRC_MP) signoff/cached.sh $@ $(CELLS:%=build/gds/%.gds) signoff/abut_row.py -- signoff/abut.sh build/gds $(SIGNOFF)/abut_row
+# The gate's proof (tests/abut/test_abut.py, tests/cases/abut_damage.txt): a short row of
+# single- and double-height cells built by signoff/abut_row.py, with rows -1 and 2 over it, goes
+# through signoff/drc_cell.sh as the real row does; copies with two neighbours 5 nm apart or 5 nm
+# over each other, a cell 5 nm up, or one cell's Metal1 space 5 nm under the rule must fail (the
+# space's markers inside that cell alone), the row as built, at the exact pitch and with that
+# space at the rule must pass.  One kit DRC per case, 4 at a time, in build/abut-selftest/<id>/.
+.PHONY: abut-selftest
+abut-selftest: build/library.stamp
+	$(PYTHON) tests/abut/test_abut.py --jobs 4
 
 reports: drc lvs abut
 	$(PYTHON) signoff/report.py $(SIGNOFF) reports
@@ -153,6 +162,13 @@ views-check: $(JWGEN) $(RULES)
 
 views-check-build: $(VIEWS_CHECK)/verilog/jolt_warden.v
 
+# The comparison of views-check on copies of views/ (tests/cases/views_damage.txt,
+# tests/views/test_views_diff.py): one digit or space off in any one of the five files, a file
+# cut short, missing or added must fail naming that file alone; an equal copy must pass.
+.PHONY: views-check-selftest
+views-check-selftest:
+	$(PYTHON) tests/views/test_views_diff.py
+
 $(VIEWS_CHECK)/library.stamp:
 	@mkdir -p $(VIEWS_CHECK)/gds
 	$(JWGEN) --rules $(RULES) --gds-dir $(VIEWS_CHECK)/gds --lef $(VIEWS_CHECK)/lef/jolt_warden.lef cells/*.cell
@@ -171,7 +187,7 @@ $(VIEWS_CHECK)/lib.stamp: $(CELLS:%=$(VIEWS_CHECK)/netlists/%.spice)
 $(VIEWS_CHECK)/verilog/jolt_warden.v: $(VIEWS_CHECK)/lib.stamp
 	$(CHAR_PYTHON) char/verilog.py --out $@ --lib $(VIEWS_CHECK)/lib/jolt_warden_typ_3p30V_25C.lib
 
-test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs lvs-selftest abut reports check-cdl function check-lib-all storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-iddq brownout views-test verilog-timing verilog-timing-selftest datasheets views-check block faults originality
+test: test-gen test-rules test-canon test-spec test-unmet check-cell-cdl drc lvs lvs-selftest abut abut-selftest check-lef-selftest reports check-cdl function check-lib-all just-past-cases storage-bench place-test threshold-spread montecarlo vb-sweep vb-converge tamper-gates tamper-iddq brownout views-test verilog-timing verilog-timing-selftest datasheets views-check views-check-selftest block faults originality
 	$(MAKE) --no-print-directory unmet
 	$(MAKE) --no-print-directory docs-check
 	$(MAKE) --no-print-directory test-docs

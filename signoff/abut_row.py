@@ -1,7 +1,10 @@
 # Abutment test layout (KLayout Python):
 #   klayout -b -r signoff/abut_row.py -rd gds_dir=build/gds -rd out=build/abut/abut_row.gds \
-#           -rd cells=jw_inv_1,jw_nand2_1 [-rd double=jw_dfrbp_1,...]
+#           -rd cells=jw_inv_1,jw_nand2_1 [-rd double=jw_dfrbp_1,...] [-rd columns=...]
 # Reads <gds_dir>/<cell>.gds (top cell = cell name), writes top cell "abut_row".
+# Without columns: the whole row, sections A and B below.  With columns (a short row, e.g.
+# jw_inv_1,jw_dfrbp_1/MY,jw_nand2_1: cells of -rd cells / -rd double, "/MY" flipped): those
+# columns left to right, placed as in section B, then rows -1 and 2 as below.
 #
 # Rows are 3.78 um; a cell's origin is its lower-left corner, VSS rail at y=0.
 #   row -1: MX at y=0 (VSS meets row 0 / the double cells' bottom VSS at y=0)
@@ -22,6 +25,7 @@ SITE = 0.96
 
 singles = [c for c in cells.split(",") if c]
 doubles = [c for c in globals().get("double", "").split(",") if c]
+columns = [c for c in globals().get("columns", "").split(",") if c]
 if not singles:
     raise RuntimeError("abut_row.py: -rd cells=... is empty")
 
@@ -87,47 +91,69 @@ def euler_circuit(nodes):
     return path[::-1]
 
 
-# Section A: rows 0 and 1
-seq = euler_circuit([(c, f) for c in singles for f in (False, True)])
-x = 0.0
-for c, f in seq:
-    x = place(c, x, 0.0, f, False)
-x1 = 0.0
-for c, f in reversed(seq):
-    x1 = place(c, x1, 2 * ROW, f, True)
-assert abs(x - x1) < 1e-6
-
-# Section B: double-height cells spanning rows 0 and 1
+def section_a():
+    """Section A: rows 0 and 1; returns the x where they end"""
+    seq = euler_circuit([(c, f) for c in singles for f in (False, True)])
+    x = 0.0
+    for c, f in seq:
+        x = place(c, x, 0.0, f, False)
+    x1 = 0.0
+    for c, f in reversed(seq):
+        x1 = place(c, x1, 2 * ROW, f, True)
+    assert abs(x - x1) < 1e-6
+    return x
 
 
 def column(c, x, f):
+    """a single-height cell in row 0 and, mirrored, in row 1 above it"""
     place(c, x, 2 * ROW, f, True)
     return place(c, x, 0.0, f, False)
 
 
-for d in doubles:
-    for s in singles:
-        # left of d: s R0/MY against d R0/MY; right of d: likewise (see header)
-        for fs, fd in ((False, False), (False, True), (True, False), (True, True)):
-            x = column(s, x, fs)
-            x = place(d, x, 0.0, fd, False)
-    x = column(singles[0], x, False)
-for d in doubles:
-    for e in doubles:
-        for fd, fe in ((False, False), (False, True), (True, False), (True, True)):
-            x = place(d, x, 0.0, fd, False)
-            x = place(e, x, 0.0, fe, False)
-    x = column(singles[0], x, False)
+def section_b(x):
+    """Section B: double-height cells spanning rows 0 and 1, from x on"""
+    for d in doubles:
+        for s in singles:
+            # left of d: s R0/MY against d R0/MY; right of d: likewise (see header)
+            for fs, fd in ((False, False), (False, True), (True, False), (True, True)):
+                x = column(s, x, fs)
+                x = place(d, x, 0.0, fd, False)
+        x = column(singles[0], x, False)
+    for d in doubles:
+        for e in doubles:
+            for fd, fe in ((False, False), (False, True), (True, False), (True, True)):
+                x = place(d, x, 0.0, fd, False)
+                x = place(e, x, 0.0, fe, False)
+        x = column(singles[0], x, False)
+    return x
 
-# Rows -1 and 2 over everything, cycling the single-height cells (R0 then MY)
-cyc = [(c, f) for f in (False, True) for c in singles]
-for y, mx in ((0.0, True), (2 * ROW, False)):
-    xr, i = 0.0, 0
-    while xr + width[cyc[i % len(cyc)][0]] <= x + 1e-6:
-        c, f = cyc[i % len(cyc)]
-        xr = place(c, xr, y, f, mx)
-        i += 1
-    cyc = cyc[1:] + cyc[:1]  # row 2 gets a different vertical mix
+
+def short_row(cols):
+    """the columns of a short row, left to right, as section B places them"""
+    x = 0.0
+    for col in cols:
+        name, _, orient = col.partition("/")
+        if orient not in ("", "MY") or name not in width:
+            raise RuntimeError("abut_row.py: column %s is not a cell of -rd cells/double [/MY]" % col)
+        flip = orient == "MY"
+        x = place(name, x, 0.0, flip, False) if name in doubles else column(name, x, flip)
+    return x
+
+
+def outer_rows(x):
+    """Rows -1 and 2 over everything up to x, cycling the single-height cells (R0 then MY)"""
+    cyc = [(c, f) for f in (False, True) for c in singles]
+    for y, mx in ((0.0, True), (2 * ROW, False)):
+        xr, i = 0.0, 0
+        while xr + width[cyc[i % len(cyc)][0]] <= x + 1e-6:
+            c, f = cyc[i % len(cyc)]
+            xr = place(c, xr, y, f, mx)
+            i += 1
+        cyc = cyc[1:] + cyc[:1]  # row 2 gets a different vertical mix
+
+
+x = short_row(columns) if columns else section_b(section_a())
+outer_rows(x)
 
 ly.write(out)
 print("abut_row: %d single, %d double cells, %d instances, %.2f x %.2f um -> %s" % (

@@ -9,7 +9,8 @@ For every MACRO of the LEF, against <gds-dir>/<macro>.gds:
     under the middle rail of a double-height cell); a signal pin's shapes also equal the GDS pin layer (8/2) of
     that net, and a power pin's shapes cover its pin-layer rail;
   * OBS Metal1 equals the GDS Metal1 of the nets that are not pins, OBS Metal2 all Metal2;
-  * every signal pin has >= 2 access points (docs/template.md "Pin access"): Metal1 grid nodes
+  * every signal pin has at least min_access_points (specification section 6; docs/template.md
+    "Pin access") access points: Metal1 grid nodes
     (x = 0.48 k, y = 0.21 + 0.42 j) covered by the pin's shapes, with no Metal2 on that column
     at the node or one track above or below.
 Every disagreement is printed with the LEF file and line; exit 1 if there is any, 0 otherwise.
@@ -20,7 +21,11 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spec  # noqa: E402
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+MIN_ACCESS = int(spec.load().number("min_access_points"))
 DBU = 0.001
 # the kit's layer map (libs.tech/klayout/tech/sg13g2.map)
 METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
@@ -213,8 +218,9 @@ def check_macro(lef, m, gds_dir):
             err(p["line"], "pin %s shapes differ from the GDS pin layer (8/2) of net %s: %s" % (name, name, d))
         if m.size is not None:
             n = access_points(lef_shape, region(m.obs.get("Metal2", [])), m.size[0], m.size[1])
-            if n < 2:
-                err(p["line"], "pin %s has %d on-grid access point%s (needs >= 2)" % (name, n, "" if n == 1 else "s"))
+            if n < MIN_ACCESS:
+                err(p["line"], "pin %s has %d on-grid access point%s (min_access_points %d)" % (
+                    name, n, "" if n == 1 else "s", MIN_ACCESS))
     obs_m1 = db.Region()
     for name, g in nets.items():
         if name not in m.pins:

@@ -91,6 +91,19 @@ REACT_AIM = _value("dip_reaction_aim")   # aim at the slow corner
 REACT_RAMP = _value("ramp_reaction_max")  # latch/flop on the slow ramp
 RAMP_TIME, DIP_WIDTH, DIP_LEVEL = _value("ramp_time"), _value("dip_width"), _value("dip_level")
 HI, LO = S.number("function_high"), S.number("function_low")   # logic levels, of VDD (section 6)
+
+
+def _state(key):
+    """the bit a state `Q=<b>, Q_N=<not b>` of the specification stands for"""
+    e = S.entry(key)
+    m = re.match(r"^Q=([01]),\s*Q_N=([01])$", e.text)
+    if not m or m.group(1) == m.group(2):
+        raise spec.SpecError("%s:%d: '%s' is '%s', not a state 'Q=0, Q_N=1' or 'Q=1, Q_N=0'" % (S.path, e.line, key, e.text))
+    return int(m.group(1))
+
+
+RECOVERY = _state("recovery_state")     # Q of every storage cell after VDD returns (Q_N the other)
+REC_TEXT = "Q=%d Q_N=%d" % (RECOVERY, 1 - RECOVERY)
 BUILD = os.environ.get("JW_TAMPER_BUILD") or os.path.join(ROOT, "build", "tamper")   # run cache + artefacts
 FAILS = []
 T0 = time.time()
@@ -479,6 +492,108 @@ def unpack(d, probes):
     return x, Waves({p[2:-1].lower(): d[:, 2 * i + 1] for i, p in enumerate(probes)})
 
 
+# ------------------------------------------------------------------ verdicts on measured values
+# Pure functions: measured numbers in, verdict out.  The benches below call them on what they
+# measured, tests/tamper/test_tamper_gates.py on made-up values just inside and just past each
+# limit (tests/cases/tamper_gates.txt), so both exercise the same comparisons.
+def holds(dv, q, qn, vdd):
+    """Q and Q_N hold the bit dv at supply vdd (function_low / function_high of VDD, section 6)"""
+    return (q > HI * vdd and qn < LO * vdd) if dv else (q < LO * vdd and qn > HI * vdd)
+
+
+def destroyed(q, qn, vdd):
+    """the forbidden state Q = Q_N = 1 at supply vdd"""
+    return q > HI * vdd and qn > HI * vdd
+
+
+def spread_verdict(vbs):
+    """the threshold spread on {(corner, T): VB}: [(term, why)], each naming its point.  Terms:
+    vb_points (the number of points; a point of CORNERS x TEMPS missing, or one too many) and
+    window (VB strictly between vb_min and vb_max; nan, no threshold, fails)"""
+    out = []
+    want = [(c, t) for c in CORNERS for t in TEMPS]
+    if len(vbs) != VB_POINTS or set(vbs) != set(want):
+        out.append(("vb_points", "%d points where vb_points is %d%s%s" % (
+            len(vbs), VB_POINTS, "".join("; no VB at %s %d C" % ct for ct in want if ct not in vbs),
+            "".join("; %s %d C is no point of the spread" % ct for ct in vbs if ct not in want))))
+    for (c, t), vb in vbs.items():
+        if not VB_MIN < vb:
+            out.append(("window", "%s %d C: VB %.3f V not above vb_min %g V" % (c, t, vb, VB_MIN)))
+        elif not vb < VB_MAX:
+            out.append(("window", "%s %d C: VB %.3f V not below vb_max %g V" % (c, t, vb, VB_MAX)))
+    return out
+
+
+def hold_verdict(finals):
+    """retention at HOLD_LEVELS[0] (vb_max) and destruction at HOLD_LEVELS[1] (vb_min) from the
+    final levels {(cell: "latch" / "flop", corner, T, level index, D): (Q, Q_N, VDD)}: the cases
+    that fail, each named, in the order of finals"""
+    bad = []
+    for (k, c, t, wi, dv), (q, qn, vdd) in finals.items():
+        ok = holds(dv, q, qn, vdd) if wi == 0 else destroyed(q, qn, vdd)
+        if not ok:
+            bad.append("%s %s %dC D=%d VDD=%.2f: Q=%.2f Q_N=%.2f" % (k, c, t, dv, HOLD_LEVELS[wi], q, qn))
+    return bad
+
+
+def mc_tally(finals):
+    """the Monte Carlo finals [(VDD level, instance, D, Q, Q_N)]: ({level: [total, ok, flipped,
+    other]}, the instances not ok [(level, instance, D, Q, Q_N)]); ok is destroyed at
+    montecarlo_destroy_vdd, holding D at montecarlo_retain_vdd (levels of that VDD)"""
+    st = {V_DESTROY: [0, 0, 0, 0], V_RETAIN: [0, 0, 0, 0]}
+    bad = []
+    for V, name, dv, q, qn in finals:
+        s = st[V]
+        s[0] += 1
+        if destroyed(q, qn, V) if V == V_DESTROY else holds(dv, q, qn, V):
+            s[1] += 1
+            continue
+        bad.append((V, name, dv, q, qn))
+        if (q > qn) != bool(dv):
+            s[2] += 1
+        else:
+            s[3] += 1
+    return st, bad
+
+
+def mc_verdict(st, bad):
+    """the Monte Carlo pass on mc_tally's tallies: [(term, why)], each naming the level and the
+    instances.  Terms: montecarlo_instances (at least that many per level), destroy and retain
+    (montecarlo_pass percent of them ok)"""
+    out = []
+    short = ["%d at %g V" % (s[0], V) for V, s in st.items() if s[0] < MC_N]
+    if short:
+        out.append(("montecarlo_instances", "%s where montecarlo_instances is %d" % ("; ".join(short), MC_N)))
+    for term, V in (("destroy", V_DESTROY), ("retain", V_RETAIN)):
+        s = st[V]
+        if not s[0] or not 100.0 * s[1] / s[0] >= MC_PASS:
+            out.append((term, "%s at %g V: %d of %d (%s)" % (
+                "destroyed" if term == "destroy" else "retained", V, s[1], s[0],
+                "; ".join("instance %s D=%d Q=%.3f Q_N=%.3f" % (n, dv, q, qn)
+                          for lv, n, dv, q, qn in bad if lv == V) or "no instance")))
+    return out
+
+
+def iddq_current_ok(i):
+    """a holding current below holding_current_max"""
+    return i < IDDQ_MAX
+
+
+def iddq_verdict(holding, vdd):
+    """the storage cells' static current at supply vdd, {(cell, D): (I, Q, Q_N)}: {(cell, D):
+    why} of the bits that fail (current not below holding_current_max, or not holding D)"""
+    out = {}
+    for (cell, dv), (i, q, qn) in holding.items():
+        why = []
+        if not iddq_current_ok(i):
+            why.append("%.3f uA not below %g uA" % (1e6 * i, 1e6 * IDDQ_MAX))
+        if not holds(dv, q, qn, vdd):
+            why.append("Q=%.3f Q_N=%.3f not holding %d at %g V" % (q, qn, dv, vdd))
+        if why:
+            out[(cell, dv)] = "; ".join(why)
+    return out
+
+
 # ------------------------------------------------------------------ tests
 # retention just above the VB window, destruction just below it (section 7: VB must lie between
 # vb_min and vb_max, a key bit keeps its data above VB and destroys itself below)
@@ -501,28 +616,23 @@ def t_threshold_spread(a, nets):
         deck, probes, outs = hold_deck(nets, c, t)
         return ngspice(deck, "hold_%s_%d" % (c, t), outs, op_temp=t), probes, op_check(deck, "hold_%s_%d" % (c, t), t)
     cts = [(c, t) for c in CORNERS for t in TEMPS]
-    holds = dict(zip(cts, pool(hold, cts, a.jobs)))
-    for (c, t), (_, _, (diff, node)) in holds.items():
+    hold_runs = dict(zip(cts, pool(hold, cts, a.jobs)))
+    for (c, t), (_, _, (diff, node)) in hold_runs.items():
         op_agreed("the %s %d C deck" % (c, t), diff, node)
-    op_worst = max(d for _, _, d in holds.values())
+    op_worst = max(d for _, _, d in hold_runs.values())
     allv = [vbs[c][t] for c in CORNERS for t in TEMPS]
-    rows, bad = [], []
+    finals = {}
     for c in CORNERS:
         for t in TEMPS:
-            r, probes, _ = holds[(c, t)]
+            r, probes, _ = hold_runs[(c, t)]
             x, v = unpack(r["tr_%d.dat" % t], probes)
             for wi, vt in enumerate(HOLD_LEVELS):
                 for dv in (0, 1):
                     for k in ("L", "F"):
                         n = "%s_%d_%d" % (k, wi, dv)
-                        q, qn, vdd = v["q" + n][-1], v["qn" + n][-1], v["v%d" % wi][-1]
-                        if wi == 0:
-                            ok = (q > HI * vdd and qn < LO * vdd) if dv else (q < LO * vdd and qn > HI * vdd)
-                        else:
-                            ok = q > HI * vdd and qn > HI * vdd
-                        if not ok:
-                            bad.append("%s %s %dC D=%d VDD=%.2f: Q=%.2f Q_N=%.2f" % (
-                                "latch" if k == "L" else "flop", c, t, dv, vt, q, qn))
+                        finals[("latch" if k == "L" else "flop", c, t, wi, dv)] = (
+                            v["q" + n][-1], v["qn" + n][-1], v["v%d" % wi][-1])
+    bad = hold_verdict(finals)
     lo, hi = min(allv), max(allv)
     npts, ncases = len(allv), len(allv) * 8
     md = ["# Brown-out threshold spread (`make threshold-spread`)", "",
@@ -562,9 +672,13 @@ def t_threshold_spread(a, nets):
     print("\n".join(md[next(i for i, l in enumerate(md) if l.startswith("| corner |")):-3]))
     for b in bad:
         print("   ", b)
-    check(npts == VB_POINTS, "%d corner x temperature points, vb_points = %d (%s)" % (npts, VB_POINTS, _cite("vb_points")))
-    check(VB_MIN < lo and hi < VB_MAX, "VB in (%g, %g) V at every corner/T (%s): %.3f..%.3f" % (
-        VB_MIN, VB_MAX, _cite("vb_min"), lo, hi))
+    spread = spread_verdict({(c, t): vbs[c][t] for c in CORNERS for t in TEMPS})
+    count = [why for term, why in spread if term == "vb_points"]
+    window = [why for term, why in spread if term == "window"]
+    check(not count, "%d corner x temperature points, vb_points = %d (%s)%s" % (
+        npts, VB_POINTS, _cite("vb_points"), "".join(": " + w for w in count)))
+    check(not window, "VB in (%g, %g) V at every corner/T (%s): %.3f..%.3f%s" % (
+        VB_MIN, VB_MAX, _cite("vb_min"), lo, hi, "".join("; " + w for w in window)))
     check(not bad, "retention at %g V and destruction at %g V, latch+flop, %d points x 2 data" % (VB_MAX, VB_MIN, npts))
     json.dump({"%s/%d" % (c, t): vbs[c][t] for c in CORNERS for t in TEMPS},
               open(os.path.join(BUILD, "vb.json"), "w"), indent=1)
@@ -633,13 +747,14 @@ def brownout_judge(x, v, w, c, t, vb, cells, clkbuf):
             okpre = (q[pre] > HI * vdd[pre]).all() if dv else (q[pre] < LO * vdd[pre]).all()
             # after recovery: fixed value Q=0, Q_N=1 whatever the old data (recovery_state)
             qf, qnf, vf = q[-1], qn[-1], vdd[-1]
-            okrec = qf < LO * vf and qnf > HI * vf
+            okrec = holds(RECOVERY, qf, qnf, vf)
             rows.append((w, cell, c, t, dv, vb, tr, okd and okpre and okrec,
-                         "Q=0 Q_N=1" if okrec else "Q=%.1f Q_N=%.1f (**not** Q=0)" % (qf, qnf)))
-            check(okpre and okd, "%s %s %s %dC D=%d: data kept above VB, Q=Q_N=1 %s" % (
-                w, cell, c, t, dv, "after %.1f ns" % (tr * 1e9) if tr is not None else "NEVER"))
-            check(okrec, "%s %s %s %dC D=%d: recovers to Q=0 Q_N=1 (got Q=%.2f Q_N=%.2f)" % (
-                w, cell, c, t, dv, qf, qnf))
+                         REC_TEXT if okrec else "Q=%.1f Q_N=%.1f (**not** Q=%d)" % (qf, qnf, RECOVERY)))
+            check(okpre and okd, "%s %s %s %dC D=%d: data kept above VB, Q=Q_N=1 %s%s" % (
+                w, cell, c, t, dv, "after %.1f ns" % (tr * 1e9) if tr is not None else "NEVER",
+                "" if okpre else " (FALSE TRIGGER: data lost while VDD >= %g V)" % V_NO_REACT))
+            check(okrec, "%s %s %s %dC D=%d: recovers to %s (got Q=%.2f Q_N=%.2f)" % (
+                w, cell, c, t, dv, REC_TEXT, qf, qnf))
     if not clkbuf:
         return rows
     X = v["x0"]
@@ -702,7 +817,8 @@ def t_brownout(a, nets):
           "VDD crossing VB (extracted jw_pnornand_1 at the same corner/T) to Q and Q_N both > %g VDD" % HI,
           "(clock buffer: X < %g VDD; negative = X fell slightly before VDD reached the gate's VB, the" % LO,
           "buffer's own threshold being a few mV higher; X must still pass A = 1 for VDD >= %g V)." % V_NO_REACT,
-          "'after' = state at the end, after VDD is back at %g V (required: Q = 0, Q_N = 1 whatever D was)." % VDD_NOM,
+          "'after' = state at the end, after VDD is back at %g V (required: Q = %d, Q_N = %d whatever D was)."
+          % (VDD_NOM, RECOVERY, 1 - RECOVERY),
           "Limits (%s): dip %g ns (aim %g ns at %s); ramp: latch/flop %g us (= %.0f mV of the %.0f mV/us ramp), "
           "clock buffer %g ns; no reaction at VDD >= %g V." % (
               _cite("dip_reaction_max"), REACT_MAX * 1e9, REACT_AIM * 1e9, SLOW_MODEL, REACT_RAMP * 1e6,
@@ -716,7 +832,7 @@ def t_brownout(a, nets):
     ss = [r[6] for r in rows if r[0] == "dip" and r[2] == SLOW_MODEL and r[1] != "jw_pclkbuf_1" and r[6] is not None]
     md += ["", "Worst dip reaction at %s (latch/flop): %.1f ns (aim %g ns)." % (
                SLOW_MODEL, max(ss) * 1e9 if ss else float("nan"), REACT_AIM * 1e9),
-           "", "pass = data kept above VB, forbidden state reached within the limit, recovery to Q=0 Q_N=1",
+           "", "pass = data kept above VB, forbidden state reached within the limit, recovery to %s" % REC_TEXT,
            "(clock buffer: no false trigger at VDD >= %g V, reaction within the limit, X < %g VDD until VDD is" % (
                V_NO_REACT, LO),
            "back above VB).  **%d of %d rows fail.**" % (sum(1 for r in rows if not r[7]), len(rows))]
@@ -805,16 +921,17 @@ def t_iddq(a, nets):
     cdeck = COMB_IDDQ_DECK.format(HDR=header(model, nets, ["jw_pnornand_1", "jw_pclkbuf_1"]), X="\n".join(L),
                                   P=" ".join(P), DIR="{DIR}", VDD="%g" % vdd, MODEL=model, TEMP=temp)
     out = pool(lambda j: one(j) if j else ngspice(cdeck, "iddq_comb", ["op.dat"], op_temp=temp)["op.dat"], jobs + [None], a.jobs)
-    res, rows = {}, []
+    res, rows, holding = {}, [], {}
     for (cell, dv), d in zip(jobs, out[:-1]):
         m = d[:, 0] > 2.5e-6
-        i = -float(np.mean(d[m, 1]))
-        q, qn = d[-1, 3], d[-1, 5]
-        ok = i < IDDQ_MAX and ((q > HI * vdd and qn < LO * vdd) if dv else (q < LO * vdd and qn > HI * vdd))
+        holding[(cell, dv)] = (-float(np.mean(d[m, 1])), d[-1, 3], d[-1, 5])
+    failing = iddq_verdict(holding, vdd)
+    for (cell, dv), (i, q, qn) in holding.items():
         res["%s D=%d" % (cell, dv)] = i
         rows.append((cell, "holding %d (Q=%.2f Q_N=%.2f)" % (dv, q, qn), i))
-        check(ok, "static current %s holding %d, %g V %s %d C (extracted): %.3f uA (limit %g uA, %s)" % (
-            cell, dv, vdd, model, temp, i * 1e6, IDDQ_MAX * 1e6, _cite("holding_current_max")))
+        check((cell, dv) not in failing, "static current %s holding %d, %g V %s %d C (extracted): %.3f uA (limit %g uA, %s)%s" % (
+            cell, dv, vdd, model, temp, i * 1e6, IDDQ_MAX * 1e6, _cite("holding_current_max"),
+            ": " + failing[(cell, dv)] if (cell, dv) in failing else ""))
     op = np.atleast_2d(out[-1])[0]
     for k, (cell, lab) in enumerate(combos):
         i = -float(op[2 * k + 1])
@@ -831,7 +948,7 @@ def t_iddq(a, nets):
     md += ["| %s | %s | %.3f |" % (c, s_, 1e6 * i) for c, s_, i in rows]
     hold = [i for c, s_, i in rows if s_.startswith("holding")]
     md += ["", "Worst holding current: %.3f uA per bit (limit %g uA: %s; aim %g uA: %s; %s)." % (
-        1e6 * max(hold), IDDQ_MAX * 1e6, "met" if max(hold) < IDDQ_MAX else "**NOT met**", IDDQ_AIM * 1e6,
+        1e6 * max(hold), IDDQ_MAX * 1e6, "met" if iddq_current_ok(max(hold)) else "**NOT met**", IDDQ_AIM * 1e6,
         "met" if max(hold) < IDDQ_AIM else "not met", _cite("holding_current_max"))]
     open(os.path.join(ROOT, "reports", "tamper_iddq.md"), "w").write("\n".join(md) + "\n")
     print("\n".join(md[6:]))
@@ -909,32 +1026,14 @@ def t_montecarlo(a, nets):
     log("montecarlo: %d decks x %d latches (%s_mismatch, %d C)" % (len(jobs), N, TYP[0], TYP[2]))
     vbs = mc_vb(a, nets)
     res = pool(lambda j: ngspice(j[2], "mc_%g_%d" % (j[0], j[1]), ["mc.dat"], op_temp=TYP[2])["mc.dat"], jobs, a.jobs)
-    st = {V_DESTROY: [0, 0, 0, 0], V_RETAIN: [0, 0, 0, 0]}  # total, ok, flipped, other
-    finals = []
+    finals = []     # (level, instance: number (seed, name), D, Q, Q_N)
     for (V, k, _), d in zip(jobs, res):
         last = d[-1]
         for i in range(N):
-            dv = i % 2
-            q, qn = last[2 * (2 * i) + 1], last[2 * (2 * i + 1) + 1]
-            finals.append((q, qn))
-            s = st[V]
-            s[0] += 1
-            if V == V_DESTROY:
-                if q > HI * V and qn > HI * V:
-                    s[1] += 1
-                elif (q > qn) != bool(dv):
-                    s[2] += 1
-                else:
-                    s[3] += 1
-            else:
-                if (q > HI * V and qn < LO * V) if dv else (q < LO * V and qn > HI * V):
-                    s[1] += 1
-                elif (q > qn) != bool(dv):
-                    s[2] += 1
-                else:
-                    s[3] += 1
-    # distinct samples? (guards against identical instances)
-    nd_ = len(set(round(q, 6) for q, _ in finals))
+            finals.append((V, "%d (seed %d m%d)" % (k * N + i, 1000 + k, i), i % 2,
+                           last[2 * (2 * i) + 1], last[2 * (2 * i + 1) + 1]))
+    st, mc_bad = mc_tally(finals)   # {level: [total, ok, flipped, other]}
+    verdict = dict(mc_verdict(st, mc_bad))
     allvb = np.array([v for s_ in vbs for v in s_])
     mu, sg = float(np.nanmean(allvb)), float(np.nanstd(allvb, ddof=1))
     distinct = [len(set(np.round(s_, 4))) for s_ in vbs]
@@ -965,12 +1064,14 @@ def t_montecarlo(a, nets):
     print("\n".join(md[9:]))
     check(sg > 5e-3 and min(distinct) > len(vbs[0]) // 2 and same_across < len(vbs[0]) // 2,
           "mismatch varies between instances and seeds (VB sigma %.1f mV)" % (1e3 * sg))
-    check(d_[0] >= MC_N and r_[0] >= MC_N, ">= %d Monte Carlo points per level (montecarlo_instances, %s): %d / %d"
-          % (MC_N, _cite("montecarlo_instances"), d_[0], r_[0]))
-    check(100.0 * d_[1] / d_[0] >= MC_PASS, "destruction at %g V >= %g %% (%s): %.1f %% (%d/%d)" % (
-        V_DESTROY, MC_PASS, _cite("montecarlo_pass"), 100.0 * d_[1] / d_[0], d_[1], d_[0]))
-    check(100.0 * r_[1] / r_[0] >= MC_PASS, "retention at %g V >= %g %% (%s): %.1f %% (%d/%d)" % (
-        V_RETAIN, MC_PASS, _cite("montecarlo_pass"), 100.0 * r_[1] / r_[0], r_[1], r_[0]))
+    def why(term):
+        return ": " + verdict[term] if term in verdict else ""
+    check("montecarlo_instances" not in verdict, ">= %d Monte Carlo points per level (montecarlo_instances, %s): %d / %d%s"
+          % (MC_N, _cite("montecarlo_instances"), d_[0], r_[0], why("montecarlo_instances")))
+    check("destroy" not in verdict, "destruction at %g V >= %g %% (%s): %.1f %% (%d/%d)%s" % (
+        V_DESTROY, MC_PASS, _cite("montecarlo_pass"), 100.0 * d_[1] / d_[0], d_[1], d_[0], why("destroy")))
+    check("retain" not in verdict, "retention at %g V >= %g %% (%s): %.1f %% (%d/%d)%s" % (
+        V_RETAIN, MC_PASS, _cite("montecarlo_pass"), 100.0 * r_[1] / r_[0], r_[1], r_[0], why("retain")))
 
 
 def gating_netlist(w, n):

@@ -6,7 +6,7 @@
 TAMPER_RUN := python3 char/tamper/run.py
 TAMPER_EXT := $(foreach c,jw_pnornand_1 jw_pclkbuf_1 jw_pdlat_1 jw_pdff_1,build/extract/$(c).spice)
 
-.PHONY: vb-sweep vb-converge brownout threshold-spread montecarlo tamper-iddq tamper
+.PHONY: vb-sweep vb-converge brownout threshold-spread montecarlo tamper-iddq tamper tamper-gates
 tamper: threshold-spread brownout montecarlo vb-sweep vb-converge tamper-iddq
 
 # VB at every corner of the corner table x tamper_temperatures; retention and destruction
@@ -47,3 +47,12 @@ vb-converge: build/extract/jw_pnornand_1.spice build/extract/jw_pdlat_1.spice bu
 	    echo "vb-converge: $(VB_CASES)/README.md is the committed $$fixture/README.md"; more=; \
 	else more="--cases $(VB_CASES)"; fi; \
 	$(PYTHON) tests/tamper/vb_converge.py --cases $$fixture $$more
+
+# The verdicts of threshold-spread, montecarlo, brownout and tamper-iddq (the functions run.py
+# calls on what it measured) on made-up values just inside and just past every limit of
+# specification section 7, each naming the damaged corner / temperature / cell / instance
+# (tests/cases/tamper_gates.txt); then copies of the specification with one limit loosened
+# (JW_SPEC) and of run.py with a deliberate test bug (tests/cases/tamper_*.patch, under
+# build/tamper_gates/) must turn planted cases red.  No simulation, no build artefact read.
+tamper-gates:
+	$(PYTHON) tests/tamper/test_tamper_gates.py

@@ -88,8 +88,23 @@ def probe(l2n, layer, poly):
     return l2n.probe_net(layer, inside(poly))
 
 
-def space(c, layer):
-    """grow one edge of a shape towards its nearest neighbour to rule - 5 nm"""
+def bump(e1, e2, grow):
+    """the box that moves edge e1 by grow towards its parallel neighbour e2, over their common
+    stretch; None unless the edges are both horizontal or both vertical"""
+    if e1.dy() == 0 and e2.dy() == 0:
+        x0, x1 = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)), min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
+        s = 1 if e2.y1 > e1.y1 else -1
+        return db.Box(x0, e1.y1, x1, e1.y1 + s * grow)
+    if e1.dx() == 0 and e2.dx() == 0:
+        y0, y1 = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)), min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
+        s = 1 if e2.x1 > e1.x1 else -1
+        return db.Box(e1.x1, y0, e1.x1 + s * grow, y1)
+    return None
+
+
+def space(c, layer, short_by=SHORT_BY):
+    """grow one edge of a shape towards its nearest neighbour to rule - short_by nm; the edge is
+    the one a SHORT_BY damage takes, so that short_by 0 brings that same edge to the rule"""
     rule = rule_nm(RULE[layer])
     want = rule - SHORT_BY
     reg = c.region(layer).merged()
@@ -102,24 +117,19 @@ def space(c, layer):
         if d < rule or e1.dx() * e2.dy() - e1.dy() * e2.dx() != 0:
             continue
         grow = d - want
-        if e1.dy() == 0 and e2.dy() == 0:
-            x0, x1 = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2)), min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
-            s = 1 if e2.y1 > e1.y1 else -1
-            box = db.Box(x0, e1.y1, x1, e1.y1 + s * grow)
-        elif e1.dx() == 0 and e2.dx() == 0:
-            y0, y1 = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2)), min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
-            s = 1 if e2.x1 > e1.x1 else -1
-            box = db.Box(e1.x1, y0, e1.x1 + s * grow, y1)
-        else:
+        box = bump(e1, e2, grow)
+        if box is None:
             continue
         if min(box.width(), box.height()) < grow or max(box.width(), box.height()) < MIN_WIDTH[layer]:
             continue
         b = db.Region(box)
         if not avoid.interacting(b).is_empty() or reg.interacting(b).count() != 1:
             continue
-        c.top.shapes(c.li(layer)).insert(box)
+        grow = d - (rule - short_by)
+        if grow > 0:
+            c.top.shapes(c.li(layer)).insert(bump(e1, e2, grow))
         return "%s edge at (%.3f, %.3f) moved %.3f um towards its neighbour: space %.3f um, rule %s %.3f um" % (
-            layer, e1.p1.x / 1e3, e1.p1.y / 1e3, grow / 1e3, want / 1e3, RULE[layer], rule / 1e3)
+            layer, e1.p1.x / 1e3, e1.p1.y / 1e3, grow / 1e3, (rule - short_by) / 1e3, RULE[layer], rule / 1e3)
     fail("%s: no %s edge pair to narrow" % (c.name, layer))
 
 

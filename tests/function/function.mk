@@ -7,8 +7,10 @@
 #                          25 C, slow = mos_ss 3.0 V 125 C; device-less cells: rails and
 #                          leakage), cells and corners in parallel, cached per run by the hash
 #                          of netlist, model, bench and specification; then reports/function.md;
-#                          then the pin-swap self-check (two damaged netlists must fail) and
-#                          the time-point cap self-check
+#                          then the pin-swap self-check (two damaged netlists must fail), the
+#                          time-point cap self-check and the levels self-check (one sample of
+#                          a real result moved just past or inside function_low / function_high
+#                          of a corner's VDD, tests/cases/function_levels.txt)
 #   make check-lib LIB=<file> [OUT=<dir>]
 #                          every entry of LIB re-simulated on the extraction by the library's
 #                          independent check, tests/libcheck/check_lib.py (every arc's delays,
@@ -63,10 +65,17 @@ $(foreach k,$(FUNCTION_CORNERS),$(foreach c,$(CELLS),$(eval $(call FUNCTION_RUN,
 
 # Pins are used by name: a netlist with two input labels swapped must fail.
 FUNCTION_SWAPS := jw_a21oi_1:A1:B1 jw_mux2_1:A0:S
+# The levels (specification section 6) are those of the corner's VDD: one sample of a real
+# result just past a limit must fail, just inside pass (tests/function/test_levels.py, which
+# damages the waveforms the function runs of the case file's cells leave, at every corner).
+FUNCTION_LEVEL_CASES := tests/cases/function_levels.txt
+FUNCTION_LEVEL_CELLS := $(sort $(shell awk '!/^\#/ && NF {print $$3}' $(FUNCTION_LEVEL_CASES)))
 # A transient is bounded by a count of time points (sim.py): a cap one point short must stop it.
-function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, ,$(s))).spice)
+function-selftest: $(foreach s,$(FUNCTION_SWAPS),$(EXTRACT)/$(word 1,$(subst :, ,$(s))).spice) \
+    $(foreach k,$(FUNCTION_CORNERS),$(FUNCTION_LEVEL_CELLS:%=function-run/$(k)/%))
 	@mkdir -p $(FUNCTION_OUT)/selftest
 	@$(PYTHON) tests/function/test_point_cap.py
+	@$(PYTHON) tests/function/test_levels.py
 	@for s in $(FUNCTION_SWAPS); do \
 	    read cell a b <<< "$${s//:/ }"; \
 	    bad=$(FUNCTION_OUT)/selftest/$${cell}_$${a}_$${b}.spice; \

@@ -33,15 +33,22 @@ make test     # generator tests, rules-file check, the specification against the
               # sign-off, the LVS step's damaged schematics (two ports of a .SUBCKT line
               # exchanged, one W or L 1 nm past the tolerance, on several cells) and one cell's
               # ports out of order in the CDL, LEF or Verilog, with ../shared/cases/c-lvs-ports
-              # (lvs-selftest), function after extraction (tt, ss),
+              # (lvs-selftest), the abutment row and short rows damaged just past a DRC rule
+              # (abut-selftest), the LEF damaged 1 or 5 nm or below min_access_points
+              # (check-lef-selftest), function after extraction (tt, ss; one sample 1 mV past
+              # a level: function-selftest),
               # every Liberty entry type against an independent simulation (check-lib-all, with
-              # its damaged copies and ../shared/cases/c-lib-entries), CDL truth tables, tamper
+              # its damaged copies and ../shared/cases/c-lib-entries), the case folders of
+              # damages just past a limit (tests/fixtures/c-just-past and
+              # ../shared/cases/c-just-past: just-past-cases), CDL truth tables, tamper
               # proofs (VB against slow ramps, damaged benches and ../shared/cases/c-vb-converge:
-              # make vb-converge), view checks, every specify delay and timing check of the
+              # make vb-converge; every section 7 limit just past and just inside on made-up
+              # values: tamper-gates), view checks, every specify delay and timing check of the
               # Verilog against its typical Liberty entry (verilog-timing; its damaged copies
               # and ../shared/cases/c-verilog-delays: verilog-timing-selftest), block,
               # fault catalogue (make faults), originality against the kit cells, canonical
-              # extraction (test-canon), views-check, and last the figures of the documents
+              # extraction (test-canon), views-check (and its comparison on copies of views/ one
+              # byte off: views-check-selftest), and last the figures of the documents
               # and of the reports drawn from other files against their sources (docs-check;
               # its damaged copies and ../shared/cases/c-doc-figures: test-docs)
 make views-check   # LEF, Liberty (3 corners), Verilog rebuilt from nothing under build/views-check
@@ -100,12 +107,15 @@ ORFS platform files) is used where the machine has it; `.ci/run` names each one 
 | `char/` | SPICE benches, characterization (`make char`), Liberty/Verilog writers, datasheets (`make datasheets`, pages in `build/datasheets/`) |
 | `views/` | LEF, Liberty (typ / slow / fast), Verilog with specify blocks (delays and timing checks: the typical Liberty's, specification section 6 `verilog_timing_rule`) |
 | `flow/` | OpenROAD block flow (`make block`: place and route, the kit's OpenRCX extraction per corner, OpenSTA with section 8's derates, kit DRC and LVS), placement test |
-| `tests/function/` | post-layout proofs (`make function`, `make check-cdl`): every cell's extraction against its Verilog model at mos_tt and mos_ss; the hand-CDL truth tables |
+| `tests/function/` | post-layout proofs (`make function`, `make check-cdl`): every cell's extraction against its Verilog model at mos_tt and mos_ss, and its levels shown failing 1 mV past `function_low` / `function_high` (`tests/cases/function_levels.txt`); the hand-CDL truth tables |
 | `tests/libcheck/` | the library's independent check of every Liberty entry (`make check-lib LIB=<file>`, `make check-lib-all`): every arc's delays, transitions, sense and energy, every constraint and pulse width, pin capacitance, leakage and max_capacitance re-simulated on the extraction by its own benches, within the limits of specification sections 5 and 6; damaged copies (`tests/cases/libcheck_damage.txt`) must be caught, and the damages written as sentences in `tests/fixtures/c-lib-entries` and `../shared/cases/c-lib-entries` (`make check-lib-cases`) must give their verdicts |
 | `tests/docs/` | `make test-docs`: damaged copies of the documents and reports (`tests/cases/doc_figures_damage.txt`) must fail `signoff/doc_figures.py`, and the items of `tests/fixtures/c-doc-figures` and `../shared/cases/c-doc-figures` give their verdicts |
-| `tests/tamper/` | `make vb-converge`: the threshold bench's VB (four DC sweeps that must agree, specification section 7 `vb_resolution`) against slow VDD ramps at every corner and temperature, the known answers of `tests/fixtures/c-vb-converge` and `../shared/cases/c-vb-converge`, damaged benches (`tests/cases/vb_bench_damage.txt`) and the verdicts on made-up values |
+| `tests/tamper/` | `make vb-converge`: the threshold bench's VB (four DC sweeps that must agree, specification section 7 `vb_resolution`) against slow VDD ramps at every corner and temperature, the known answers of `tests/fixtures/c-vb-converge` and `../shared/cases/c-vb-converge`, damaged benches (`tests/cases/vb_bench_damage.txt`) and the verdicts on made-up values; `make tamper-gates`: every limit of specification section 7 just past and just inside on made-up values (`tests/cases/tamper_gates.txt`) |
+| `tests/abut/` | `make abut-selftest`: short rows built like the abutment row, damaged 5 nm past a rule or left at it (`tests/cases/abut_damage.txt`), through the kit DRC |
+| `tests/lef/` | `make check-lef-selftest`: damaged copies of the LEF (`tests/cases/lef_damage.txt`) just past and just inside check-lef's limits |
+| `tests/justpast/` | `make just-past-cases`: the case folders `tests/fixtures/c-just-past` and `../shared/cases/c-just-past`, each row's verdict |
 | `tests/faults/` | `make faults`: damaged copies of GDS, LEF, Liberty and cell files (KLayout damage scripts) through the entry points, report `reports/faults.md`; `make originality` |
-| `tests/cases/` | test inputs the project writes: fault catalogue, originality self-check, yosys mapping design, place-test netlist |
+| `tests/cases/` | test inputs the project writes: fault catalogue, the damaged copies and planted cases of every self-check, originality self-check, yosys mapping design, place-test netlist |
 | `tests/spec/` | `make test-spec`: SDC, Liberty, LEF, tracks, rules, CDL devices, bench operating points and the block flow's extraction and derates against `docs/specification.md`, and the damaged copies of `tests/cases/spec_damage.txt`; `make sdc` writes the two SDC files and `flow/extraction.tcl` from its section 8 |
-| `tests/views/` | view checks (`make views-test`): OpenSTA reads, yosys mapping, Verilog truth tables, ngspice spot check; the proof of `make verilog-timing` (`make verilog-timing-selftest`) |
+| `tests/views/` | view checks (`make views-test`): OpenSTA reads, yosys mapping, Verilog truth tables, ngspice spot check; the proof of `make verilog-timing` (`make verilog-timing-selftest`); views-check's comparison on damaged copies (`make views-check-selftest`) |
 | `reports/` | DRC/LVS status, pin access, area, tamper proofs, datasheet index, kit comparison, block, CI time (regenerated by make and `.ci/run`) |

@@ -343,6 +343,12 @@ are self-checks inside the make target named, which fails when its damage passes
 | cell-cdl | a width, length, net, model, device or pin changed between .cell and .cdl | make check-cell-cdl | signoff/cell_vs_cdl.py | built |
 | lvs-ports | two ports of a cell's .SUBCKT line exchanged (two inputs, an output and an input, Q and Q_N, VDD and VSS; on 6 cells, the tap in its row included) or one device's W or L `lvs_wl_tolerance` + 1 nm up or down (on 5 cells) must fail the LVS step, and name the term that fails; a W or L moved by the tolerance itself (written in nm) and an undamaged copy must match; one cell's ports out of order in its CDL, in the LEF (two pins, or VDD and VSS) or in the Verilog (two ports, or VDD, VSS first) while the other cells hold; the items of tests/fixtures/c-lvs-ports and the case folder beside the clone | make lvs-selftest | signoff/lvs_cell.sh (port order, netlists), signoff/port_order.py (tests/cases/lvs_damage.txt, tests/lvs/test_lvs.py) | built |
 | verilog-timing | one specify value of one cell, the other 30 as built: rise and fall exchanged (a combinational, a clock and a latch-data path), halved, read from the slow or the fast Liberty or at another slew or load, a $setup holding the $hold value ($hold the setup's, $width high the low's, $recovery the removal's), a negative constraint not written 0, `verilog_tolerance` + 0.1 ps up or down (a rise, a fall, a limit; the tolerance - 0.1 ps must pass); a statement missing, one without a Liberty arc, an edge turned, the header's slew or load; the Liberty with a second group of an arc 10 % larger (10 % smaller must pass); the writer with rise and fall exchanged or a constraint's constrained pin read at the load (patches of a copy); the items of tests/fixtures/c-verilog-delays and the case folder beside the clone, as they are and their damage made on the committed models | make verilog-timing-selftest | signoff/verilog_timing.py (tests/cases/verilog_timing_damage.txt, tests/views/test_verilog_timing.py) | built |
+| abut-row | in a short row of single- and double-height cells built by signoff/abut_row.py (rows -1 and 2 over it): two neighbours 5 nm apart (M1.b, pSD.b, TGO.e) or 5 nm over each other (CntB.a1: the tie contacts against the rows above and below), a cell 5 nm up (CntB.a1, pSD.d1), one cell's Metal1 space 5 nm under the rule (a single- and a double-height cell, every marker inside that cell's box) must fail; the row as built, at the exact pitch and with that space at the rule must pass | make abut-selftest | signoff/abut.sh (signoff/abut_row.py -rd columns, signoff/drc_cell.sh; tests/cases/abut_damage.txt, tests/abut/test_abut.py) | built |
+| lef-just-past | one pin of one cell (the other 30 as built) moved 1 or 5 nm in x or y either way, or one of its edges 1 or 5 nm out or in; SIZE 5 nm off; an OBS Metal2 shape moved 5 nm; Metal2 over a pin's access points, in a copy of its GDS and in the LEF alike, leaving `min_access_points` - 1 or none: each must fail naming that item alone; the same shapes written with other digits or in two pieces, one access point above the limit and the committed LEF must pass | make check-lef-selftest | signoff/check_lef.py (tests/cases/lef_damage.txt, tests/lef/test_check_lef.py) | built |
+| views-rebuild | one digit or one space changed in one of the five files (the LEF, each corner's Liberty, the Verilog), the Verilog without its last line, a Liberty file not rebuilt, a file rebuilt that is not committed: each must fail naming that file alone, the other four equal; an equal copy must pass | make views-check-selftest | signoff/views_diff.sh (tests/cases/views_damage.txt, tests/views/test_views_diff.py) | built |
+| function-levels | one sample of a real result (jw_dfrbp_1: one output of two, one vector of 21, one corner of two) 1 mV past `function_low` / `function_high` of that corner's VDD (2.969 / 0.331 V at typ, 2.699 / 0.301 V at slow), or between the two corners' limits (2.72 V as a 1 at typ, 0.31 V as a 0 at slow), must fail naming that output, vector and corner alone; 1 mV inside, the same voltages at the other corner and the undamaged copy must pass; compare() against a fixed 3.3 V rail (a patch of a copy of tests/function/function.py) and `function_low` 0.11 (a copy of this specification) must turn cases wrong | make function | function-selftest (tests/function/test_levels.py, tests/cases/function_levels.txt) | built |
+| tamper-gates | one item of made-up measured values (each section 7 limit, each side): VB 1.649 / 3.001 V at one point of 15 must fail, 1.651 / 2.999 V pass (1.650 and 3.000 V fail), 14 points, one temperature or one corner off; a retention or destruction level 1 mV either side of 0.9 / 0.1 VDD; one Monte Carlo latch of 200 not destroyed or not retained (just inside passes), 199 instances; on made-up brown-out waves a reaction of 101 / 99 ns on the dip and 2.01 / 1.99 us on the ramp (latch and flop, D=0 and D=1), the clock buffer's 101 / 99 ns on both waves, data or X lost at VDD 3.01 V (2.99 V passes, `no_reaction_vdd`), final Q 0.331 / 0.329 V and Q_N 2.969 / 2.971 V, Q=1 Q_N=0; a holding current of 20.01 / 19.99 uA (20 uA fails) at one bit of four: each failure names that corner, temperature, cell, data or instance alone; a copy of this specification with one limit loosened and copies of char/tamper/run.py with a deliberate test bug (the VB window inclusive, the clock buffer given the ramp limit, the Monte Carlo share rounded) must turn named cases wrong | make tamper-gates | char/tamper/run.py spread_verdict, hold_verdict, mc_tally / mc_verdict, brownout_judge, iddq_verdict (tests/cases/tamper_gates.txt, tests/tamper/test_tamper_gates.py) | built |
+| just-past | the rows of tests/fixtures/c-just-past and of the case folder beside the clone: a file checked as it is by check-lef, check-lib or verilog-timing (a failure on the pin the change names alone, or on the cells that differ from the committed file), or a damage written as a sentence on a copy of a corner's Liberty (one arc's entry x F, each factor a case), each with its verdict; the committed files must pass first | make just-past-cases | tests/justpast/folder.py (signoff/check_lef.py, tests/libcheck/check_lib.py, signoff/verilog_timing.py) | built |
 | canon | a changed circuit, bad input | make test-canon | signoff/canon_spice.py | built |
 | rail-keepout | Metal2 or Via1 over a rail | make test-gen | jwgen check_rail_keepout | built |
 | route-log | a detailed-route violation, an overflow on a routing layer, demand on a layer without routing resource, a routing layer without resource, a missing cell in the block's log and DEF | make block | flow/route_checks.py | built |
