@@ -29,11 +29,11 @@ NETLIST=` (brownout, function; the damaged GDS is Magic-extracted first), jwgen 
 | e-a21oi | e | jw_a21oi_1 | jw_a21oi_1 pin(Y)/timing[related_pin=A1]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_a21oi_1 cell_rise A1->Y [slew 0.1 ns, load 50 fF]: lib 0.4362 ns, spice 0.87359 ns (50.1 %) |
 | e-dfrbp | e | jw_dfrbp_1 | jw_dfrbp_1 pin(Q)/timing[related_pin=CLK]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_dfrbp_1 cell_rise CLK->Q [slew 0.1 ns, load 50 fF]: lib 0.50189 ns, spice 1.0045 ns (50.0 %) |
 | e-pdff | e | jw_pdff_1 | jw_pdff_1 pin(Q)/timing[related_pin=CLK]/cell_rise halved | check-lib | lib | lib | yes | FAIL jw_pdff_1 cell_rise CLK->Q [slew 0.1 ns, load 50 fF]: lib 8.2639 ns, spice 16.527 ns (50.0 %) |
-| f-pdlat | f | jw_pdlat_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (14.880, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 6.4 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: recovers to Q=0 Q_N=1 (got Q=3.30 Q_N=3.... / function: FAIL jw_pdlat_1 typ (build/faults/f-pdlat/extract/jw_pdlat_1.spice): vector 11 (GATE=0: closes holding 1): Q_N = 3.300 V at 1811 ns, model 0 (<= 0... |
-| f-pdff | f | jw_pdff_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (16.800, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 181.6 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 8.2 ns; / function: FAIL jw_pdff_1 typ (build/faults/f-pdff/extract/jw_pdff_1.spice): vector 11 (CLK=0: clock low, holds 1): Q = 0.000 V at 1811 ns, model 1 (>= 2.97 ... |
+| f-pdlat | f | jw_pdlat_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (14.880, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 6.4 ns (FALSE TRIGGER: data lost while VDD >= 3 V);FAIL  ramp jw_pdlat_1 mos_tt 25C D... / function: FAIL jw_pdlat_1 typ (build/faults/f-pdlat/extract/jw_pdlat_1.spice): vector 11 (GATE=0: closes holding 1): Q_N = 3.300 V at 1811 ns, model 0 (<= 0... |
+| f-pdff | f | jw_pdff_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (16.800, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 181.6 ns (FALSE TRIGGER: data lost while VDD >= 3 V);FAIL  dip jw_pdff_1 mos_tt 25C D=... / function: FAIL jw_pdff_1 typ (build/faults/f-pdff/extract/jw_pdff_1.spice): vector 11 (CLK=0: clock low, holds 1): Q = 0.000 V at 1811 ns, model 1 (>= 2.97 ... |
 | f-pclkbuf | f | jw_pclkbuf_1 | removed 1 gate Cont(s) of the diode-connected nmos l=3.40 um at (34.080, 0.730): its gate floats | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pclkbuf_1 mos_tt 25C A=1: X passes A for VDD >= 3 V (FALSE TRIGGER), held at 0 below VB=2.367 (reaction none, max X/VDD 1.00; X=0 from VDD nan ... / function: FAIL jw_pclkbuf_1 typ (build/faults/f-pclkbuf/extract/jw_pclkbuf_1.spice): vector 1 (A=1): X = 0.000 V at 41 ns, model 1 (>= 2.97 V) |
-| g-pdlat | g | jw_pdlat_1 | labels D and GATE exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 366.3 ns;FAIL  ramp jw_pdlat_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 NEVER;FAIL... / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, model 1 (>= 2.9... |
-| g-pdff | g | jw_pdff_1 | labels D and CLK exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 742.3 ns;FAIL  dip jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 97.7 ns; / function: FAIL jw_pdff_1 typ (build/faults/g-pdff/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0 (<= 0.33 V... |
+| g-pdlat | g | jw_pdlat_1 | labels D and GATE exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdlat_1 mos_tt 25C D=0: data kept above VB, Q=Q_N=1 after 366.3 ns (FALSE TRIGGER: data lost while VDD >= 3 V);FAIL  ramp jw_pdlat_1 mos_tt 25C... / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, model 1 (>= 2.9... |
+| g-pdff | g | jw_pdff_1 | labels D and CLK exchanged | check-tamper | brownout | brownout,function | yes | brownout: FAIL  ramp jw_pdff_1 mos_tt 25C D=1: data kept above VB, Q=Q_N=1 after 742.3 ns (FALSE TRIGGER: data lost while VDD >= 3 V);FAIL  dip jw_pdff_1 mos_tt 25C D=... / function: FAIL jw_pdff_1 typ (build/faults/g-pdff/extract/jw_pdff_1.spice): vector 9 (CLK=0: clock low, holds 0): Q = 3.300 V at 1509 ns, model 0 (<= 0.33 V... |
 | g-pdlat-cell | g | jw_pdlat_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_pdlat_1: LVS MISMATCH in the netlists, see build/faults/g-pdlat-cell/check/lvs/jw_pdlat_1.lvsdb / pins: jw_pdlat_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: GATE->D D->GATE), see build/faults/g-pdlat-cell/check/pins/netgen.out / function: FAIL jw_pdlat_1 typ (build/faults/g-pdlat-cell/check/extract/jw_pdlat_1.spice): vector 12 (D=0: holds 1 against D=0): Q = 0.000 V at 1962 ns, mode... |
 | g-dlhq | g | jw_dlhq_1 | labels D and GATE exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dlhq_1: LVS MISMATCH in the netlists, see build/faults/g-dlhq/check/lvs/jw_dlhq_1.lvsdb / pins: jw_dlhq_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: D->GATE GATE->D), see build/faults/g-dlhq/check/pins/netgen.out / function: FAIL jw_dlhq_1 typ (build/faults/g-dlhq/check/extract/jw_dlhq_1.spice): vector 11 (GATE=0: closes holding 1): Q = 0.000 V at 251 ns, model 1 (>= 2... |
 | g-dfrbp | g | jw_dfrbp_1 | labels D and CLK exchanged | check-cell | pins | lvs,pins,function | yes | lvs: jw_dfrbp_1: LVS MISMATCH in the netlists, see build/faults/g-dfrbp/check/lvs/jw_dfrbp_1.lvsdb / pins: jw_dfrbp_1: pins: netgen: Top level cell failed pin matching. (layout->CDL: CLK->D D->CLK), see build/faults/g-dfrbp/check/pins/netgen.out / function: FAIL jw_dfrbp_1 typ (build/faults/g-dfrbp/check/extract/jw_dfrbp_1.spice): vector 20 (CLK=1: rising edge captures 1): Q = 0.000 V at 440 ns, model... |
@@ -46,12 +46,12 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1888 s] check-cell: 46 s wall, 23 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1884 s] check-cell: 43 s wall, 22 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1892 s] check-cell: 51 s wall, 26 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1942 s] check-cell: 57 s wall, 30 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1933 s] check-cell: 45 s wall, 23 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1936 s] check-cell: 43 s wall, 21 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  1722 s] check-cell: 33 s wall, 17 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  1722 s] check-cell: 32 s wall, 17 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  1726 s] check-cell: 36 s wall, 19 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1766 s] check-cell: 44 s wall, 24 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1753 s] check-cell: 30 s wall, 16 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1757 s] check-cell: 31 s wall, 16 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
@@ -59,10 +59,10 @@ Undamaged copies through the same entry points (must pass):
 | check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
 | check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
 | check-tamper | jw_pdlat_1 | yes | check-tamper jw_pdlat_1: PASS |
-| check-tamper | jw_pdff_1 | yes | [ci  1988 s] check-tamper: 40 s wall, 47 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1808 s] check-tamper: 40 s wall, 38 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  1995 s] check-cell: 38 s wall, 22 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  2007 s] check-cell: 43 s wall, 25 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1813 s] check-cell: 34 s wall, 16 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  1816 s] check-cell: 31 s wall, 17 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |

@@ -67,4 +67,4 @@ Each cell's Magic R+C extraction (`build/extract/<cell>.spice`) in ngspice again
 | jw_xor2_1 | mos_tt 3.3 V 25 C | pass | 4 (4 samples) | 20 ns | 330.0 mV (level within 0.0 mV of its rail) |  |
 | jw_xor2_1 | mos_ss 3 V 125 C | pass | 4 (4 samples) | 20 ns | 300.0 mV (level within 0.0 mV of its rail) |  |
 
-62 of 62 cell-corner runs pass; simulation CPU 27 s (sum over the runs as last simulated).
+62 of 62 cell-corner runs pass; simulation CPU 26 s (sum over the runs as last simulated).
