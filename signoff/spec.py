@@ -223,6 +223,20 @@ def load(path=None):
     return Spec(path or os.environ.get("JW_SPEC") or DEFAULT)
 
 
+def copy_with(key, value, dest, src=None):
+    """dest written as a copy of the specification (src, default the one in force) whose row
+    `key` holds value instead: the damaged copies of the self-checks, read through JW_SPEC.
+    A SpecError when src has no such row."""
+    src = src or load().path
+    text, n = re.subn(r"^(\| `%s` \| )[^|]*( \|)" % re.escape(key),
+                      lambda m: m.group(1) + value + m.group(2), open(src).read(), flags=re.M)
+    if n != 1:
+        raise SpecError("%s: no row `%s` to change" % (src, key))
+    with open(dest, "w") as f:
+        f.write(text)
+    return dest
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--spec", default=None)

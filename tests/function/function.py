@@ -310,6 +310,15 @@ def check_physical(cell, netlist, corner, rundir):
 
 
 # ------------------------------------------------------------------ main
+def stimulus(cell, inputs, outputs, out):
+    """(vectors, the Verilog model's outputs at each, step, settle) [ns] of a cell with signal
+    ports: what compare() judges the simulation against; the model runs in iverilog in out"""
+    settle = SETTLE.get(cell, SETTLE_DEFAULT)
+    step = settle + SAMPLE_GAP
+    vecs = vectors(cell, inputs) if inputs else [({}, "no inputs")]
+    return vecs, run_verilog(cell, inputs, outputs, vecs, step, settle, out), step, settle
+
+
 def check(cell, netlist, corner, out):
     info = cells.CELLS.get(cell)
     if info is None:
@@ -322,10 +331,7 @@ def check(cell, netlist, corner, out):
         fails, margin, checked = check_physical(cell, netlist, corner, rundir)
         return dict(vectors=1, checked=checked, margin=margin, margin_unit="A", fails=fails,
                     settle_ns=None)
-    settle = SETTLE.get(cell, SETTLE_DEFAULT)
-    step = settle + SAMPLE_GAP
-    vecs = vectors(cell, inputs) if inputs else [({}, "no inputs")]
-    expected = run_verilog(cell, inputs, outputs, vecs, step, settle, out)
+    vecs, expected, step, settle = stimulus(cell, inputs, outputs, out)
     vdd, t, cols = run_spice(cell, netlist, corner, inputs, outputs, vecs, expected, step,
                              rundir)
     fails, margin, checked = compare(cell, corner, vecs, expected, vdd, t, cols, step, settle)

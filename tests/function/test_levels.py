@@ -106,11 +106,8 @@ def reference(F, cell, out):
     if cell not in F.cells.CELLS or F.cells.CELLS[cell]["kind"] == "phys":
         raise CaseError(f"{CASES}: {cell} is no cell with signal outputs (char/cells.py)")
     inputs, outputs = F.verilog_ports(cell)
-    settle = F.SETTLE.get(cell, F.SETTLE_DEFAULT)
-    step = settle + F.SAMPLE_GAP
-    vecs = F.vectors(cell, inputs) if inputs else [({}, "no inputs")]
     os.makedirs(out, exist_ok=True)
-    expected = F.run_verilog(cell, inputs, outputs, vecs, step, settle, out)
+    vecs, expected, step, settle = F.stimulus(cell, inputs, outputs, out)
     return dict(outputs=outputs, vecs=vecs, expected=expected, step=step, settle=settle)
 
 
@@ -268,12 +265,10 @@ def loosened_spec():
     where = os.path.join(WORK, "low-" + LOOSE_LOW)
     os.makedirs(where, exist_ok=True)
     path = os.path.join(where, "specification.md")
-    text, n = re.subn(r"^(\| `function_low` \| )0\.1( \|)", rf"\g<1>{LOOSE_LOW}\g<2>",
-                      open(spec.DEFAULT).read(), flags=re.M)
-    if n != 1:
-        raise CaseError(f"{spec.DEFAULT}: no row '| `function_low` | 0.1 |' (section 6) to loosen")
-    with open(path, "w") as f:
-        f.write(text)
+    try:
+        spec.copy_with("function_low", LOOSE_LOW, path, src=spec.DEFAULT)
+    except spec.SpecError as e:
+        raise CaseError(str(e)) from None
     if spec.load(path).number("function_low") != float(LOOSE_LOW):
         raise CaseError(f"{path}: signoff/spec.py does not read function_low {LOOSE_LOW}")
     return path

@@ -37,11 +37,11 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.abspath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "tests", "libcheck"))
+sys.path.insert(0, os.path.join(ROOT, "tests", "lef"))
 import cases as K  # noqa: E402
 import damage  # noqa: E402
+import test_check_lef as LC  # noqa: E402  (one run of signoff/check_lef.py, its findings)
 
-LEF = os.path.join(ROOT, "views", "lef", "jolt_warden.lef")
-GDS_DIR = os.path.join(ROOT, "build", "gds")
 GATES = ("check-lef", "check-lib", "verilog-timing")
 SENTENCE = re.compile(r"^views/lib (\w+), the arc (?:check-lib simulates for (\w+)|(\w+)->(\w+) of (\w+)), "
                       r"(\w+) (x [\d.]+(?: / x [\d.]+)*)$")
@@ -151,14 +151,13 @@ def changed_cells(c):
 
 
 def run_lef(c):
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "signoff", "check_lef.py"), c["file"],
-                        "--gds-dir", GDS_DIR], capture_output=True, text=True)
-    findings = [l.split(": ", 1)[1] for l in r.stderr.splitlines() if l.startswith(c["file"] + ":")]
-    if r.returncode not in (0, 1):
-        return False, f"check_lef.py stopped (exit {r.returncode}): {r.stderr.strip()}"
+    rc, lines, log = LC.run_check(c["file"], LC.GDS_DIR)
+    findings = [l.split(": ", 1)[1] for l in lines]         # without the file and line
+    if rc not in (0, 1):
+        return False, f"check_lef.py stopped (exit {rc}): {log.strip()}"
     if c["verdict"] == "pass":
-        return r.returncode == 0, "passed" if r.returncode == 0 else f"failed: {findings[0]}"
-    if r.returncode == 0:
+        return rc == 0, "passed" if rc == 0 else f"failed: {findings[0]}"
+    if rc == 0:
         return False, "passed"
     m = PIN_CHANGE.search(c["change"])
     if m:
@@ -224,9 +223,8 @@ def controls(cases, out):
     res = []
     gates = {c["gate"] for c in cases}
     if "check-lef" in gates:
-        r = subprocess.run([sys.executable, os.path.join(ROOT, "signoff", "check_lef.py"), LEF,
-                            "--gds-dir", GDS_DIR], capture_output=True, text=True)
-        res.append((f"check-lef {os.path.relpath(LEF, ROOT)}", r.returncode == 0, r.stdout.strip().splitlines()[-1]))
+        rc, _, log = LC.run_check(LC.LEF, LC.GDS_DIR)
+        res.append((f"check-lef {os.path.relpath(LC.LEF, ROOT)}", rc == 0, log.strip().splitlines()[-1]))
     for corner, cell in sorted({(c["corner"], c["cell"]) for c in cases if "corner" in c}):
         src = K.liberty_file(corner)
         rc, log, f = K.run_check(src, cell, os.path.join(out, "control", corner, cell))

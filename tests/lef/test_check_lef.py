@@ -37,13 +37,10 @@ CaseError = K.CaseFileError     # a case line or file that cannot be read, named
 def read_cases(path):
     """the case file's lines (tests/libcheck/cases.py reads the '|'-separated fields), each
     operation and verdict known"""
-    cases = K.read_case_file(path, FIELDS)
+    cases = K.read_case_file(path, FIELDS, {"operation": OPERATIONS})
     for c in cases:
-        where = c["where"]
-        if c["operation"] not in OPERATIONS:
-            raise CaseError(f"{where}: operation '{c['operation']}' is none of {', '.join(OPERATIONS)}")
         if c["verdict"] != "pass" and not c["verdict"].startswith("fail "):
-            raise CaseError(f"{where}: verdict '{c['verdict']}' is neither 'pass' nor 'fail TEXT'")
+            raise CaseError(f"{c['where']}: verdict '{c['verdict']}' is neither 'pass' nor 'fail TEXT'")
     return cases
 
 

@@ -17,10 +17,11 @@ class CaseFileError(Exception):
     """A case file or corner that cannot be read; the message names file and line."""
 
 
-def read_case_file(path, fields):
+def read_case_file(path, fields, choices=None):
     """[{field: text, 'where': 'path:line'}] of the '|'-separated lines of a case file (# starts
-    a comment line); a line with another number of fields, or an id given twice, is a
-    CaseFileError naming its line."""
+    a comment line); a line with another number of fields, an id given twice, or a field of
+    choices ({field: the values it may take}) holding another value, is a CaseFileError naming
+    its line."""
     cases = []
     for n, line in enumerate(open(path), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -32,6 +33,9 @@ def read_case_file(path, fields):
         c = dict(zip(fields, f), where=f"{path}:{n}")
         if c["id"] in {x["id"] for x in cases}:
             raise CaseFileError(f"{c['where']}: case id {c['id']} given twice")
+        for field, values in (choices or {}).items():
+            if c[field] not in values:
+                raise CaseFileError(f"{c['where']}: {field} '{c[field]}' is none of {', '.join(values)}")
         cases.append(c)
     return cases
 

@@ -36,8 +36,6 @@ import io
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 
@@ -446,35 +444,15 @@ def run_cases(b, cases, measured=None, quiet=False):
 
 
 # ---- damaged benches -----------------------------------------------------------------------
-def spec_in_force():
-    return os.environ.get("JW_SPEC") or os.path.join(ROOT, "docs", "specification.md")
-
-
 def damaged_bench(case):
+    """(the bench with the case's damage, what it is), its copies in WORK/<id>/"""
     ident, dmg = case["id"], case["damage"]
+    kind, args = ("spec", dmg["spec"]) if "spec" in dmg else ("patch", [dmg["patch"]])
     where = os.path.join(WORK, ident)
-    shutil.rmtree(where, ignore_errors=True)
-    os.makedirs(where)
-    if "spec" in dmg:
-        key, value = dmg["spec"]
-        text, n = re.subn(r"^(\| `%s` \| )[^|]*( \|)" % re.escape(key), lambda m: m.group(1) + value + m.group(2),
-                          open(spec_in_force()).read(), flags=re.M)
-        if n != 1:
-            sys.exit("%s: the specification has no row `%s`" % (case["where"], key))
-        path = os.path.join(where, "specification.md")
-        open(path, "w").write(text)
-        return vb_converge.load_bench("gates_" + ident.replace("-", "_"), spec=path), "JW_SPEC=%s" % os.path.relpath(path, ROOT)
-    copy = os.path.join(where, "char", "tamper", "run.py")
-    os.makedirs(os.path.dirname(copy))
-    shutil.copy(vb_converge.BENCH, copy)
-    patch = os.path.join(ROOT, dmg["patch"])
-    head = open(patch).read(400).lower() if os.path.exists(patch) else ""
-    if "deliberate test bug" not in head:
-        sys.exit("%s: %s does not say in its first lines that it is a deliberate test bug" % (case["where"], dmg["patch"]))
-    r = subprocess.run(["patch", "-p1", "-d", where, "-i", patch], capture_output=True, text=True)
-    if r.returncode:
-        sys.exit("%s: %s does not apply to char/tamper/run.py:\n%s" % (case["where"], dmg["patch"], r.stdout + r.stderr))
-    return vb_converge.load_bench("gates_" + ident.replace("-", "_"), path=copy), os.path.relpath(copy, ROOT)
+    db = vb_converge.bench_copy("gates_" + ident.replace("-", "_"), where, kind, args, case["where"])
+    if kind == "spec":
+        return db, "JW_SPEC=%s" % os.path.relpath(os.path.join(where, "specification.md"), ROOT)
+    return db, os.path.relpath(os.path.join(where, "char", "tamper", "run.py"), ROOT)
 
 
 # ---- the reader's own checks ----------------------------------------------------------------

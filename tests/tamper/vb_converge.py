@@ -37,6 +37,9 @@ import sys
 import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "signoff"))
+import spec  # noqa: E402
+
 BENCH = os.path.join(ROOT, "char", "tamper", "run.py")
 WORK = os.path.join(ROOT, "build", "vb_converge")
 DAMAGES = os.path.join(ROOT, "tests", "cases", "vb_bench_damage.txt")
@@ -159,31 +162,37 @@ def read_damages(path=DAMAGES):
     return out
 
 
-def damaged_bench(d):
-    """the bench with one damage (its copies in WORK/<id>/)"""
-    ident, _, kind, args = d[:4]
-    where = os.path.join(WORK, ident)
+def bench_copy(name, where, kind, args, at):
+    """the bench with one damage, its copies in the empty folder where: kind none (the bench as
+    it is), spec KEY VALUE (read with a copy of the specification in force whose row KEY holds
+    VALUE) or patch FILE (a copy of run.py with FILE, whose first lines say it is a deliberate
+    test bug, applied); a damage that cannot be made stops the run naming `at`, the case's place"""
     shutil.rmtree(where, ignore_errors=True)
     os.makedirs(where)
     if kind == "none":
-        return load_bench(ident)
+        return load_bench(name)
     if kind == "spec":
-        key, value = args
-        src = os.path.join(ROOT, "docs", "specification.md")
-        text, n = re.subn(r"^(\| `%s` \| )[^|]*( \|)" % re.escape(key), lambda m: m.group(1) + value + m.group(2),
-                          open(src).read(), flags=re.M)
-        if n != 1:
-            sys.exit("%s:%d: the specification has no row `%s`" % (DAMAGES, d[7], key))
-        spec = os.path.join(where, "specification.md")
-        open(spec, "w").write(text)
-        return load_bench(ident, spec=spec)
+        try:
+            return load_bench(name, spec=spec.copy_with(*args, os.path.join(where, "specification.md")))
+        except spec.SpecError as e:
+            sys.exit("%s: %s" % (at, e))
+    patch = os.path.join(ROOT, args[0])
+    head = open(patch).read(400).lower() if os.path.exists(patch) else ""
+    if "deliberate test bug" not in head:
+        sys.exit("%s: %s does not say in its first lines that it is a deliberate test bug" % (at, args[0]))
     copy = os.path.join(where, "char", "tamper", "run.py")
     os.makedirs(os.path.dirname(copy))
     shutil.copy(BENCH, copy)
-    r = subprocess.run(["patch", "-p1", "-d", where, "-i", os.path.join(ROOT, args[0])], capture_output=True, text=True)
+    r = subprocess.run(["patch", "-p1", "-d", where, "-i", patch], capture_output=True, text=True)
     if r.returncode:
-        sys.exit("%s:%d: %s does not apply to char/tamper/run.py:\n%s" % (DAMAGES, d[7], args[0], r.stdout + r.stderr))
-    return load_bench(ident, path=copy)
+        sys.exit("%s: %s does not apply to char/tamper/run.py:\n%s" % (at, args[0], r.stdout + r.stderr))
+    return load_bench(name, path=copy)
+
+
+def damaged_bench(d):
+    """the bench with one damage (its copies in WORK/<id>/)"""
+    ident, _, kind, args = d[:4]
+    return bench_copy(ident, os.path.join(WORK, ident), kind, args, "%s:%d" % (DAMAGES, d[7]))
 
 
 def run_damage(d, db, netlists):

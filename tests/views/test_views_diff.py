@@ -32,13 +32,9 @@ CaseError = K.CaseFileError     # a case line or file that cannot be read, named
 def read_cases(path):
     """the case file's lines (tests/libcheck/cases.py reads the '|'-separated fields), each
     operation and verdict known"""
-    cases = K.read_case_file(path, FIELDS)
+    cases = K.read_case_file(path, FIELDS, {"operation": OPERATIONS, "verdict": ("pass", "fail")})
     for c in cases:
         where = c["where"]
-        if c["operation"] not in OPERATIONS:
-            raise CaseError(f"{where}: operation '{c['operation']}' is none of {', '.join(OPERATIONS)}")
-        if c["verdict"] not in ("pass", "fail"):
-            raise CaseError(f"{where}: verdict '{c['verdict']}' is neither pass nor fail")
         if c["operation"] not in ("none", "extra") and not os.path.isfile(os.path.join(VIEWS, c["file"])):
             raise CaseError(f"{where}: views/{c['file']}: no such file")
         if c["operation"] in ("digit", "space") and not c["argument"].isdigit():
