@@ -19,7 +19,7 @@ Liberty for synthesis and placement: `views/lib/jolt_warden_typ_3p30V_25C.lib`; 
 | kit KLayout DRC (extra rules on, density off, block GDS) | 0 violations |
 | kit KLayout LVS (block GDS vs routed netlist) | match |
 | clock period (specification section 8) | 80.00 ns |
-| `make block` wall time | 1213 s |
+| `make block` wall time | 1232 s |
 
 Cells: jw_a21oi_1 5, jw_and2_1 34, jw_buf_1 50, jw_buf_2 685, jw_buf_4 30, jw_dfrbp_1 37, jw_dlhq_1 1, jw_inv_1 21, jw_inv_2 6, jw_inv_4 1, jw_mux2_1 225, jw_nand2_1 2, jw_nand2_2 1, jw_nand3_1 3, jw_nor2_1 3, jw_nor2_2 2, jw_nor3_1 1, jw_o21ai_1 1, jw_or2_1 2, jw_pclkbuf_1 64, jw_pdff_1 128, jw_pdlat_1 1, jw_pnornand_1 1, jw_tap 126, jw_tiehi 1, jw_tielo 1, jw_xnor2_1 8, jw_xor2_1 23
 
@@ -67,9 +67,9 @@ The block drives 2 jw_pdff_1 from each jw_pclkbuf_1. A 128-bit key store (cell a
 
 ## OpenROAD stage start times (s)
 
-floorplan 0.141; tapcell 0.182; pdn 0.183; global_placement 0.323; detailed_placement 117.844; repair_design 119.022; cts 120.424; global_route 143.083; detailed_route 149.481; fill 441.279; write 441.66; done 443.204;
+floorplan 0.084; tapcell 0.109; pdn 0.11; global_placement 0.194; detailed_placement 118.417; repair_design 119.571; cts 121.233; global_route 144.481; detailed_route 150.723; fill 457.251; write 457.636; done 459.23;
 
-kit DRC: 273 s. 
-kit LVS: 65 s. 
+kit DRC: 282 s. 
+kit LVS: 66 s. 
 
 

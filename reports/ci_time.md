@@ -5,42 +5,42 @@ Stages run side by side (make -j8); 'start' and 'end' count from the start of th
 
 | stage | recipe lines | start (s) | end (s) | busy wall (s) | CPU (s) |
 |---|---|---|---|---|---|
-| jwf-liberty | 1 | 0 | 0 | 0 | 0 |
+| jwf-liberty | 1 | 0 | 1 | 0 | 0 |
 | verilog-timing | 1 | 0 | 1 | 0 | 0 |
 | test-rules | 3 | 0 | 1 | 0 | 0 |
 | check-cell-cdl | 1 | 0 | 1 | 1 | 1 |
 | tamper-gates | 1 | 0 | 2 | 1 | 2 |
 | test-canon | 1 | 0 | 5 | 5 | 5 |
-| verilog-timing-selftest | 1 | 0 | 6 | 5 | 5 |
-| test-gen | 1 | 12 | 13 | 1 | 2 |
-| check-cdl | 1 | 0 | 18 | 17 | 15 |
-| library (jwgen) | 4 | 0 | 23 | 23 | 99 |
-| test-unmet | 1 | 23 | 24 | 1 | 1 |
-| test-spec | 1 | 23 | 31 | 8 | 7 |
-| Magic extraction | 93 | 165 | 185 | 45 | 16 |
-| storage-bench | 2 | 184 | 202 | 17 | 6 |
-| check-lef-selftest | 1 | 163 | 202 | 38 | 12 |
-| lvs-selftest | 1 | 157 | 295 | 138 | 105 |
-| originality | 1 | 455 | 458 | 3 | 1 |
-| function after extraction | 1 | 458 | 663 | 205 | 56 |
-| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 229 | 681 | 452 | 96 |
-| kit LVS per cell | 46 | 116 | 1063 | 291 | 142 |
-| datasheets | 3 | 1071 | 1079 | 9 | 4 |
-| abutment row DRC | 2 | 158 | 1213 | 1351 | 946 |
-| kit DRC per cell | 35 | 23 | 1213 | 1014 | 681 |
-| reports | 2 | 1213 | 1214 | 1 | 0 |
-| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1215 | 468 | 375 |
-| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 666 | 1674 | 1008 | 1022 |
-| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 681 | 1689 | 1007 | 1062 |
-| tamper proofs | 8 | 185 | 1695 | 3000 | 3163 |
-| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 663 | 1778 | 1115 | 1309 |
-| just-past-cases | 1 | 1778 | 1783 | 5 | 4 |
-| check-lef | 12 | 1753 | 1965 | 4 | 3 |
-| check-lib self-test (damaged Liberty copies) | 23 | 1757 | 1979 | 70 | 70 |
-| check-tamper | 16 | 1767 | 2030 | 173 | 173 |
-| check-cell | 52 | 1689 | 2058 | 825 | 461 |
-| faults | 1 | 1689 | 2058 | 369 | 701 |
-| views-check (extraction and characterization from nothing, byte compare) | 4 | 1 | 2518 | 2507 | 9593 |
-| test | 3 | 2519 | 2528 | 9 | 24 |
+| verilog-timing-selftest | 1 | 1 | 6 | 6 | 5 |
+| test-gen | 1 | 13 | 14 | 1 | 2 |
+| check-cdl | 1 | 0 | 17 | 17 | 15 |
+| library (jwgen) | 4 | 0 | 24 | 24 | 101 |
+| test-unmet | 1 | 24 | 25 | 1 | 1 |
+| test-spec | 1 | 24 | 32 | 8 | 8 |
+| Magic extraction | 93 | 170 | 190 | 46 | 15 |
+| storage-bench | 2 | 188 | 203 | 15 | 6 |
+| check-lef-selftest | 1 | 169 | 206 | 36 | 12 |
+| lvs-selftest | 1 | 161 | 288 | 127 | 98 |
+| originality | 1 | 444 | 447 | 3 | 1 |
+| function after extraction | 1 | 447 | 654 | 207 | 55 |
+| views-test (OpenSTA, yosys, Verilog truth tables) | 1 | 229 | 663 | 433 | 95 |
+| kit LVS per cell | 46 | 120 | 1088 | 297 | 142 |
+| datasheets | 3 | 1096 | 1103 | 7 | 4 |
+| abutment row DRC | 2 | 161 | 1226 | 1346 | 939 |
+| reports | 2 | 1226 | 1227 | 1 | 0 |
+| kit DRC per cell | 35 | 24 | 1232 | 1042 | 686 |
+| block (OpenROAD, kit DRC/LVS, STA) | 49 | 1 | 1234 | 484 | 382 |
+| check-lib, slow corner (every Liberty entry re-simulated) | 1 | 662 | 1709 | 1047 | 1054 |
+| check-lib, typ corner (every Liberty entry re-simulated) | 1 | 663 | 1714 | 1051 | 1105 |
+| tamper proofs | 8 | 189 | 1734 | 3046 | 3204 |
+| check-lib, fast corner (every Liberty entry re-simulated) | 1 | 654 | 1814 | 1160 | 1344 |
+| just-past-cases | 1 | 1814 | 1819 | 5 | 4 |
+| check-lef | 12 | 1787 | 2022 | 5 | 3 |
+| check-lib self-test (damaged Liberty copies) | 23 | 1789 | 2037 | 74 | 75 |
+| check-tamper | 16 | 1799 | 2101 | 196 | 203 |
+| check-cell | 52 | 1715 | 2134 | 941 | 529 |
+| faults | 1 | 1714 | 2134 | 421 | 805 |
+| views-check (extraction and characterization from nothing, byte compare) | 4 | 1 | 2627 | 2614 | 10175 |
+| test | 3 | 2627 | 2636 | 10 | 24 |
 
-Whole `make test`: **2528 s wall (42.1 min), 325 CPU-min**.
+Whole `make test`: **2636 s wall (43.9 min), 339 CPU-min**.

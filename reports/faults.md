@@ -46,12 +46,12 @@ Undamaged copies through the same entry points (must pass):
 
 | entry point | cell | passes | output |
 |---|---|---|---|
-| check-cell | jw_a21oi_1 | yes | [ci  1722 s] check-cell: 33 s wall, 17 s CPU |
-| check-cell | jw_mux2_1 | yes | [ci  1722 s] check-cell: 32 s wall, 17 s CPU |
-| check-cell | jw_pdlat_1 | yes | [ci  1726 s] check-cell: 36 s wall, 19 s CPU |
-| check-cell | jw_pdff_1 | yes | [ci  1766 s] check-cell: 44 s wall, 24 s CPU |
-| check-cell | jw_nand2_1 | yes | [ci  1753 s] check-cell: 30 s wall, 16 s CPU |
-| check-cell | jw_o21ai_1 | yes | [ci  1757 s] check-cell: 31 s wall, 16 s CPU |
+| check-cell | jw_a21oi_1 | yes | [ci  1751 s] check-cell: 36 s wall, 18 s CPU |
+| check-cell | jw_mux2_1 | yes | [ci  1753 s] check-cell: 38 s wall, 18 s CPU |
+| check-cell | jw_pdlat_1 | yes | [ci  1755 s] check-cell: 40 s wall, 21 s CPU |
+| check-cell | jw_pdff_1 | yes | [ci  1798 s] check-cell: 46 s wall, 26 s CPU |
+| check-cell | jw_nand2_1 | yes | [ci  1787 s] check-cell: 33 s wall, 17 s CPU |
+| check-cell | jw_o21ai_1 | yes | [ci  1787 s] check-cell: 32 s wall, 18 s CPU |
 | check-lef | jw_a21oi_1 | yes | check-lef build/faults/control-lef-jw_a21oi_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_mux2_1 | yes | check-lef build/faults/control-lef-jw_mux2_1/jolt_warden.lef: 31 macros, PASS |
 | check-lef | jw_pdlat_1 | yes | check-lef build/faults/control-lef-jw_pdlat_1/jolt_warden.lef: 31 macros, PASS |
@@ -59,10 +59,10 @@ Undamaged copies through the same entry points (must pass):
 | check-lib | jw_dfrbp_1 | yes | check-lib: OK build/faults/control-lib-jw_dfrbp_1/jolt_warden_typ_3p30V_25C.lib |
 | check-lib | jw_pdff_1 | yes | check-lib: OK build/faults/control-lib-jw_pdff_1/jolt_warden_typ_3p30V_25C.lib |
 | check-tamper | jw_pdlat_1 | yes | check-tamper jw_pdlat_1: PASS |
-| check-tamper | jw_pdff_1 | yes | [ci  1808 s] check-tamper: 40 s wall, 38 s CPU |
+| check-tamper | jw_pdff_1 | yes | [ci  1845 s] check-tamper: 45 s wall, 43 s CPU |
 | check-tamper | jw_pclkbuf_1 | yes | check-tamper jw_pclkbuf_1: PASS |
-| check-cell | jw_dlhq_1 | yes | [ci  1813 s] check-cell: 34 s wall, 16 s CPU |
-| check-cell | jw_dfrbp_1 | yes | [ci  1816 s] check-cell: 31 s wall, 17 s CPU |
+| check-cell | jw_dlhq_1 | yes | [ci  1856 s] check-cell: 45 s wall, 22 s CPU |
+| check-cell | jw_dfrbp_1 | yes | [ci  1858 s] check-cell: 43 s wall, 23 s CPU |
 | jwgen | jw_xor2_1 | yes | wrote jw_xor2_1.gds x.lef |
 | jwgen | jw_mux2_1 | yes | wrote jw_mux2_1.gds x.lef |
 | jwgen | jw_dfrbp_1 | yes | wrote jw_dfrbp_1.gds x.lef |

@@ -14,9 +14,9 @@ Rows: 48 (section 4: 5, section 7: 3, section 9: 3, section 10: 37).
 | 7 | dip reaction of jw_pdlat_1 / jw_pdff_1 at mos_ss (aim) | < 20 ns | 20.7 ns (jw_pdlat_1, mos_ss, 125 C, D=0; 12 cases) | make brownout |
 | 7 | dip reaction of jw_pclkbuf_1 at mos_ss, X held at 0 (aim) | < 20 ns | 42.9 ns (jw_pclkbuf_1, mos_ss, 25 C, A=1; 3 cases) | make brownout |
 | 7 | static current of a key bit holding its data (aim) | <= 1 uA | 2.464 uA per bit | make tamper-iddq |
-| 9 | `make test` CPU time on a clean clone | <= 120 CPU-min | 325 CPU-min (reports/ci_time.md) | bash .ci/run |
+| 9 | `make test` CPU time on a clean clone | <= 120 CPU-min | 339 CPU-min (reports/ci_time.md) | bash .ci/run |
 | 9 | whole-library generation (jwgen, median of 5) | < 1 s | 7.92 s | make bench |
-| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 2507 s (make views-check) | make views-check |
+| 9 | cold extraction and characterization, every cell, three corners, 8 cores | <= 480 s | 2613 s (make views-check) | make views-check |
 | 10 | cell jw_lsbufhv2lv_1: X = A, A on VDD, X on VDDL | built and proven | not built | make library |
 | 10 | cell jw_lsbuflv2hv_1: X = A, A on VDDL, X on VDD | built and proven | not built | make library |
 | 10 | cell jw_preg4s_1: 4-bit polymorphic scan register (area <= 287 um2/bit, <= 1 uA/bit, CLK->Q slow <= 15 ns) | built and proven | not built | make library |
@@ -55,4 +55,4 @@ Rows: 48 (section 4: 5, section 7: 3, section 9: 3, section 10: 37).
 | 10 | view: LibreLane library (the library laid out the way LibreLane looks for one) | built | not built | make |
 | 10 | FO4 delay ratio jw_inv_1 / sg13g2_inv_1 (typ Liberty) | < 2.66 | 3.33x | make datasheets |
 
-Met: 9 figures (section 7, brown-out threshold VB at every cornerMOShv corner and temperature: 2.107 .. 2.527 V over 15 corner x T points; section 7, Monte Carlo (kit mismatch): destroyed and retained: 100.0 % of 200 destroyed at 1.65 V, 100.0 % of 200 retained at 3 V; section 7, slow-ramp reaction of jw_pdlat_1 / jw_pdff_1 (30 us ramp): 399.6 ns (jw_pdlat_1, mos_tt, 25 C, D=0; 24 cases); section 7, dip reaction of jw_pdlat_1 / jw_pdff_1 / jw_pclkbuf_1 (200 ns dip to 1 V): 42.9 ns (jw_pclkbuf_1, mos_ss, 25 C, A=1; 30 cases); section 7, every brown-out case: no reaction at VDD >= 3 V, destroyed in time, recovered: 60 of 60 cases pass; section 7, state after VDD returns: 48 of 48 cases end at Q=0 Q_N=1; section 7, static current of a key bit holding its data (typ): 2.464 uA per bit; section 9, `.ci/run` on a clean clone, 8 cores: 42.1 min (reports/ci_time.md); section 8, library cells placed and routed in the test block: 31 of 31).
+Met: 9 figures (section 7, brown-out threshold VB at every cornerMOShv corner and temperature: 2.107 .. 2.527 V over 15 corner x T points; section 7, Monte Carlo (kit mismatch): destroyed and retained: 100.0 % of 200 destroyed at 1.65 V, 100.0 % of 200 retained at 3 V; section 7, slow-ramp reaction of jw_pdlat_1 / jw_pdff_1 (30 us ramp): 399.6 ns (jw_pdlat_1, mos_tt, 25 C, D=0; 24 cases); section 7, dip reaction of jw_pdlat_1 / jw_pdff_1 / jw_pclkbuf_1 (200 ns dip to 1 V): 42.9 ns (jw_pclkbuf_1, mos_ss, 25 C, A=1; 30 cases); section 7, every brown-out case: no reaction at VDD >= 3 V, destroyed in time, recovered: 60 of 60 cases pass; section 7, state after VDD returns: 48 of 48 cases end at Q=0 Q_N=1; section 7, static current of a key bit holding its data (typ): 2.464 uA per bit; section 9, `.ci/run` on a clean clone, 8 cores: 43.9 min (reports/ci_time.md); section 8, library cells placed and routed in the test block: 31 of 31).
